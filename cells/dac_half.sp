@@ -1,0 +1,145 @@
+* dac_half: one half of the differential split-capacitor DAC (bottom-plate sampling on the MSB array).
+* Ports: TOP    top node (MSB array top plates; goes to a delay-line input)
+*        SPLIT  split node (LSB array top plates)
+*        VIN    analog input of this half (sampled on the MSB array and the termination unit)
+*        D9..D0 code bits, VDDD logic (half P gets D, half N gets ~D from outside)
+*        SAMP   bottom-plate sample command, VDDD logic (falls after SAMPT)
+*        SAMPT  top/split reset command, VDDD logic (its falling edge is the sampling instant)
+*        VCMR   top-plate reset level from the bias block (about VDDA/2)
+*        VDDA   analog rail (DAC reference), VDDD switch-driver rail, VSS ground
+* Array: Cu = one cap_cmim 3.7 um x 3.7 um = 21.1 fF (area 13.7 um^2: sigma 1 %/sqrt(13.7) = 0.27 %,
+*        top plate 20.5 fF + 0.6 fF fringe). Every unit is its own instance, as drawn, so each
+*        mismatches independently. MSB array 16/8/4/2/1 Cu and one termination Cu on TOP sample VIN
+*        (input weight 32 Cu); bridge Cb = Cu from TOP to SPLIT; LSB array 16/8/4/2/1 Cu on SPLIT
+*        (31 Cu, bottoms at VSS while sampling). LSB weight = Cb/(31 Cu + Cb) = 1/32 of an MSB unit,
+*        exactly binary; a parasitic Cp on SPLIT shrinks the LSB field by Cp/(32 Cu), 0.21 LSB
+*        over the field for the 4 fF wire estimate below.
+* Transfer: TOP = VCMR + k*(D*VDDA/1024 - VIN), k = 32 Cu / C(TOP): 0.94 with a 10 fF line input.
+* Budget: TOP and SPLIT inside -0.1 V .. VDDA + 0.45 V at full-scale inputs over the codes a
+*         search visits (met at all corners; codes 0 and 1023 on the wrong side of a full-scale
+*         input take TOP to VCMR - k*0.97*VDDA, about -0.35 V); top-node droop < 1/4 LSB over
+*         10 cycles at ff 70 C (leakage < 35 pA on about 0.7 pF): not met, see the design notes.
+.subckt dac_half TOP SPLIT VIN D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 SAMP SAMPT VCMR VDDA VDDD VSS
+* --- MSB array: top plate (PLUS, the low-parasitic plate) on TOP, bottom plate on the switch
+* D9: 16 unit(s), weight 16/32 of the input weight
+XC9_01 TOP B9 cap_cmim w=3.7u l=3.7u
+XC9_02 TOP B9 cap_cmim w=3.7u l=3.7u
+XC9_03 TOP B9 cap_cmim w=3.7u l=3.7u
+XC9_04 TOP B9 cap_cmim w=3.7u l=3.7u
+XC9_05 TOP B9 cap_cmim w=3.7u l=3.7u
+XC9_06 TOP B9 cap_cmim w=3.7u l=3.7u
+XC9_07 TOP B9 cap_cmim w=3.7u l=3.7u
+XC9_08 TOP B9 cap_cmim w=3.7u l=3.7u
+XC9_09 TOP B9 cap_cmim w=3.7u l=3.7u
+XC9_10 TOP B9 cap_cmim w=3.7u l=3.7u
+XC9_11 TOP B9 cap_cmim w=3.7u l=3.7u
+XC9_12 TOP B9 cap_cmim w=3.7u l=3.7u
+XC9_13 TOP B9 cap_cmim w=3.7u l=3.7u
+XC9_14 TOP B9 cap_cmim w=3.7u l=3.7u
+XC9_15 TOP B9 cap_cmim w=3.7u l=3.7u
+XC9_16 TOP B9 cap_cmim w=3.7u l=3.7u
+* D8: 8 unit(s), weight 8/32 of the input weight
+XC8_01 TOP B8 cap_cmim w=3.7u l=3.7u
+XC8_02 TOP B8 cap_cmim w=3.7u l=3.7u
+XC8_03 TOP B8 cap_cmim w=3.7u l=3.7u
+XC8_04 TOP B8 cap_cmim w=3.7u l=3.7u
+XC8_05 TOP B8 cap_cmim w=3.7u l=3.7u
+XC8_06 TOP B8 cap_cmim w=3.7u l=3.7u
+XC8_07 TOP B8 cap_cmim w=3.7u l=3.7u
+XC8_08 TOP B8 cap_cmim w=3.7u l=3.7u
+* D7: 4 unit(s), weight 4/32 of the input weight
+XC7_01 TOP B7 cap_cmim w=3.7u l=3.7u
+XC7_02 TOP B7 cap_cmim w=3.7u l=3.7u
+XC7_03 TOP B7 cap_cmim w=3.7u l=3.7u
+XC7_04 TOP B7 cap_cmim w=3.7u l=3.7u
+* D6: 2 unit(s), weight 2/32 of the input weight
+XC6_01 TOP B6 cap_cmim w=3.7u l=3.7u
+XC6_02 TOP B6 cap_cmim w=3.7u l=3.7u
+* D5: 1 unit(s), weight 1/32 of the input weight
+XC5_01 TOP B5 cap_cmim w=3.7u l=3.7u
+* termination unit: samples VIN, then sits at VSS (makes the input weight 32 Cu, exact binary)
+XCT TOP BT cap_cmim w=3.7u l=3.7u
+* --- bridge Cb = Cu: top plate on SPLIT (keeps SPLIT's parasitic small, which sets the LSB
+* field's gain), bottom plate on TOP (its parasitic only lowers k)
+XCB SPLIT TOP cap_cmim w=3.7u l=3.7u
+* --- LSB array on SPLIT
+* D4: 16 unit(s), weight 16/1024 of the input weight
+XC4_01 SPLIT B4 cap_cmim w=3.7u l=3.7u
+XC4_02 SPLIT B4 cap_cmim w=3.7u l=3.7u
+XC4_03 SPLIT B4 cap_cmim w=3.7u l=3.7u
+XC4_04 SPLIT B4 cap_cmim w=3.7u l=3.7u
+XC4_05 SPLIT B4 cap_cmim w=3.7u l=3.7u
+XC4_06 SPLIT B4 cap_cmim w=3.7u l=3.7u
+XC4_07 SPLIT B4 cap_cmim w=3.7u l=3.7u
+XC4_08 SPLIT B4 cap_cmim w=3.7u l=3.7u
+XC4_09 SPLIT B4 cap_cmim w=3.7u l=3.7u
+XC4_10 SPLIT B4 cap_cmim w=3.7u l=3.7u
+XC4_11 SPLIT B4 cap_cmim w=3.7u l=3.7u
+XC4_12 SPLIT B4 cap_cmim w=3.7u l=3.7u
+XC4_13 SPLIT B4 cap_cmim w=3.7u l=3.7u
+XC4_14 SPLIT B4 cap_cmim w=3.7u l=3.7u
+XC4_15 SPLIT B4 cap_cmim w=3.7u l=3.7u
+XC4_16 SPLIT B4 cap_cmim w=3.7u l=3.7u
+* D3: 8 unit(s), weight 8/1024 of the input weight
+XC3_01 SPLIT B3 cap_cmim w=3.7u l=3.7u
+XC3_02 SPLIT B3 cap_cmim w=3.7u l=3.7u
+XC3_03 SPLIT B3 cap_cmim w=3.7u l=3.7u
+XC3_04 SPLIT B3 cap_cmim w=3.7u l=3.7u
+XC3_05 SPLIT B3 cap_cmim w=3.7u l=3.7u
+XC3_06 SPLIT B3 cap_cmim w=3.7u l=3.7u
+XC3_07 SPLIT B3 cap_cmim w=3.7u l=3.7u
+XC3_08 SPLIT B3 cap_cmim w=3.7u l=3.7u
+* D2: 4 unit(s), weight 4/1024 of the input weight
+XC2_01 SPLIT B2 cap_cmim w=3.7u l=3.7u
+XC2_02 SPLIT B2 cap_cmim w=3.7u l=3.7u
+XC2_03 SPLIT B2 cap_cmim w=3.7u l=3.7u
+XC2_04 SPLIT B2 cap_cmim w=3.7u l=3.7u
+* D1: 2 unit(s), weight 2/1024 of the input weight
+XC1_01 SPLIT B1 cap_cmim w=3.7u l=3.7u
+XC1_02 SPLIT B1 cap_cmim w=3.7u l=3.7u
+* D0: 1 unit(s), weight 1/1024 of the input weight
+XC0_01 SPLIT B0 cap_cmim w=3.7u l=3.7u
+* --- bottom-plate switches (mult = units driven; same time constant on every bit)
+XS9 B9 VIN D9 SAMP VDDA VDDD VSS dac_sw mult=16
+XS8 B8 VIN D8 SAMP VDDA VDDD VSS dac_sw mult=8
+XS7 B7 VIN D7 SAMP VDDA VDDD VSS dac_sw mult=4
+XS6 B6 VIN D6 SAMP VDDA VDDD VSS dac_sw mult=2
+XS5 B5 VIN D5 SAMP VDDA VDDD VSS dac_sw mult=1
+* termination switch: D tied to VSS, so it goes to VSS after sampling
+XST BT VIN VSS SAMP VDDA VDDD VSS dac_sw mult=1
+XS4 B4 D4 SAMP VDDA VDDD VSS dac_swl mult=16
+XS3 B3 D3 SAMP VDDA VDDD VSS dac_swl mult=8
+XS2 B2 D2 SAMP VDDA VDDD VSS dac_swl mult=4
+XS1 B1 D1 SAMP VDDA VDDD VSS dac_swl mult=2
+XS0 B0 D0 SAMP VDDA VDDD VSS dac_swl mult=1
+* --- top reset to VCMR while SAMPT = 1: three NMOS 0.5/1 in series
+XRT1 TOP SAMPT nrt1 VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* the off current of an lv NMOS at ff 70 C with Vgs near 0 (TOP down to 0.04 V at full scale) is
+* 0.4-0.8 nA almost whatever its W and L; a stack of three gives 0.64x that of two. Ron of the stack
+* about 47 kOhm at ss: tau 33 ns on 0.7 pF, 12 tau in the 417 ns track window
+XRT2 nrt1 SAMPT nrt2 VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* second of the stack
+XRT3 nrt2 SAMPT VCMR VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* third of the stack
+* --- split reset to VSS while SAMPT = 1
+XRS SPLIT SAMPT VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* L = 0.5 um: SPLIT's leakage reaches TOP divided by 33, so a single device is enough;
+* Ron about 10 kOhm against 0.67 pF
+* --- wire estimates
+Cw_top TOP VSS 10f
+* wire estimate: top-plate route over the 33-unit MSB side and out to the delay-line input
+Cw_split SPLIT VSS 4f
+* wire estimate: top-plate route over the 32-unit LSB side
+Cw_b9 B9 VSS 4f
+* wire estimate: bottom-plate route of 16 units
+Cw_b8 B8 VSS 2f
+* wire estimate: bottom-plate route of 8 units
+Cw_b7 B7 VSS 1f
+* wire estimate: bottom-plate route of 4 units
+Cw_b4 B4 VSS 4f
+* wire estimate: bottom-plate route of 16 units
+Cw_b3 B3 VSS 2f
+* wire estimate: bottom-plate route of 8 units
+Cw_b2 B2 VSS 1f
+* wire estimate: bottom-plate route of 4 units
+.ends dac_half

@@ -1,0 +1,43 @@
+* mikaso_analog: the whole analog top of Mikaso (no devices of its own but the half-N code inverters).
+*
+* Ports:
+*   VINP VINN        differential input (common mode VDDA/2)
+*   D9..D0           code D from the logic (VDDD level, from sg13g2 buffers)
+*   SAMP SAMPT FIRE  sampling, top reset (its fall is the sampling instant), line start (VDDD level)
+*   TRIM4..TRIM0     production trim (static pins, VDDD level); TAP1 TAP0: band select (static pins)
+*   IBIAS            bias current in (100 nA nominal)
+*   PMH PAPH PANH VALIDH   the detectors' decisions and their combined VALID, shifted to VDDLS
+*   VDDA             analog rail (0.75..0.85 V): DAC reference, lines, detectors, bias
+*   VDDDAC           the DAC drivers' 1.2 V rail (switch decode, half-N inverters, eqsw)
+*   VDDLS            the up-shifters' 1.2 V rail
+*   VDDD             the logic's 1.2 V rail, here only for static trim and tap gates
+*   VSS
+* Signal path (architecture section 1, design-review F1): half P samples VINP and takes D, half N
+* samples VINN and takes ~D; line P of the delay pair is driven from TOPN and line N from TOPP, so
+* that PM = 1 (line P first) means code >= D.
+* The three VALIDs are combined at VDDA (valid3, in mikaso_core) and carried by a fourth up-shifter:
+* the second review of the plan found that VALID had no up-shifter.
+.subckt mikaso_analog VINP VINN D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 SAMP SAMPT FIRE
++ TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TAP1 TAP0 IBIAS PMH PAPH PANH VALIDH VDDA VDDDAC VDDLS VDDD VSS
+XDP TOPP SPLITP VINP D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 SAMP SAMPT VCMR VDDA VDDDAC VSS dac_half
+XI9 DN9 D9 VDDDAC VSS sg13g2_inv_1
+XI8 DN8 D8 VDDDAC VSS sg13g2_inv_1
+XI7 DN7 D7 VDDDAC VSS sg13g2_inv_1
+XI6 DN6 D6 VDDDAC VSS sg13g2_inv_1
+XI5 DN5 D5 VDDDAC VSS sg13g2_inv_1
+XI4 DN4 D4 VDDDAC VSS sg13g2_inv_1
+XI3 DN3 D3 VDDDAC VSS sg13g2_inv_1
+XI2 DN2 D2 VDDDAC VSS sg13g2_inv_1
+XI1 DN1 D1 VDDDAC VSS sg13g2_inv_1
+XI0 DN0 D0 VDDDAC VSS sg13g2_inv_1
+XDN TOPN SPLITN VINN DN9 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0 SAMP SAMPT VCMR VDDA VDDDAC VSS dac_half
+XEQ TOPP TOPN SAMPT VDDDAC VSS eqsw
+XB IBIAS VBN VCMR VBP VDDA VSS bias
+XC FIRE TOPN TOPP TAP1 TAP0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 VBN VBP PM PAP PAN VALID VDDA VDDD VSS mikaso_core
+XLM PM PMH PMHB VDDA VDDLS VSS ls_up
+XLP PAP PAPH PAPHB VDDA VDDLS VSS ls_up
+XLN PAN PANH PANHB VDDA VDDLS VSS ls_up
+XLV VALID VALIDH VALIDHB VDDA VDDLS VSS ls_up
+Cw_ctl_p TOPP VSS 5f  $ wire estimate: DAC array to the line pair input, about 150 um of M3
+Cw_ctl_n TOPN VSS 5f  $ wire estimate, the same run on the other side
+.ends mikaso_analog
