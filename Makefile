@@ -39,6 +39,7 @@ test: pytest
 
 pytest:
 	mkdir -p build
+	python3 -m pip install -q --disable-pip-version-check pytest numpy
 	python3 -m pytest -q tests
 
 # The logic's shared library for d_cosim (the adc bench builds its own copy in its run folder).
