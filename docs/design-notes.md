@@ -119,3 +119,29 @@ Cause: two binary searches of the input (11 comparisons each) on the whole top a
 Fix: the range and step come from the lines' skew at TRIM = 0 and 31 over the line gain, which a
 4 mV input step measures: three comparisons. It is a linear estimate and the bench says so; the
 mc_pd bench searches the flips themselves on the core alone.
+
+### sar_pkg: Icarus rejected the band tables
+Cause: the band edges A and B per tap were first unpacked, then packed array parameters in the
+package; Icarus 13 supports neither ("sorry: ... array parameters are not supported yet").
+Fix: two functions of the tap select (band_a, band_b) hold the table; Verilator, Icarus and
+synthesis all read them.
+
+### sar_cosim: vlnggen left its library unnamed
+Cause: ngspice's vlnggen names the shared library after a .v source; with only .sv sources it
+wrote ".so".
+Fix: the adc bench and `make cosim` rename it to sar_cosim.so and fail when it is missing.
+
+### tests/cases/rtl_invalid.txt: two F4 cases that could not happen
+Cause: two lines asked for a contradiction (pap = 1 with pm = 0, pan = 0 with pm = 1) at a
+comparison where the right pm had the other value, so the bench first forced pm wrong and the
+plain binary step then took a wrong answer (one case ended on 256 for code 17).
+Fix: pm always stays right in the bench, since the faults are in VALID and the auxiliary
+detectors; a case whose comparison has the other pm now fails as "does not apply", and the two
+lines were changed to comparisons where the contradiction can occur.
+
+### signoff/pending: rows that would have failed as stale
+Cause: the first list had rows for the stretch rows sndr_stretch and comparisons_stretch, which
+sign-off reports as notes, not items, and a row for dc_error, which passes on the schematic at
+every corner; a pending row under which nothing fails is itself a failure.
+Fix: those three are listed under the project's own keys (no colon), with what is missing; the
+first CI run was stopped and run again on the corrected list.
