@@ -6,7 +6,7 @@ BLOCK ?= pd
 SAMPLE ?= 17
 CONFIG := signoff/mikaso.toml
 
-.PHONY: sim mc trim test pytest cosim layout model-sndr band shifter-skew clean
+.PHONY: sim mc trim test pytest plots cosim layout model-sndr band shifter-skew dac-fs clean
 
 # The whole converter on transistors with the logic co-simulated: eight DC inputs after trim.
 sim:
@@ -19,16 +19,24 @@ mc:
 	@test "$(BLOCK)" = pd || { echo "make mc: only BLOCK=pd has a mismatch bench"; exit 1; }
 	signoff sim $(CONFIG) mc_pd --corner $(CORNER) --samples 40
 
-# The production trim on one mismatch sample, each step printed.
+# The production trim on one mismatch sample at ss_0v75_0c, each step printed: signoff draws
+# samples 1..SAMPLE and the trim bench simulates only sample SAMPLE (benches/trim_sample.py).
 trim:
-	python3 benches/trim_sample.py $(SAMPLE)
+	MIKASO_SAMPLE=$(SAMPLE) signoff sim $(CONFIG) trim --corner ss_0v75_0c --samples $(SAMPLE) \
+	  --out build/signoff/trim_$(SAMPLE) > /dev/null
+	@cat build/signoff/trim_$(SAMPLE)/spec/trim/ss_0v75_0c_sample_$(SAMPLE)/command.log
+
+# The DAC's top-node droop at the kit's fs process, 0.75 V, 70 C (review R5), recorded outside CI.
+dac-fs:
+	python3 benches/dac_fs.py
 
 # The up-shifter at the kit's sf and fs processes (design-review F6), recorded in the datasheet.
 shifter-skew:
 	python3 benches/shifter_skew.py
 
-# The tests: the Python and RTL tests, then the sign-off, whole, on each configuration.
-test: pytest
+# The tests: the Python and RTL tests, the drawn core's GDS (both configurations read it), then the
+# sign-off, whole, on each configuration.
+test: pytest layout
 	@for cfg in signoff/*.toml; do \
 	  case $$cfg in *.limits.toml) continue;; esac; \
 	  start=$$(date +%s); \
@@ -37,10 +45,16 @@ test: pytest
 	  test $$status -eq 0 || exit $$status; \
 	done
 
+# pytest and numpy are installed by .ci/run (README: what the project needs)
 pytest:
 	mkdir -p build
-	python3 -m pip install -q --disable-pip-version-check pytest numpy
 	python3 -m pytest -q tests
+
+# The datasheet's plots from the last sign-off run; installs matplotlib, which only they use.
+plots: layout
+	python3 -m pip install -q --disable-pip-version-check matplotlib
+	python3 doc/plots.py build/signoff/mikaso
+	$${PYTHON_EXE:-python3} layout/plot.py build/layout/mikaso_core.gds doc/layout.png
 
 # The logic's shared library for d_cosim (the adc bench builds its own copy in its run folder).
 cosim: build/cosim/sar_cosim.so
@@ -49,8 +63,38 @@ build/cosim/sar_cosim.so: rtl/sar_pkg.sv rtl/sar_ctrl.sv rtl/sar_cosim.sv
 	cd build/cosim && ngspice vlnggen -- --top-module sar_cosim $(addprefix $(CURDIR)/,$^) > vlnggen.log 2>&1
 	mv build/cosim/.so $@
 
-layout model-sndr band:
+# The drawn core: the kit's PCells and straight wires, one klayout.db script; doc/layout.png from it.
+layout:
+	mkdir -p build/layout
+	$${PYTHON_EXE:-python3} layout/mikaso_core.py build/layout/mikaso_core.gds
+
+model-sndr:
 	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+
+# The auxiliary band over the whole range (design review F5, R10) and the trim drift (R11): the band
+# bench (benches/band.py) at the three locked corners and at the two supply/temperature extremes
+# that no corner holds (0.75 V at 70 C, 0.85 V at 0 C), each at VDDD 1.08 and 1.32 V, BAND_SAMPLES
+# mismatch samples each; the drift bench (benches/drift.py) at tt; then benches/band_fit.py fits
+# A and B for each tap, picks the tap, and writes doc/band.md. Each run's command and exit status
+# are kept beside its folder; the fit fails on any missing, unparsed or failed run.
+BAND_SAMPLES ?= 8
+DRIFT_SAMPLES ?= 8
+BAND_JOBS ?= 8
+BAND_OUT := build/band
+band: layout
+	rm -rf $(BAND_OUT) && mkdir -p $(BAND_OUT)
+	@run() { out=$(BAND_OUT)/$$1; shift; \
+	  cmd="signoff sim $(CONFIG) $$* -j $(BAND_JOBS) --out $$out"; \
+	  echo "$$cmd" | tee $$out.cmd; start=$$(date +%s); \
+	  $$cmd > $$out.log 2>&1; echo $$? > $$out.status; \
+	  echo "  exit $$(cat $$out.status), $$(( $$(date +%s) - start )) s"; }; \
+	run corners band --corner tt,ss_0v75_0c,ff_0v85_70c --at vddd=1.08,1.32 --samples $(BAND_SAMPLES); \
+	run ss_0v75_70c band --corner ss_0v75_0c --at temp=70 --at vddd=1.08,1.32 --samples $(BAND_SAMPLES); \
+	run ff_0v85_0c band --corner ff_0v85_70c --at temp=0 --at vddd=1.08,1.32 --samples $(BAND_SAMPLES); \
+	run drift drift --corner tt --samples $(DRIFT_SAMPLES)
+	python3 benches/band_fit.py --samples $(BAND_SAMPLES) --doc doc/band.md \
+	  $(BAND_OUT)/corners $(BAND_OUT)/ss_0v75_70c $(BAND_OUT)/ff_0v85_0c \
+	  --drift $(BAND_OUT)/drift --drift-samples $(DRIFT_SAMPLES)
 
 clean:
 	rm -rf build

@@ -1,23 +1,54 @@
 """adc bench (a signoff command bench): trim, then the whole converter on the eight DC inputs.
 
-1. The production trim (mikaso.trim) at this corner: shorted input, D = 512, one ngspice session
-   with TRIM altered between comparisons. Then the trim range and step at the converter's input
-   (F8): the skew of the two lines at TRIM = 0 and 31 over the line gain, which a 4 mV input step
-   at TRIM = 16 measures, in the same session (a linear estimate, and printed as such).
-2. The eight DC inputs of tests/cases/dc_inputs.txt, as eight parallel ngspice runs of two frames
-   each (the previous input of the list, then this one), the SAR logic co-simulated through
-   d_cosim and Verilator, transistors everywhere else.
-Prints, as "name = number": max_error_lsb, power_uw (VDDA + shifters' VDDD + DAC drivers' VDDD over
-the whole second frame, mean of the eight runs) and its parts, each code with its ideal code and
-comparison count, trim_code, trim_step_mv, trim_range_mv, dac_node_min_v, dac_node_max_v (F3),
-capture_margin_ns (F4: the least time from the shifted VALID's rise to the capturing clock edge).
-Exits non-zero when any simulation fails or any figure is missing.
+1. The production trim (mikaso.trim, votes=1: ngspice's devices are silent, a repeat gives the
+   same answer) at this corner: shorted input, D = 512, one ngspice session with TRIM altered
+   between comparisons.
+2. Beside the conversions, in the same session: the top-node gain k (design review R4), the step
+   of v(xa.topn) - v(xa.topp) at the instant FIRE rises for a +16 mV input step at D = 512, at
+   the trim code found; then the trim range and step at the converter's input (F8), the skew of
+   the two lines at TRIM = 0 and 31 over the line gain, which a 4 mV input step at TRIM = 16
+   measures (a linear estimate, and printed as such; it reads the core's own nets
+   v(xa.xc.outp) and outn, which the core's layout must label).
+3. The eight DC inputs of tests/cases/dc_inputs.txt, each as one frame of the whole converter
+   started from its settled state (adc_deck: the analog's operating point at the tracking state
+   with this input, as the .ic of the co-simulated run), the SAR logic co-simulated through
+   d_cosim and Verilator, transistors everywhere else. At HISTORY_CORNER one more run converts
+   input 0 after input 7 (two frames, the largest step of the list: the previous-input check),
+   and its code counts in max_error_lsb like the others.
+VDDA reaches the macro through a regulator, board and bond-wire path (adc_deck.SUPPLY_NETWORK,
+design review R7).
+
+Prints, as "name = number": max_error_lsb, power_uw (VDDA + shifters' VDDD + DAC drivers' VDDD
+over the whole converting frame, mean of the eight runs) and its parts, each code with its ideal
+code and comparison count, trim_code, trim_step_mv, trim_range_mv, line_gain_ns_per_mv, k_top,
+dac_node_min_v and dac_node_max_v over the converting frame from its sampling instant (SAMPT's
+fall) on, where the nodes hold the sampled charge (F3, R6), dac_node_min_tracking_v (the same
+while tracking, where the top resets erase any dip before SAMPT falls), capture_margin_ns (F4: the
+least time from the shifted VALID's rise to the capturing clock edge), vdda_droop_mv (the largest
+fall of VDDA at the macro's pin below the corner's VDDA during a race: FIRE's rise to the shifted
+VALID's rise), vdda_droop_error_lsb (the code error that VDDA's mean deviation over a race makes
+at that comparison's D, |dV| * |2D - 1023| / (2 VDDA); the worst comparison) and
+vdda_droop_bound_lsb (the same from the race's largest excursion, as if the race saw it all the
+time: a bound), history_code and history_shift_lsb (at HISTORY_CORNER), and a profile of
+the CPU time of each phase (and the Newton iterations of each co-simulated run, which do not
+depend on the machine's load). Exits non-zero when any simulation fails or any figure is missing.
+
+Environment (none of these is set in sign-off):
+  MIKASO_ADC_WORKERS  parallel runs, default 3, so that the three corners that sign-off may run
+                      at once use about the 8 cores; k and the trim range take one of them, and
+                      the trim search runs alone before them.
+  MIKASO_ADC_INPUTS   development: a comma-separated subset of the eight inputs (e.g. "0,7").
+  MIKASO_ADC_SUPPLY   development: "ideal" puts an ideal source at the VDDA pin (R7 comparison).
+  MIKASO_ADC_HISTORY  development: "1" runs the history case at any corner, "0" at none.
+A development run prints its figures with the prefix dev_, so no row can take them.
 """
 import concurrent.futures
 import os
 import shutil
 import subprocess
 import sys
+import threading
+import time
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
@@ -26,16 +57,23 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import numpy as np  # noqa: E402
 
 import adc_deck as A  # noqa: E402
+from corner import spiceinit  # noqa: E402
 from mikaso import trim as T  # noqa: E402
 from mikaso.ngspice import NgspiceError, Session  # noqa: E402
 
 TAP = int(os.environ.get("MIKASO_TAP", "2"))     # the band's tap select, a pin fixed from the corner runs
 CASES = A.ROOT / "tests" / "cases" / "dc_inputs.txt"
 RTL = [A.ROOT / "rtl" / name for name in ("sar_pkg.sv", "sar_ctrl.sv", "sar_cosim.sv")]
+HISTORY_CORNER = "ss_0v75_0c"     # the slowest settling: the previous-input check runs here
+HISTORY_PAIR = (7, 0)             # input 0 (-0.47) after input 7 (+0.47)
+K_STEP_MV = 16.0                  # the known input step of the k measurement
+CPU = {}                          # CPU seconds of each phase, printed as the bench's profile
+ITER = {}                         # Newton iterations of each co-simulated run (a load-free measure)
+CPU_LOCK = threading.Lock()
 
 
 def fail(text):
-    print(f"adc bench error: {text}", file=sys.stderr)
+    print(f"adc bench error: {text}", file=sys.stderr, flush=True)
     sys.exit(1)
 
 
@@ -56,16 +94,17 @@ def read_cases(path=None):
     return out
 
 
-def spiceinit(c):
-    """ngspice's start-up file: the kit's OSDI models, one thread."""
-    folder = c.dir / "spiceinit"
-    folder.mkdir(exist_ok=True)
-    osdi = sorted(Path(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/ngspice/osdi").glob("*.osdi"))
-    if not osdi:
-        fail("no OSDI models in the kit")
-    lines = ["set num_threads=1", "set ng_nomodcheck"] + [f"osdi {p}" for p in osdi]
-    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
-    os.environ["SPICE_USERINIT_DIR"] = str(folder)
+def parse_subset(text, n=8):
+    """The inputs of a development run: "0,7" -> [0, 7]; None or "" -> all n. Garbage fails."""
+    if not text:
+        return list(range(n))
+    try:
+        ks = sorted({int(x) for x in text.split(",")})
+    except ValueError:
+        fail(f"MIKASO_ADC_INPUTS must be input numbers separated by commas, not {text!r}")
+    if not ks or ks[0] < 0 or ks[-1] >= n:
+        fail(f"MIKASO_ADC_INPUTS names inputs outside 0..{n - 1}: {text!r}")
+    return ks
 
 
 def build_cosim(c):
@@ -86,7 +125,7 @@ def build_cosim(c):
     return so
 
 
-# ---------------------------------------------------------------- trim and offset searches
+# ---------------------------------------------------------------- trim, range and k
 
 class Comparator:
     """One comparison of the whole analog top at D = 512, in one ngspice session."""
@@ -95,11 +134,16 @@ class Comparator:
         self.c = c
         self.session = Session(A.compare_deck(c, trim=16, tap=TAP), log=c.dir / "compare.log")
         self.t_read = A.T_CAPTURE - 2e-9
+        self.runs = 0
 
-    def answer(self, trim, vin_off=0.0):
+    def _run(self, trim, vin_off, t_stop):
         bits = {f"t{i}": (trim >> i) & 1 for i in range(5)}
         self.session.alter(vin_off=vin_off, **bits)
-        self.session.run(f"tran 1n {A.T_CAPTURE + 5e-9}")
+        self.session.run(f"tran 1n {t_stop}")
+        self.runs += 1
+
+    def answer(self, trim, vin_off=0.0):
+        self._run(trim, vin_off, A.T_CAPTURE + 5e-9)
         valid = self.session.measure(f"meas tran vv find v(validh) at={self.t_read}")
         pm = self.session.measure(f"meas tran vp find v(pmh) at={self.t_read}")
         if valid < 0.7 * self.c.vddd:
@@ -116,6 +160,12 @@ class Comparator:
         tn = self.session.measure(f"meas tran tn when v(xa.xc.outn)={half} rise=1 td={A.T_FIRE_C}")
         return 1e9 * (tn - tp)
 
+    def top_difference(self, trim, vin_off):
+        """v(xa.topn) - v(xa.topp) in V at the instant FIRE rises (the run stops just after it)."""
+        self._run(trim, vin_off, A.T_FIRE_C + 2e-9)
+        self.session.command("let dtop = v(xa.topn) - v(xa.topp)")
+        return self.session.measure(f"meas tran ytop find dtop at={A.T_FIRE_C}")
+
 
 def trim_range(comp, probe_mv=4.0):
     """Trim range and step in mV at the converter's input (F8): the lines' skew at TRIM = 0 and 31,
@@ -126,6 +176,12 @@ def trim_range(comp, probe_mv=4.0):
     s31 = comp.skew_ns(31)
     g0 = comp.skew_ns(16)
     g1 = comp.skew_ns(16, probe_mv * 1e-3)
+    return range_from_skews(s0, s31, g0, g1, probe_mv)
+
+
+def range_from_skews(s0, s31, g0, g1, probe_mv):
+    """(range_mv, step_mv, gain_ns_per_mv) from the skews in ns at TRIM 0 and 31 and at mid trim
+    before and after a +probe_mv input step. A gain that is not positive is a broken run."""
     gain = (g1 - g0) / probe_mv
     if not gain > 0:
         raise NgspiceError(f"the line skew does not grow with the input (gain {gain:.4g} ns/mV)")
@@ -133,12 +189,41 @@ def trim_range(comp, probe_mv=4.0):
     return rng, rng / 31, gain
 
 
+def top_gain(y0, y1, step_mv):
+    """k from v(TOPN) - v(TOPP) in V before (y0) and after (y1) a +step_mv input step: TOPN - TOPP
+    = k.[(VINP - VINN) - (2D - 1023).VDDA/1024] (architecture section 1), so k = dy / step. A k that
+    is not between 0.5 and 1 (a swapped sign, a missing load, a broken run) fails."""
+    if not step_mv > 0:
+        raise ValueError(f"the input step must be positive, not {step_mv!r}")
+    k = (y1 - y0) / (step_mv * 1e-3)
+    if not 0.5 < k < 1.0:
+        raise ValueError(f"top-node gain k = {k:.4g} is outside 0.5 .. 1")
+    return k
+
+
+def range_and_k(comp, code):
+    """k first (it reads only mikaso_analog's top nodes), then the trim range (it reads the line
+    outputs inside the core, v(xa.xc.outp) and outn). Returns (k, range or the error that stopped
+    it), so that a core netlist without those nets still gives k."""
+    t0 = time.process_time()
+    k = top_gain(comp.top_difference(code, 0.0), comp.top_difference(code, K_STEP_MV * 1e-3), K_STEP_MV)
+    try:
+        rng = trim_range(comp)
+    except NgspiceError as err:
+        rng = err
+    with CPU_LOCK:
+        CPU["trim range and k (6 comparisons)"] = time.process_time() - t0
+    return k, rng
+
+
 # ---------------------------------------------------------------- the conversions
 
 CONTROL = """.control
 set num_threads=1
+set xtrtol={xtrtol}
 run
-meas tran p_vdda avg i(vdda) from={t0} to={t1}
+rusage totiter tranpoints
+meas tran p_vdda avg i(vma) from={t0} to={t1}
 meas tran p_dac avg i(vdddac) from={t0} to={t1}
 meas tran p_ls avg i(vddls) from={t0} to={t1}
 meas tran min_tp min v(xa.topp) from={ts} to={t1}
@@ -149,51 +234,93 @@ meas tran max_tp max v(xa.topp) from={ts} to={t1}
 meas tran max_tn max v(xa.topn) from={ts} to={t1}
 meas tran max_sp max v(xa.splitp) from={ts} to={t1}
 meas tran max_sn max v(xa.splitn) from={ts} to={t1}
-linearize
-wrdata waves.txt v(clk) v(fire) v(validh) v(done) {codes} v(n3) v(n2) v(n1) v(n0) v(i2) v(i1) v(i0)
+meas tran trk_tp min v(xa.topp) from={t0} to={ts}
+meas tran trk_tn min v(xa.topn) from={t0} to={ts}
+meas tran trk_sp min v(xa.splitp) from={t0} to={ts}
+meas tran trk_sn min v(xa.splitn) from={t0} to={ts}
+let dvdda = v(vdda) - {vdd}
+wrdata waves.txt {waves}
 .endc
 """
+WAVES = (["clk", "fire", "validh", "done"] + [f"cb{i}" for i in range(9, -1, -1)]
+         + ["n3", "n2", "n1", "n0", "i2", "i1", "i0"] + [f"d{i}" for i in range(9, -1, -1)])
+MEASURES = ["p_vdda", "p_dac", "p_ls"] + [f"{a}_{n}" for a in ("min", "max", "trk") for n in ("tp", "tn", "sp", "sn")]
 
 
-def conversion(c, so, k, f_prev, f_now, trim):
-    folder = c.dir / f"input_{k}"
-    folder.mkdir(exist_ok=True)
-    deck = A.conversion_deck(c, so, f_prev, f_now, trim, TAP).replace("\n.end\n", "\n")
-    codes = " ".join(f"v(cb{i})" for i in range(9, -1, -1))
-    deck += CONTROL.format(t0=A.T_FRAME2, t1=A.T_END - 0.06 * A.T_CLK, ts=A.T_FRAME1 + 0.1 * A.T_CLK,
-                           codes=codes) + ".end\n"
-    (folder / "run.sp").write_text(deck)
-    with open(folder / "run.log", "w") as log:
-        status = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, stdout=log,
-                                stderr=subprocess.STDOUT).returncode
-    text = (folder / "run.log").read_text(errors="replace")
+def run_ngspice(folder, deck_name, label):
+    """ngspice -b on a deck in folder; returns its log text. Counts its CPU time under label."""
+    log_path = folder / (Path(deck_name).stem + ".log")
+    with open(log_path, "w") as log:
+        proc = subprocess.Popen(["ngspice", "-b", deck_name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        _, wstatus, usage = os.wait4(proc.pid, 0)
+        proc.returncode = status = os.waitstatus_to_exitcode(wstatus)
+    with CPU_LOCK:
+        CPU[label] = CPU.get(label, 0.0) + usage.ru_utime + usage.ru_stime
+    text = log_path.read_text(errors="replace")
+    for line in text.splitlines():
+        if line.startswith("Total iterations ="):
+            with CPU_LOCK:
+                ITER[label] = int(line.split("=")[1])
     bad = [line for line in text.splitlines()
            if any(w in line.lower() for w in ("error", "timestep too small", "aborted", "fatal"))]
     if status != 0 or bad:
-        raise RuntimeError(f"input {k}: ngspice failed ({status}): {' | '.join(bad[:3])}; see {folder}/run.log")
+        raise RuntimeError(f"{folder.name}/{deck_name}: ngspice failed ({status}): {' | '.join(bad[:3])}; "
+                           f"see {log_path}")
+    return text
+
+
+def settle(c, folder, f, trim, ideal_vdda, label):
+    """The .ic lines of the settled tracking state at input f (adc_deck.settle_deck)."""
+    (folder / "settle.sp").write_text(A.settle_deck(c, f, trim, TAP, ideal_vdda))
+    run_ngspice(folder, "settle.sp", label)
+    raw = folder / "settle.raw"
+    if not raw.is_file():
+        raise RuntimeError(f"{folder.name}: the settling run wrote no {raw.name}")
+    try:
+        return A.ic_lines(A.read_operating_point(raw.read_text()))
+    except ValueError as err:
+        raise RuntimeError(f"{folder.name}: {err}") from None
+
+
+def conversion(c, so, name, f_prev, f_now, trim, frames, ideal_vdda):
+    """One conversion run (frames = 1) or the history run (frames = 2); returns (folder, meas,
+    t_conv, t_end): the frame that converts runs from t_conv, its sampling instant is half a clock
+    later, and its figures are read up to t_end."""
+    folder = c.dir / name
+    folder.mkdir(exist_ok=True)
+    label = f"{name} ({frames} frame{'s' if frames > 1 else ''}, with its settling point)"
+    ic = settle(c, folder, f_prev, trim, ideal_vdda, label)
+    deck = A.conversion_deck(c, so, f_prev, f_now, trim, TAP, ic, frames=frames, ideal_vdda=ideal_vdda)
+    t_conv = A.T_FRAME1 if frames == 1 else A.T_FRAME2
+    t_end = (A.T_END1 if frames == 1 else A.T_END) - 0.06 * A.T_CLK
+    waves = " ".join("dvdda" if n == "dvdda" else f"v({n})" for n in WAVES + ["dvdda"])
+    control = CONTROL.format(t0=t_conv, ts=t_conv + A.T_CLK / 2, t1=t_end, vdd=c.vdd, waves=waves,
+                             xtrtol=A.XTRTOL)
+    deck = deck.replace("\n.end\n", "\n") + control + ".end\n"
+    (folder / "run.sp").write_text(deck)
+    text = run_ngspice(folder, "run.sp", label)
     meas = {}
     for line in text.splitlines():
         parts = line.split("=")
         if len(parts) >= 2 and parts[0].strip() in MEASURES:
             meas[parts[0].strip()] = float(parts[1].split()[0])
+            if len(parts) >= 3 and parts[1].split()[-1] == "at":
+                meas[parts[0].strip() + "_at"] = float(parts[2].split()[0])
     missing = [m for m in MEASURES if m not in meas]
     if missing:
-        raise RuntimeError(f"input {k}: measures missing {missing}; see {folder}/run.log")
-    return folder, meas
-
-
-MEASURES = ["p_vdda", "p_dac", "p_ls"] + [f"{a}_{n}" for a in ("min", "max") for n in ("tp", "tn", "sp", "sn")]
+        raise RuntimeError(f"{name}: measures missing {missing}; see {folder}/run.log")
+    return folder, meas, t_conv, t_end
 
 
 def read_waves(c, folder):
     data = np.loadtxt(folder / "waves.txt")
+    names = WAVES + ["dvdda"]
+    if data.ndim != 2 or data.shape[1] != 2 * len(names):
+        raise RuntimeError(f"{folder}/waves.txt has {data.shape[-1] // 2} signals, not {len(names)}")
     t = data[:, 0]
     cols = data[:, 1::2]
-    names = ["clk", "fire", "validh", "done"] + [f"cb{i}" for i in range(9, -1, -1)] + ["n3", "n2", "n1", "n0", "i2", "i1", "i0"]
-    if cols.shape[1] != len(names):
-        raise RuntimeError(f"{folder}/waves.txt has {cols.shape[1]} signals, not {len(names)}")
-    w = {n: cols[:, i] > c.vddd / 2 for i, n in enumerate(names)}
-    return t, w
+    w = {n: cols[:, i] > c.vddd / 2 for i, n in enumerate(names[:-1])}
+    return t, w, cols[:, -1]
 
 
 def bits(w, names, idx):
@@ -227,91 +354,198 @@ def capture_margins(fires, valids, clks):
     return margins, missed
 
 
-def analyse(c, folder, meas):
-    t, w = read_waves(c, folder)
-    idx = np.searchsorted(t, A.T_END - 0.08 * A.T_CLK)
+def droop_errors(t, dvdda, fires, valids, clks, codes, vdda):
+    """The reference VDDA in each race: from FIRE's rise to the decision (the shifted VALID's first
+    rise after it, or the capturing clock edge if VALID does not rise before that edge); dvdda is
+    v(VDDA) - nominal in V, sampled at t (not evenly: the simulator's own points), codes holds
+    each comparison's D. A change dV of VDDA moves the comparison by dV * |2D - 1023| / (2 VDDA)
+    LSB. The lines take the top nodes through the steering pair's diode nodes (tens of ns), so a
+    race sees its mean; its peak (FIRE's kick ringing against the bond wire for a few ns) gives a
+    bound. Returns (droops_mv: the largest fall below nominal, mean_errors_lsb: from the
+    time-weighted mean of dV over the race, peak_errors_lsb: from its largest excursion either
+    way), one of each for each comparison."""
+    t, dvdda = np.asarray(t, float), np.asarray(dvdda, float)
+    valids, clks = np.asarray(valids, float), np.asarray(clks, float)
+    if len(fires) != len(codes):
+        raise ValueError(f"{len(fires)} fires and {len(codes)} codes")
+    droops, means, peaks = [], [], []
+    for tf, d in zip(fires, codes):
+        tc = clks[clks > tf]
+        if not len(tc):
+            raise ValueError(f"no capturing clock edge after the fire at {tf:.4g} s")
+        tv = valids[(valids > tf) & (valids <= tc[0])]
+        t_end = tv[0] if len(tv) else tc[0]
+        sel = (t >= tf) & (t <= t_end)
+        if sel.sum() < 2:
+            raise ValueError(f"fewer than two samples of VDDA between {tf:.4g} and {t_end:.4g} s")
+        ts, dv = t[sel], dvdda[sel]
+        mean = np.sum(0.5 * (dv[1:] + dv[:-1]) * np.diff(ts)) / (ts[-1] - ts[0])
+        scale = abs(2 * d - 1023) / (2 * vdda)
+        droops.append(max(0.0, -dv.min()) * 1e3)
+        means.append(abs(mean) * scale)
+        peaks.append(np.abs(dv).max() * scale)
+    return droops, means, peaks
+
+
+def analyse(c, folder, meas, t_conv, t_end):
+    t, w, dvdda = read_waves(c, folder)
+    idx = np.searchsorted(t, t_end - 0.02 * A.T_CLK)
     code = bits(w, [f"cb{i}" for i in range(9, -1, -1)], idx)
     ncomp = bits(w, ["n3", "n2", "n1", "n0"], idx)
     ninv = bits(w, ["i2", "i1", "i0"], idx)
-    in2 = t >= A.T_FRAME2
-    dones = edges(t[in2], w["done"][in2])
-    fires = edges(t[in2], w["fire"][in2])
-    valids = edges(t[in2], w["validh"][in2])
-    clks = edges(t[in2], w["clk"][in2])
+    sel = (t >= t_conv) & (t <= t_end)
+    ts = t[sel]
+    ws = {n: x[sel] for n, x in w.items()}
+    dones = edges(ts, ws["done"])
+    fires = edges(ts, ws["fire"])
+    valids = edges(ts, ws["validh"])
+    clks = edges(ts, ws["clk"])
     margins, missed = capture_margins(fires, valids, clks)
-    power = {n: -meas[f"p_{n}"] * v * 1e6 for n, v in (("vdda", c.vdd), ("dac", c.vddd), ("ls", c.vddd))}
+    dnames = [f"d{i}" for i in range(9, -1, -1)]
+    d_at_fire = [bits(ws, dnames, np.searchsorted(ts, tf)) for tf in fires]
+    droops, dmeans, dpeaks = droop_errors(ts, dvdda[sel], fires, valids, clks, d_at_fire, c.vdd)
+    power = {n: meas[f"p_{n}"] * v * 1e6 for n, v in (("vdda", c.vdd), ("dac", -c.vddd), ("ls", -c.vddd))}
     lo = min(meas[f"min_{n}"] for n in ("tp", "tn", "sp", "sn"))
+    low_node = min(("tp", "tn", "sp", "sn"), key=lambda n: meas[f"min_{n}"])
+    t_low = meas.get(f"min_{low_node}_at")
+    where = ("" if t_low is None else f" at cycle {int((t_low - t_conv) // A.T_CLK)} + "
+             f"{1e9 * ((t_low - t_conv) % A.T_CLK):.1f} ns")
+    low_at = {"tp": "TOPP", "tn": "TOPN", "sp": "SPLITP", "sn": "SPLITN"}[low_node] + where
     hi = max(meas[f"max_{n}"] for n in ("tp", "tn", "sp", "sn"))
+    lo_track = min(meas[f"trk_{n}"] for n in ("tp", "tn", "sp", "sn"))
     return dict(code=code, ncomp=ncomp, ninv=ninv, done=len(dones), fires=len(fires), margins=margins,
-                missed=missed, power=power, lo=lo, hi=hi)
+                missed=missed, power=power, lo=lo, low_at=low_at, hi=hi, lo_track=lo_track, droop=max(droops, default=0.0),
+                droop_err=max(dmeans, default=0.0), droop_peak=max(dpeaks, default=0.0))
 
 
 def main():
     c = A.Corner()
-    cases = read_cases()
+    cases_file = os.environ.get("MIKASO_ADC_CASES")     # a recorded run's own inputs (tests/cases)
+    cases = read_cases(A.ROOT / cases_file if cases_file else None)
+    subset = parse_subset(os.environ.get("MIKASO_ADC_INPUTS"))
+    ideal_vdda = os.environ.get("MIKASO_ADC_SUPPLY", "real") == "ideal"
+    if os.environ.get("MIKASO_ADC_SUPPLY", "real") not in ("real", "ideal"):
+        fail("MIKASO_ADC_SUPPLY must be real or ideal")
+    history = {"1": True, "0": False}.get(os.environ.get("MIKASO_ADC_HISTORY", ""), c.name == HISTORY_CORNER)
+    workers = int(os.environ.get("MIKASO_ADC_WORKERS", "3"))
+    if workers < 1:
+        fail("MIKASO_ADC_WORKERS must be at least 1")
+    dev = len(subset) < 8 or ideal_vdda or "MIKASO_ADC_HISTORY" in os.environ or bool(cases_file)
+    pre = "dev_" if dev else ""
+    if dev:
+        print(f"development run: inputs {subset} of {cases_file or CASES.name}, VDDA {'ideal' if ideal_vdda else 'real'}, history "
+              f"{'on' if history else 'off'}; figures carry the prefix dev_ and no row takes them")
+
+    def fig(name, value):
+        print(f"{pre}{name} = {value}", flush=True)
+
     spiceinit(c)
     so = build_cosim(c)
 
-    # 1. trim, and the trim range and step
+    # 1. the trim (serial: every conversion needs its code)
+    t0 = time.process_time()
     comparator = Comparator(c)
     steps = []
     try:
-        code = T.search(comparator.answer, report=lambda *s: steps.append(s))
+        code = T.search(comparator.answer, votes=1, report=lambda *s: steps.append(s))
     except T.TrimError as err:
         fail(f"trim: {err}")
+    CPU[f"trim search ({comparator.runs} comparisons)"] = time.process_time() - t0
     for step, tried, pm in steps:
         print(f"trim step {step}: TRIM = {tried}, PM = {pm}")
-    rng, step, gain = trim_range(comparator)
-    print(f"trim_code = {code}")
-    print("trim range and step: a linear estimate, the skew at TRIM 0 and 31 over the line gain at TRIM 16")
-    print(f"line_gain_ns_per_mv = {gain:.4f}")
-    print(f"trim_range_mv = {rng:.3f}")
-    print(f"trim_step_mv = {step:.4f}")
+    fig("trim_code", code)
 
-    # 2. the eight conversions, in parallel
-    jobs = {}
-    with concurrent.futures.ThreadPoolExecutor(max_workers=8) as pool:
-        for k, f in enumerate(cases):
-            jobs[k] = pool.submit(conversion, c, so, k, cases[k - 1], f, code)
-        results = {}
-        for k, job in jobs.items():
+    # 2. the conversions, the history case, and beside them k and the trim range
+    jobs, results, problems = {}, {}, []
+    with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
+        if history:
+            kp, kn = HISTORY_PAIR
+            jobs["history"] = pool.submit(conversion, c, so, "history", cases[kp], cases[kn], code, 2, ideal_vdda)
+        for k in subset:
+            jobs[k] = pool.submit(conversion, c, so, f"input_{k}", cases[k], cases[k], code, 1, ideal_vdda)
+        jobs["range"] = pool.submit(range_and_k, comparator, code)
+        for key, job in jobs.items():
             try:
-                results[k] = job.result()
-            except RuntimeError as err:
-                fail(str(err))
-    errors, powers, margins, lows, highs, missed, invalid = [], [], [], [], [], 0, 0
-    for k, f in enumerate(cases):
-        r = analyse(c, *results[k])
-        ideal = A.ideal_code(f)
+                results[key] = job.result()
+            except (RuntimeError, NgspiceError, ValueError) as err:
+                problems.append(f"{key}: {err}")
+
+    # 3. the figures; a run that failed leaves its figures and the ones built on them unprinted
+    if "range" in results:
+        k_top, rng = results.pop("range")
+        print(f"k_top: the step of TOPN - TOPP at FIRE's rise for a +{K_STEP_MV:g} mV input step at D = 512, TRIM {code}")
+        fig("k_top", f"{k_top:.4f}")
+        if isinstance(rng, Exception):
+            problems.append(f"trim range: {rng}")
+        else:
+            print("trim range and step: a linear estimate, the skew at TRIM 0 and 31 over the line gain at TRIM 16")
+            fig("line_gain_ns_per_mv", f"{rng[2]:.4f}")
+            fig("trim_range_mv", f"{rng[0]:.3f}")
+            fig("trim_step_mv", f"{rng[1]:.4f}")
+
+    analysed = {}
+    rows = [(k, cases[k]) for k in subset] + ([("history", cases[HISTORY_PAIR[1]])] if history else [])
+    for key, f in rows:
+        if key not in results:
+            continue
+        try:
+            r = analyse(c, *results[key])
+        except (RuntimeError, ValueError) as err:
+            problems.append(f"{key}: {err}")
+            continue
         if r["done"] != 1:
-            fail(f"input {k}: {r['done']} DONE pulses in the second frame, not one")
-        err = r["code"] - ideal
-        invalid += r["ninv"]
-        errors.append(abs(err))
-        powers.append(sum(r["power"].values()))
-        margins += r["margins"]
-        missed += r["missed"]
-        lows.append(r["lo"])
-        highs.append(r["hi"])
-        print(f"input {k}: {f:+.4f} of 2*VDDA  code {r['code']}  ideal {ideal}  error {err:+d} LSB  "
-              f"comparisons {r['ncomp']}  invalid {r['ninv']}  power {powers[-1]:.3f} uW")
-        print(f"code_{k} = {r['code']}")
-        print(f"ideal_{k} = {ideal}")
-        print(f"comparisons_{k} = {r['ncomp']}")
-        print(f"invalid_{k} = {r['ninv']}")
-        for n, p in r["power"].items():
-            print(f"power_{n}_{k}_uw = {p:.4f}")
-    print(f"max_error_lsb = {max(errors)}")
-    print(f"invalid_total = {invalid}")
-    print(f"power_uw = {np.mean(powers):.4f}")
-    print(f"power_max_uw = {max(powers):.4f}")
-    print(f"comparisons_mean = {np.mean([analyse(c, *results[k])['ncomp'] for k in results]):.3f}")
-    print(f"dac_node_min_v = {min(lows):.4f}")
-    print(f"dac_node_max_v = {max(highs):.4f}")
-    if not margins:
-        fail("no capture with VALID in any second frame")
-    print(f"capture_margin_ns = {min(margins):.1f}")
-    print(f"captures_without_valid = {missed}")
+            problems.append(f"{key}: {r['done']} DONE pulses in the frame that converts, not one")
+            continue
+        r["ideal"] = A.ideal_code(f)
+        r["error"] = r["code"] - r["ideal"]
+        r["total_power"] = sum(r["power"].values())
+        analysed[key] = r
+        label = "history" if key == "history" else f"input {key}"
+        print(f"{label}: {f:+.4f} of 2*VDDA  code {r['code']}  ideal {r['ideal']}  error {r['error']:+d} LSB  "
+              f"comparisons {r['ncomp']}  invalid {r['ninv']}  power {r['total_power']:.3f} uW  "
+              f"VDDA droop {r['droop'] * 1e3:.1f} uV ({r['droop_err']:.4f} LSB, bound {r['droop_peak']:.3f})  "
+              f"lowest node {r['lo']:.4f} V, {r['low_at']}; while tracking {r['lo_track']:.4f} V")
+        if key == "history":
+            continue
+        fig(f"code_{key}", r["code"])
+        fig(f"ideal_{key}", r["ideal"])
+        fig(f"comparisons_{key}", r["ncomp"])
+        fig(f"invalid_{key}", r["ninv"])
+        for n, pw in r["power"].items():
+            fig(f"power_{n}_{key}_uw", f"{pw:.4f}")
+    if "history" in analysed:
+        kp, kn = HISTORY_PAIR
+        print(f"history: input {kn} after input {kp} (two frames), judged on its second frame")
+        fig("history_code", analysed["history"]["code"])
+        if kn in analysed:
+            fig("history_shift_lsb", analysed["history"]["code"] - analysed[kn]["code"])
+
+    runs = [r for k, r in analysed.items()]
+    convs = [analysed[k] for k in subset if k in analysed]
+    if len(runs) == len(rows):        # the judged figures need every run
+        margins = [m for r in runs for m in r["margins"]]
+        fig("max_error_lsb", max(abs(r["error"]) for r in runs))
+        fig("invalid_total", sum(r["ninv"] for r in runs))
+        fig("power_uw", f"{np.mean([r['total_power'] for r in convs]):.4f}")
+        fig("power_max_uw", f"{max(r['total_power'] for r in convs):.4f}")
+        fig("comparisons_mean", f"{np.mean([r['ncomp'] for r in convs]):.3f}")
+        fig("dac_node_min_v", f"{min(r['lo'] for r in runs):.4f}")
+        fig("dac_node_max_v", f"{max(r['hi'] for r in runs):.4f}")
+        fig("dac_node_min_tracking_v", f"{min(r['lo_track'] for r in runs):.4f}")
+        if margins:
+            fig("capture_margin_ns", f"{min(margins):.1f}")
+        else:
+            problems.append("no capture with VALID in any frame that converts")
+        fig("captures_without_valid", sum(r["missed"] for r in runs))
+        fig("vdda_droop_mv", f"{max(r['droop'] for r in runs):.5f}")
+        fig("vdda_droop_error_lsb", f"{max(r['droop_err'] for r in runs):.5f}")
+        fig("vdda_droop_bound_lsb", f"{max(r['droop_peak'] for r in runs):.4f}")
+    for name, sec in CPU.items():
+        its = f", {ITER[name]} Newton iterations" if name in ITER else ""
+        print(f"profile: {name}: {sec / 60:.2f} CPU-minutes{its}")
+    print(f"profile: total {sum(CPU.values()) / 60:.2f} CPU-minutes")
+    if problems:
+        fail("; ".join(problems))
 
 
 if __name__ == "__main__":

@@ -2,41 +2,39 @@
 
 Everything here is bench: sources with real edges and impedances, the kit's sg13g2 stdcells as the
 logic's drivers and loads, and the XSPICE bridges that meet only those stdcells.
-"""
-import os
-from pathlib import Path
 
-ROOT = Path(__file__).resolve().parent.parent
-STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-PARENTS = ["dac_half", "vcdl", "mikaso_core", "mikaso_analog"]   # cells above the leaf cells signoff supplies
+A conversion starts from a settled state instead of a settling frame (design review R8): the
+analog alone, with the logic's outputs held at the tracking state (SAMP = SAMPT = 1, FIRE = 0,
+D = 512) and the input at its DC level, is solved for its operating point (settle_deck), and that
+operating point, every node, is the .ic of the co-simulated run (tran ... uic). The logic is reset
+from 1 ns on, so the analog leaves tracking at once for the hold state of a frame's spare cycle
+(D = 512), and the frame that converts starts at the first clock edge (T_FRAME1). The history case
+(the previous input, then this one: two frames) starts the same way from the previous input.
+"""
+from corner import ROOT, STDCELLS, Corner  # noqa: F401  (Corner: the benches take it from here)
+PARENTS = ["dac_half", "mikaso_analog"]   # cells above the leaf cells that signoff supplies
 
 T_CLK = 1 / 1.2e6           # 833.3 ns
 FRAME = 12 * T_CLK
 T_RST = 300e-9              # reset released; the first rising edge (T_CLK/2) starts frame 1
 T_FRAME1 = T_CLK / 2
 T_FRAME2 = T_FRAME1 + FRAME
-T_END = T_FRAME2 + FRAME
-T_SWITCH = T_FRAME2 - 0.4 * T_CLK   # the input steps to "this" input in cycle 11 of frame 1
-
-
-class Corner:
-    """The corner as signoff gives it in the environment of a command bench."""
-
-    def __init__(self, env=os.environ):
-        try:
-            self.name = env["SIGNOFF_CORNER"]
-            self.vdd = float(env["SIGNOFF_VDD"])
-            self.vddd = float(env["SIGNOFF_VDDD"])
-            self.temp = float(env["SIGNOFF_TEMP"])
-            self.header = Path(env["SIGNOFF_HEADER"])
-            self.netlist = Path(env["SIGNOFF_NETLIST"])
-            self.dir = Path(env["SIGNOFF_DIR"])
-        except KeyError as missing:
-            raise SystemExit(f"not run by signoff: {missing} is not set")
-        self.seed = env.get("SIGNOFF_SEED", "")
-        for path in (self.header, self.netlist, STDCELLS):
-            if not path.is_file():
-                raise SystemExit(f"missing file {path}")
+T_END = T_FRAME2 + FRAME    # end of a two-frame (history) run
+T_END1 = T_FRAME2           # end of a one-frame run: the frame that converts is frame 1
+T_SWITCH = T_FRAME2 - 0.4 * T_CLK   # history run: the input steps to "this" input in cycle 11 of frame 1
+OPTIONS = ".options method=gear reltol=1e-4"
+# Time-step control of the co-simulated runs (design review R8, each checked against the codes):
+# TMAX: without it ngspice caps every step at tstep (1 ns), and about a third of a frame's steps
+# sat at that cap through the idle parts of each cycle; the races and edges are set by the
+# truncation-error control and the logic's events, not by the cap.
+# KLU (tried, not kept): it halved the factor and solve time, a few per cent of a run (the devices'
+# load is the rest), and on one extraction of the core the comparison deck's operating point failed
+# with it ('timestep too small' at the first point) where Sparse 1.3 solved it.
+# XTRTOL: with any XSPICE device in the circuit ngspice lowers trtol from 7 to 1 for the whole
+# circuit (its "Reducing trtol to 1 for xspice 'A' devices"); 'set xtrtol=7' keeps the default
+# that the trim's comparisons (no XSPICE device) use.
+TMAX = 10e-9
+XTRTOL = 7
 
 
 def includes(c):
@@ -51,9 +49,34 @@ def ideal_code(frac):
     return min(1023, max(0, math.floor(512 + 1024 * frac)))
 
 
-def supplies(c):
-    return f"""VDDA vdda 0 {c.vdd}
-VDDDAC vdddac 0 {c.vddd}
+# VDDA is the DAC's reference (design review R7), so it comes through a wearable's supply path
+# rather than from an ideal source at the pin: a low-quiescent-current LDO regulator (closed-loop
+# output resistance about 1 Ohm inside its loop bandwidth of some 100 kHz) with its 1 uF X5R output
+# capacitor (10 mOhm ESR, 0.5 nH ESL), then the board trace, package lead and bond wire (3 nH and
+# 0.3 Ohm: about 2 mm of 25 um gold wire plus the lead) to the pad, whose ESD clamp and pad metal
+# load it with about 1 pF, and the on-chip route from the pad to the macro's pin (1 Ohm: some
+# 500 um of the top metals and the macro's own VDDA ring). VMA is an ammeter (0 V) at the pin:
+# the macro's own current.
+SUPPLY_NETWORK = """VREG vreg_s 0 {vdd}
+RREG vreg_s vreg 1
+CREG vreg creg_r 1u
+RREGE creg_r creg_l 10m
+LREGE creg_l 0 0.5n
+LBOND vreg vbond 3n
+RBOND vbond vpad 0.3
+CPAD vpad 0 1p
+RROUTE vpad vpin 1
+VMA vpin vdda 0
+"""
+
+
+def supplies(c, ideal_vdda=False):
+    """The four supplies and the IBIAS source. VDDA through SUPPLY_NETWORK (the real path);
+    ideal_vdda=True puts an ideal source at the pin instead, through 1 mOhm (a development
+    comparison only)."""
+    vdda = (f"VREG vreg_s 0 {c.vdd}\nRREG vreg_s vpin 1m\nVMA vpin vdda 0\n" if ideal_vdda
+            else SUPPLY_NETWORK.format(vdd=c.vdd))
+    return f"""{vdda}VDDDAC vdddac 0 {c.vddd}
 VDDLS vddls 0 {c.vddd}
 VDDD vddd 0 {c.vddd}
 * IBIAS: 100 nA from the bench's current source, with 100 MOhm output resistance and 1 pF output
@@ -91,35 +114,130 @@ def dut():
             "XLI2 panx panh vddd 0 sg13g2_inv_1\nXLI3 valx validh vddd 0 sg13g2_inv_1\n")
 
 
-def inputs(c, f_prev, f_now, t_switch):
-    """VINP, VINN around VDDA/2 from ideal sources through 1 kOhm; a step at t_switch."""
+def inputs(c, f_prev, f_now, t_switch=None):
+    """VINP, VINN around VDDA/2 from ideal sources through 1 kOhm; a step at t_switch, or DC."""
     def pair(f):
         return c.vdd / 2 + f * c.vdd, c.vdd / 2 - f * c.vdd
     (p0, n0), (p1, n1) = pair(f_prev), pair(f_now)
+    if t_switch is None:
+        return f"VIP vinp_s 0 {p1}\nRIP vinp_s vinp 1k\nVIN vinn_s 0 {n1}\nRIN vinn_s vinn 1k\n"
     t1 = t_switch + 10e-9
     return (f"VIP vinp_s 0 PWL(0 {p0} {t_switch} {p0} {t1} {p1})\nRIP vinp_s vinp 1k\n"
             f"VIN vinn_s 0 PWL(0 {n0} {t_switch} {n0} {t1} {n1})\nRIN vinn_s vinn 1k\n")
 
 
-def conversion_deck(c, so_path, f_prev, f_now, trim, tap):
-    """Two frames of the whole converter with the logic co-simulated through d_cosim."""
+def clock_and_reset(c):
+    """The 1.2 MHz bench clock with 2 ns edges and the reset pulse (high, low from 10 ps to T_RST,
+    high), each through an sg13g2 buffer on VDDD. Verilator starts every register at 0, so the
+    reset needs its falling edge; it comes at once, so that the logic's outputs before it (all 0:
+    D = 0 with SAMP low, which would take a top node 0.3 V below VSS at a full-scale input) last
+    only some 0.2 ns, too short for the DAC's rail decode to act."""
+    vd = c.vddd
+    return f"""VCLK clk_s 0 PULSE(0 {vd} {T_CLK / 2 - 1e-9} 2n 2n {T_CLK / 2 - 2e-9} {T_CLK})
+XBC clk clk_s vddd 0 sg13g2_buf_2
+VRST rst_s 0 PWL(0 {vd} 10p {vd} 20p 0 {T_RST} 0 {T_RST + 2e-9} {vd})
+XBR rst rst_s vddd 0 sg13g2_buf_2
+"""
+
+
+def logic_buffers():
+    """The logic's outputs drive the analog through sg13g2 buffers on VDDD."""
+    return ("XBS samp samp_l vddd 0 sg13g2_buf_2\nXBT sampt sampt_l vddd 0 sg13g2_buf_2\n"
+            "XBF fire fire_l vddd 0 sg13g2_buf_2\n"
+            + "\n".join(f"XBD{i} d{i} dl{i} vddd 0 sg13g2_buf_2" for i in range(10)) + "\n")
+
+
+def settle_deck(c, f, trim, tap, ideal_vdda=False):
+    """The analog alone at the tracking state, input f: its operating point, written to settle.raw
+    (ASCII) for the .ic of a co-simulated run. The logic's outputs are DC sources at the tracking
+    state (SAMP = SAMPT = 1, FIRE = 0, D = 512) on the same buffers; clock and reset sources as in
+    the run, at their values at time 0. noopiter: the latches and the shifters' cross-coupled pairs
+    stall the plain Newton solve (as in mc_pd)."""
+    vd = c.vddd
+    d = "\n".join(f"VD{i} dl{i} 0 {vd if i == 9 else 0}" for i in range(10))
+    return f"""* Mikaso adc bench: settled tracking state, input {f} of 2*VDDA, TRIM {trim}, TAP {tap}, corner {c.name}
+{includes(c)}
+{OPTIONS} noopiter
+{supplies(c, ideal_vdda)}
+{inputs(c, f, f)}
+{static_pins(c, trim, tap)}
+{clock_and_reset(c)}
+VS samp_l 0 {vd}
+VT sampt_l 0 {vd}
+VF fire_l 0 0
+{d}
+{logic_buffers()}
+{dut()}
+.control
+set num_threads=1
+op
+set filetype=ascii
+write settle.raw
+.endc
+.end
+"""
+
+
+def read_operating_point(text):
+    """Node voltages of an ASCII raw file of one operating point, as {node: volts}.
+    Branch currents are left out; a file that is not one real point fails."""
+    lines = text.splitlines()
+    try:
+        nvar = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
+        npts = int(next(l for l in lines if l.startswith("No. Points:")).split(":")[1])
+        iv = lines.index("Variables:")
+        ival = lines.index("Values:")
+    except (StopIteration, ValueError) as err:
+        raise ValueError(f"not an ASCII raw file of an operating point ({err})") from None
+    if npts != 1:
+        raise ValueError(f"{npts} points, not one operating point")
+    names = []
+    for line in lines[iv + 1:iv + 1 + nvar]:
+        parts = line.split()
+        if len(parts) != 3:
+            raise ValueError(f"unparsed variable line {line!r}")
+        names.append((parts[1], parts[2]))
+    values = [float(x.split()[-1]) for x in lines[ival + 1:ival + 1 + nvar]]
+    if len(values) != nvar:
+        raise ValueError(f"{len(values)} values for {nvar} variables")
+    out = {}
+    for (name, kind), value in zip(names, values):
+        if kind == "voltage" and name.startswith("v(") and name.endswith(")"):
+            out[name[2:-1]] = value
+    if not out:
+        raise ValueError("no node voltage in the file")
+    return out
+
+
+def ic_lines(op):
+    """.ic lines that set every node of an operating point, eight a line."""
+    items = [f"v({n})={v:.9g}" for n, v in sorted(op.items())]
+    return "\n".join(".ic " + " ".join(items[i:i + 8]) for i in range(0, len(items), 8))
+
+
+def conversion_deck(c, so_path, f_prev, f_now, trim, tap, ic, frames=1, ideal_vdda=False, tmax=TMAX):
+    """The whole converter with the logic co-simulated through d_cosim, from the settled state ic
+    (ic_lines of settle_deck at f_prev): one frame of input f_now (f_prev = f_now), or two frames,
+    f_prev then f_now (the history case)."""
     vd = c.vddd
     d_out = " ".join(f"dd{i}" for i in range(9, -1, -1))
     d_ana = " ".join(f"dl{i}" for i in range(9, -1, -1))
     c_out = " ".join(f"dc{i}" for i in range(9, -1, -1))
     c_ana = " ".join(f"cb{i}" for i in range(9, -1, -1))
-    bufs = "\n".join(f"XBD{i} d{i} dl{i} vddd 0 sg13g2_buf_2" for i in range(10))
-    return f"""* Mikaso adc bench: input {f_prev} then {f_now} of 2*VDDA, TRIM {trim}, TAP {tap}, corner {c.name}
+    if frames == 1:
+        vin, t_stop = inputs(c, f_now, f_now), T_END1 - 0.05 * T_CLK
+    elif frames == 2:
+        vin, t_stop = inputs(c, f_prev, f_now, T_SWITCH), T_END - 0.05 * T_CLK
+    else:
+        raise ValueError(f"a conversion run has one or two frames, not {frames}")
+    step = f"1n {t_stop}" + (f" 0 {tmax}" if tmax else "")
+    return f"""* Mikaso adc bench: {frames} frame(s), input {f_prev} then {f_now} of 2*VDDA, TRIM {trim}, TAP {tap}, corner {c.name}
 {includes(c)}
-.options method=gear reltol=1e-4
-{supplies(c)}
-{inputs(c, f_prev, f_now, T_SWITCH)}
+{OPTIONS}
+{supplies(c, ideal_vdda)}
+{vin}
 {static_pins(c, trim, tap)}
-* 1.2 MHz bench clock with 2 ns edges and a reset pulse, each through an sg13g2 buffer on VDDD
-VCLK clk_s 0 PULSE(0 {vd} {T_CLK / 2 - 1e-9} 2n 2n {T_CLK / 2 - 2e-9} {T_CLK})
-XBC clk clk_s vddd 0 sg13g2_buf_2
-VRST rst_s 0 PWL(0 {vd} 50n {vd} 52n 0 {T_RST} 0 {T_RST + 2e-9} {vd})
-XBR rst rst_s vddd 0 sg13g2_buf_2
+{clock_and_reset(c)}
 * bridges: set edges, thresholds at 30 % and 70 % of VDDD
 .model a2d adc_bridge(in_low={0.3 * vd} in_high={0.7 * vd} rise_delay=50p fall_delay=50p)
 .model d2a dac_bridge(out_low=0 out_high={vd} out_undef={vd / 2} t_rise=100p t_fall=100p)
@@ -127,17 +245,16 @@ XBR rst rst_s vddd 0 sg13g2_buf_2
 ABI [clk rst pmx papx panx valx tap1 tap0] [dclk drst npm npap npan nval dt1 dt0] a2d
 ADUT [dclk drst ~npm ~npap ~npan ~nval dt1 dt0] [dsamp dsampt dfire {d_out} ddone {c_out} dn3 dn2 dn1 dn0 di2 di1 di0] sar
 ABO [dsamp dsampt dfire {d_out}] [samp_l sampt_l fire_l {d_ana}] d2a
-* the logic's outputs drive the analog through sg13g2 buffers on VDDD
-XBS samp samp_l vddd 0 sg13g2_buf_2
-XBT sampt sampt_l vddd 0 sg13g2_buf_2
-XBF fire fire_l vddd 0 sg13g2_buf_2
-{bufs}
+{logic_buffers()}
 * probes of the logic's results (read by the bench only)
 ABP [ddone {c_out} dn3 dn2 dn1 dn0 di2 di1 di0] [done {c_ana} n3 n2 n1 n0 i2 i1 i0] d2a
 {dut()}
-.save v(clk) v(fire) v(validh) v(pmh) v(paph) v(panh) v(done) v({') v('.join(c_ana.split())}) v(n3) v(n2) v(n1) v(n0) v(i2) v(i1) v(i0)
-.save v(xa.topp) v(xa.topn) v(xa.splitp) v(xa.splitn) i(vdda) i(vdddac) i(vddls) v(vinp) v(vinn)
-.tran 1n {T_END - 0.05 * T_CLK} uic
+* the settled state (the analog's operating point at the tracking state)
+{ic}
+.save v(clk) v(fire) v(validh) v(done) v({') v('.join(c_ana.split())}) v(n3) v(n2) v(n1) v(n0) v(i2) v(i1) v(i0)
+.save v(xa.topp) v(xa.topn) v(xa.splitp) v(xa.splitn) v(vdda) i(vma) i(vdddac) i(vddls)
+.save {" ".join(f"v(d{i})" for i in range(9, -1, -1))}
+.tran {step} uic
 .end
 """
 
@@ -153,7 +270,7 @@ def compare_deck(c, trim, tap, f_in=0.0):
     e = 2e-9
     return f"""* Mikaso one comparison at D = 512, corner {c.name}
 {includes(c)}
-.options method=gear reltol=1e-4
+{OPTIONS}
 {supplies(c)}
 .param vin_off=0
 VIP vinp_s 0 {{{c.vdd / 2 + f_in * c.vdd} + vin_off/2}}
@@ -169,7 +286,7 @@ XBT sampt sampt_l vddd 0 sg13g2_buf_2
 XBF fire fire_l vddd 0 sg13g2_buf_2
 {d}
 {dut()}
-.save v(pmh) v(paph) v(panh) v(validh) v(fire) v(xa.xc.outp) v(xa.xc.outn)
+.save v(pmh) v(paph) v(panh) v(validh) v(fire) v(xa.xc.outp) v(xa.xc.outn) v(xa.topp) v(xa.topn)
 """
 
 

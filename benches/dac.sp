@@ -1,9 +1,13 @@
 * signoff supplies models and cells
-* dac bench: the two dac_half, eqsw, a VCMR stand-in for the bias block and 10 fF stand-ins
-* for the delay-line inputs; prints settling, node range, transfer (k, sign, zero crossing),
-* droop over 10 cycles and the energy of one conversion
-* needs the corner header (vdd, vddd), the cells dac_sw, dac_swl, dac_half, eqsw and the kit's
-* sg13g2 stdcell netlist (sg13g2_buf_1, _buf_2, _buf_4, _inv_1 drive the logic inputs)
+* dac bench: the two dac_half and eqsw with their real neighbours: the bias block (cells/bias.sp)
+* gives VCMR and VBN from a 100 nA bench current, and the top nodes drive the line pair's inputs
+* CTLP/CTLN of mikaso_core (from the netlist signoff gives: schematic, or extracted once drawn)
+* through mikaso_analog's 5 fF wire estimates, with FIRE held low (lines idle, the steering pair
+* biased: its gates are the top nodes' load). Prints settling, node range, transfer (k, sign,
+* zero crossing), droop over 10 cycles of a held code and the energy of one conversion.
+* (Design review R5: the first bench held VCMR at VDDA/2 and loaded the tops with 10 fF stand-ins.)
+* needs the corner header (vdd, vddd), the cells dac_sw, dac_swl, eqsw, bias, mikaso_core and the
+* kit's sg13g2 stdcell netlist (sg13g2_buf_1, _buf_2, _buf_4, _inv_1 drive the logic inputs)
 * timing: 1.2 MHz clock; a frame is cycle 0 (sample) + cycles 1..10 (codes) + cycle 11 (spare)
 * the parent cell above the listed leaf cells, found on the project's source path
 .include cells/dac_half.sp
@@ -12,19 +16,24 @@
 .param vin=0.18
 .param c1=512 c2=768 c3=640 c4=704 c5=672 c6=688 c7=696 c8=700 c9=698 c10=697 c11=696
 .func bit(c,k) {floor(c/pow(2,k)) - 2*floor(c/pow(2,k+1))}
-* supplies: DAC reference, DAC drivers, and the bench's logic buffers each on their own source
+* supplies: DAC reference, DAC drivers, the bench's logic buffers, and the bias block and line
+* pair (VDDA as well, on their own source so that the DAC's energy is its own)
 VA vdda 0 {vdd}
 VD vdddac 0 {vddd}
 VL vddl 0 {vddd}
+VC vddc 0 {vdd}
 * input: ideal source through 1 kOhm
 VIP vinp_s 0 {vdd/2 + vin*vdd}
 VIN vinn_s 0 {vdd/2 - vin*vdd}
 RIP vinp_s vinp 1k
 RIN vinn_s vinn 1k
-* VCMR stand-in for the bias block: VDDA/2 through 10 kOhm with 2 pF decoupling
-VCM vcm_s 0 {vdd/2}
-RCM vcm_s vcmr 10k
-CCM vcmr 0 2p
+* the bias block (VCMR for the top resets; its diode's node, the IBIAS pin, is VBN for the line
+* pair) from a 100 nA bench current
+* source with 100 MOhm output resistance and 1 pF of output and pin capacitance, as in the adc bench
+IB vddc vbn 100n
+RB vddc vbn 100meg
+CB vbn 0 1p
+XB vbn vcmr vddc 0 bias
 * SAMP, SAMPT from sg13g2 buffers; SAMPT falls mid-cycle 0, SAMP at its end, both rise at frame start
 VSP samp_s 0 pwl(0 {vddd} {tc-0.5n} {vddd} {tc+0.5n} 0 {12*tc-1n} 0 {12*tc} {vddd}) r=0
 VST sampt_s 0 pwl(0 {vddd} {tc/2-0.5n} {vddd} {tc/2+0.5n} 0 {12*tc-1n} 0 {12*tc} {vddd}) r=0
@@ -66,15 +75,29 @@ XBN0 dn0 c0 vddl 0 sg13g2_inv_1
 XHP topp splitp vinp dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 samp sampt vcmr vdda vdddac 0 dac_half
 XHN topn splitn vinn dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 samp sampt vcmr vdda vdddac 0 dac_half
 XEQ topp topn sampt vdddac 0 eqsw
-* delay-line input stand-in (the line is another block): 10 fF on each top node; the route
-* to it is in dac_half's wire estimate Cw_top
-CLP topp 0 10f
-CLN topn 0 10f
+* the top nodes' load: the line pair's control inputs (TOPN drives CTLP, TOPP drives CTLN: design
+* review F1), idle (FIRE low through an sg13g2 buffer), TRIM 16 and TAP 10 through 1 kOhm, the
+* detectors' outputs unloaded (static while FIRE is low); Cw_* are mikaso_analog's wire estimates
+VF fire_s 0 0
+XBF fire fire_s vddl 0 sg13g2_buf_2
+VT4 trim4_s 0 {vddd}
+RT4 trim4_s trim4 1k
+VT0 trim_lo 0 0
+RT0 trim_lo trim0 1k
+RT1 trim_lo trim1 1k
+RT2 trim_lo trim2 1k
+RT3 trim_lo trim3 1k
+VP1 tap1_s 0 {vddd}
+RP1 tap1_s tap1 1k
+RP0 trim_lo tap0 1k
+XC fire topn topp tap1 tap0 trim4 trim3 trim2 trim1 trim0 vbn pm pap pan valid vddc vddl 0 mikaso_core
+Cw_ctl_p topp 0 5f
+Cw_ctl_n topn 0 5f
 .options method=gear reltol=1e-4 rshunt=1e14
 * rshunt (0.01 pA a node at 1 V) lets ngspice through the ss first step ("timestep too small")
 .control
 set num_threads=1
-save v(topp) v(topn) v(splitp) v(splitn) v(vdda) v(vdddac) v(vcm_s) i(va) i(vd) i(vcm)
+save v(topp) v(topn) v(splitp) v(splitn) v(vdda) v(vdddac) v(vddc) v(vcmr) i(va) i(vd) i(vc)
 let tc = 833.333e-9
 * runs: input (fraction of 2*VDDA), frames, role, codes of cycles 1..11
 * roles: 1 mid-scale steps (k, zero crossing, MSB and all-bit toggles), 2 a binary search
@@ -227,7 +250,9 @@ foreach rn run1 run2 run3 run4 run5 run6 run7
       let n = n + 1
     end
   end
-* droop over 10 cycles of a held code, from 417 ns after the step
+* droop over 10 cycles of a held code, from 417 ns after the step, in LSB of top-node voltage
+* (divide by k for the input-referred error); role 4 holds D = 512 at a +0.47 input, the largest
+* imbalance of the steering pair, whose conducting gate leaks most (design review R5)
   if const.role = 4
     let ta = tc + 417e-9
     let tb = ta + 10*tc
@@ -247,7 +272,7 @@ foreach rn run1 run2 run3 run4 run5 run6 run7
   if const.role = 5
     let pa = -v(vdda)*i(va)
     let pd = -v(vdddac)*i(vd)
-    let pc = -v(vcm_s)*i(vcm)
+    let pc = -v(vddc)*i(vc)
     let ta = 0
     let tb = 12*tc - 2e-9
     meas tran ea integ pa from=$&ta to=$&tb
@@ -293,7 +318,7 @@ let ec_pj = ec*1e12
 let p_uw = (ea + ed)/(12*tc)*1e6
 echo "energy_vdda_pj = $&ea_pj"
 echo "energy_vddd_drivers_pj = $&ed_pj"
-echo "energy_vcmr_standin_pj = $&ec_pj"
+echo "energy_bias_and_lines_pj = $&ec_pj"
 echo "power_dac_uw = $&p_uw"
 .endc
 .end

@@ -1,28 +1,37 @@
-"""mc_pd bench (a signoff command bench): one mismatch sample of the delay lines, the three
-detectors and the up-shifters, with the production trim.
+"""mc_pd bench (a signoff command bench): one mismatch sample of the drawn core (delay lines,
+detectors, trim), its bias and the up-shifters, with the production trim.
 
 Signoff runs it once per sample at ss_0v75_0c, with SIGNOFF_HEADER (the kit's corner libraries
-with mismatch and the sample's seed) and SIGNOFF_NETLIST (the leaf cells); the bench includes the
-parent cells vcdl and mikaso_core and the kit's stdcells itself. Every search of the sample runs
-in one ngspice session (alterparam and reset, no relaunch: design-review F9).
+with mismatch and the sample's seed) and SIGNOFF_NETLIST (the leaf cells: mikaso_core extracted
+once it is drawn, bias and ls_up). Every search of the sample runs in one ngspice session
+(alterparam and reset, no relaunch: design-review F9).
 
 DUT: mikaso_core, bias fed by 100 nA with 100 MOhm output resistance from VDDA, and four ls_up
 (PM, PAP, PAN, VALID) each loaded by an sg13g2_inv_1 on VDDD. One comparison: the control nodes
-settle, FIRE rises through an sg13g2_buf_2, the shifted outputs are read 417 ns later (the
-capture of the logic), FIRE falls. A comparison whose VALID is low at the capture, or whose read
-output sits between 30 % and 70 % of VDDD, is undecided, and a search that meets one fails.
-The deck sets `noopiter`: the detectors' latches and the shifters' cross-coupled pairs make
-the plain operating-point solve fail, and its fallback took about 5 s a comparison.
+start settled (operating point), FIRE rises through an sg13g2_buf_2, the shifted outputs are read
+417 ns later (the capture of the logic), FIRE falls. A comparison whose VALID is low at the
+capture, or whose read output sits between 30 % and 70 % of VDDD, is undecided, and a search that
+meets one fails. The deck sets `noopiter`: the detectors' latches and the shifters' cross-coupled
+pairs make the plain operating-point solve fail, and its fallback took about 5 s a comparison.
 
-Figures, all in mV of vdiff = CTLP - CTLN at the line pair's input, each the middle of a final
-bracket no wider than 0.1 mV (binary search; the bracket's ends are simulated first):
-  offset_untrimmed_mv  vdiff at which PM flips at TRIM = 16
-  trim_code            mikaso.trim.search at vdiff = 0 (its steps are printed, not as figures)
-  offset_trimmed_mv    vdiff at which PM flips at trim_code
-  aux_pos_flip_mv      vdiff at which PAP flips (0 -> 1 as vdiff rises), at trim_code
-  aux_neg_flip_mv      vdiff at which PAN flips (0 -> 1 as vdiff rises), at trim_code
-  offset_trim0_mv, offset_trim31_mv, trim_step_mv = (offset at 31 - offset at 0) / 31, only
-                       when TRIM_STEP is set (see below)
+The trim condition is the product's (design review R3): the product trims with the input shorted
+at D = 512, where half N takes the complement 511, so the line pair sees vdiff = -k.LSB/2 (k the
+converter's top-node gain, mikaso.converter). That vdiff is also the ideal flip of the main
+detector: there every code transition lands on its ideal input. Figures, in mV of
+vdiff = CTLP - CTLN at the line pair's input:
+  offset_untrimmed_mv  main detector's flip at TRIM = 13 (line N's fixed code), from the ideal flip
+  trim_code            mikaso.trim.search at the trim condition (its steps are printed)
+  offset_trimmed_mv    main detector's flip at trim_code, from the ideal flip
+  aux_pos_flip_mv      upper auxiliary flip (PAP 0 -> 1 as vdiff rises) at trim_code, from the
+                       main detector's flip at trim_code (the band that the logic assumes is
+                       measured from there)
+  aux_neg_flip_mv      lower auxiliary flip (PAN 0 -> 1), the same way
+  aux_pos_band_lsb, aux_neg_band_lsb  the same two in LSB of the converter (k.LSB)
+Each flip is found by a secant search on the lines' skew (the arrival-time difference that the
+detector judges, measured in every run) and then held in a bracket of two answers 0.1 mV apart,
+whose middle is the figure (design review R8): about 20 comparisons a sample.
+With MIKASO_TRIM_SWEEP=1 (a recorded run, not a figure of the sign-off) it also prints the main
+flip at every trim code, trim_flip_CODE_mv, and the largest step, trim_step_max_mv.
 Exits non-zero when a simulation fails or a search cannot decide.
 """
 import os
@@ -32,71 +41,57 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
 
+from corner import STDCELLS, Corner  # noqa: E402
+from mikaso import converter  # noqa: E402
 from mikaso import trim as T  # noqa: E402
 from mikaso.ngspice import NgspiceError, Session  # noqa: E402
 
-STDCELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk"),
-                "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice")
-PARENTS = [ROOT / "cells" / "vcdl.sp", ROOT / "cells" / "mikaso_core.sp"]
-TAP = 2                      # TAP1 = 1, TAP0 = 0: the tap after stage 6 (cells/vcdl.sp)
+TAP = int(os.environ.get("MIKASO_TAP", "2"))   # TAP1 = 1, TAP0 = 0: the tap after stage 6
 T_FIRE = 30e-9               # FIRE's PWL rises; the control nodes start settled (from the OP)
 T_CAPTURE = T_FIRE + 417e-9  # the logic's capture edge, half a 1.2 MHz cycle after FIRE
 T_END = T_CAPTURE + 25e-9    # FIRE falls just after the capture; lines reset within 20 ns
 RESOLUTION = 0.1             # mV: widest final bracket of a flip search
-# One comparison takes about 5 s at ss (the two extra searches fit only under 2 s), so the trim
-# step (about 20 more comparisons per sample) is searched only when this is True.
-TRIM_STEP = False
+MID_CODE = 13                # line N's fixed trim code (cells/vcdl.sp)
 OUTPUTS = ("pmh", "paph", "panh")
+# The transient's largest step, and the one a run that stops with 'timestep too small' is run
+# again with. 10 ns saved a third of the time but stopped 3 of 26 samples (schematic, ss); 2 ns
+# ran those through but moved one sample's flips by up to 0.16 mV from 1 ns, where 1 ns and 0.5 ns
+# agree within 0.04 mV.
+MAX_STEP = ("1n", "0.5n")
+# each detector's skew: (the input that must win for a 1, the input it races), at the core's nets
+SKEWS = {"pmh": ("outp", "outn"), "paph": ("outp", "tapn"), "panh": ("tapp", "outn")}
 
 
 class Undecided(RuntimeError):
     """A comparison without a decision, or a flip that no bracket holds."""
 
 
-class Corner:
-    """The corner and sample as signoff gives them in the environment of a command bench."""
-
-    def __init__(self, env=os.environ):
-        try:
-            self.name = env["SIGNOFF_CORNER"]
-            self.vdd = float(env["SIGNOFF_VDD"])
-            self.vddd = float(env["SIGNOFF_VDDD"])
-            self.temp = float(env["SIGNOFF_TEMP"])
-            self.header = Path(env["SIGNOFF_HEADER"]).resolve()
-            self.netlist = Path(env["SIGNOFF_NETLIST"]).resolve()
-            self.dir = Path(env["SIGNOFF_DIR"])
-        except KeyError as missing:
-            raise SystemExit(f"mc_pd: not run by signoff: {missing} is not set")
-        self.seed = env.get("SIGNOFF_SEED", "")
-        for path in [self.header, self.netlist, STDCELLS] + PARENTS:
-            if not path.is_file():
-                raise SystemExit(f"mc_pd: missing file {path}")
-
-
-def deck(c):
+def deck(c, extra=()):
+    """The comparison deck; `extra` lists files of cells that the netlist does not hold."""
     e = 2e-9                 # FIRE's PWL edges, then sharpened by the sg13g2 buffer
     t_fall = T_CAPTURE + e
-    return f"""* mc_pd: one comparison of mikaso_core, corner {c.name}, seed {c.seed}
-.include {c.header}
-.include {c.netlist}
-.include {STDCELLS}
-.include {PARENTS[0]}
-.include {PARENTS[1]}
+    includes = "\n".join(f".include {path}" for path in [c.header, c.netlist, STDCELLS, *extra])
+    return f"""* one comparison of mikaso_core, corner {c.name}, seed {c.seed}
+{includes}
 .options method=gear reltol=1e-4 noinit noopiter
-.param vdiff=0 t4=1 t3=0 t2=0 t1=0 t0=0 tap1={TAP >> 1} tap0={TAP & 1}
+.param vdiff=0 t4=0 t3=1 t2=1 t1=0 t0=1 tap1={TAP >> 1} tap0={TAP & 1}
 VDDA vdda 0 {{vdd}}
 VDDD vddd 0 {{vddd}}
-* IBIAS: 100 nA from the bench's current source, with 100 MOhm output resistance, drawn from VDDA
-IB vdda ibias 100n
-RB vdda ibias 100meg
-XB ibias vbn vcmr vbp vdda 0 bias
-* Stimulus, not part of the IP: the DAC top nodes at VCMR +- vdiff/2. An ideal VCVS follows the
-* bias block's own V(vcmr) (no load on it); each side reaches its control node through 100 kOhm,
-* with 700 fF to ground (the DAC top node's size).
-ECM ctlcm 0 vcmr 0 1
-VCP ctlp_s ctlcm {{vdiff/2}}
-VCN ctlcm ctln_s {{vdiff/2}}
+* IBIAS: 100 nA from the bench's current source, with 100 MOhm output resistance and 1 pF of
+* output and pin capacitance, drawn from VDDA (without the capacitance the pin's node, a diode gate
+* with nothing else on it, stopped a run with 'timestep too small')
+IB vdda vbn 100n
+RB vdda vbn 100meg
+CB vbn 0 1p
+XB vbn vcmr vdda 0 bias
+* Stimulus, not part of the IP: the DAC top nodes at VCMR +- vdiff/2, as the tops' reset to the
+* bias block's VCMR and the DAC's step leave them: each side reaches its control node from VCMR
+* through a source of +-vdiff/2 and 100 kOhm, with 700 fF to ground (the DAC top node's size); the
+* gates draw no DC current, so VCMR carries no DC load.
+VCP ctlp_s vcmr {{vdiff/2}}
+VCN vcmr ctln_s {{vdiff/2}}
 RCP ctlp_s ctlp 100k
 RCN ctln_s ctln 100k
 CCP ctlp 0 700f
@@ -119,7 +114,7 @@ RTP0 tap0_s tap0 1k
 * FIRE: a PWL with 2 ns edges through an sg13g2 buffer on VDDD, as the logic drives it
 VF fire_s 0 PWL(0 0 {T_FIRE} 0 {T_FIRE + e} {{vddd}} {t_fall} {{vddd}} {t_fall + e} 0)
 XBF fire fire_s vddd 0 sg13g2_buf_2
-XC fire ctlp ctln tap1 tap0 trim4 trim3 trim2 trim1 trim0 vbn vbp pm pap pan valid vdda vddd 0 mikaso_core
+XC fire ctlp ctln tap1 tap0 trim4 trim3 trim2 trim1 trim0 vbn pm pap pan valid vdda vddd 0 mikaso_core
 XLM pm pmh pmhb vdda vddd 0 ls_up
 XLP pap paph paphb vdda vddd 0 ls_up
 XLN pan panh panhb vdda vddd 0 ls_up
@@ -129,99 +124,130 @@ XIM pmx pmh vddd 0 sg13g2_inv_1
 XIP papx paph vddd 0 sg13g2_inv_1
 XIN panx panh vddd 0 sg13g2_inv_1
 XIV valx validh vddd 0 sg13g2_inv_1
-.save v(pmh) v(paph) v(panh) v(validh)
+.save v(pmh) v(paph) v(panh) v(validh) v(xc.outp) v(xc.outn) v(xc.tapp) v(xc.tapn)
 """
 
 
 class Bench:
     """Comparisons of one sample in one ngspice session; each answer is simulated once."""
 
-    def __init__(self, c):
+    def __init__(self, c, extra=(), log="mc_pd.log"):
         self.c = c
-        self.session = Session(deck(c), log=c.dir / "mc_pd.log")
-        self.answers = {}
-        self.runs = 0
+        self.session = Session(deck(c, extra), log=c.dir / log)
+        self.runs = {}
 
     def compare(self, trim, vdiff_mv):
-        """The shifted (PM, PAP, PAN) at the capture, as 0/1, or None in place of each when
-        VALID is low or that output is not at a logic level."""
+        """One comparison: {output: 0/1 or None} and {output: skew in ns}, the skew being the
+        arrival of the racing input minus that of the input that must win for a 1 (positive
+        when the detector should answer 1). None when VALID is low or the output is not at a
+        logic level."""
         key = (trim, round(vdiff_mv, 6))
-        if key not in self.answers:
+        if key not in self.runs:
             bits = {f"t{i}": (trim >> i) & 1 for i in range(5)}
             self.session.alter(vdiff=vdiff_mv * 1e-3, **bits)
-            self.session.run(f"tran 1n {T_END}")
-            self.runs += 1
-            vd = self.c.vddd
+            try:
+                self.session.run(f"tran 1n {T_END} 0 {MAX_STEP[0]}")
+            except NgspiceError as err:
+                if "timestep too small" not in str(err).lower():
+                    raise
+                print(f"note: TRIM = {trim}, vdiff = {vdiff_mv:.4f} mV stopped with 'timestep too small' "
+                      f"at steps of {MAX_STEP[0]}; run again at {MAX_STEP[1]}", flush=True)
+                self.session.alter(vdiff=vdiff_mv * 1e-3, **bits)
+                self.session.run(f"tran 1n {T_END} 0 {MAX_STEP[1]}")
+            vd, half = self.c.vddd, self.c.vdd / 2
             valid = self.session.measure(f"meas tran rv find v(validh) at={T_CAPTURE}")
-            out = []
+            answers = {}
             for name in OUTPUTS:
                 v = self.session.measure(f"meas tran r{name} find v({name}) at={T_CAPTURE}")
-                out.append(None if valid < 0.7 * vd or 0.3 * vd < v < 0.7 * vd else int(v > vd / 2))
-            self.answers[key] = tuple(out)
-        return self.answers[key]
+                answers[name] = None if valid < 0.7 * vd or 0.3 * vd < v < 0.7 * vd else int(v > vd / 2)
+            arrival = {net: self.session.measure(f"meas tran a{net} when v(xc.{net})={half} rise=1 td={T_FIRE}")
+                       for net in ("outp", "outn", "tapp", "tapn")}
+            skews = {name: 1e9 * (arrival[b] - arrival[a]) for name, (a, b) in SKEWS.items()}
+            self.runs[key] = (answers, skews)
+        return self.runs[key]
 
     def answer(self, output, trim, vdiff_mv):
-        a = self.compare(trim, vdiff_mv)[OUTPUTS.index(output)]
+        a = self.compare(trim, vdiff_mv)[0][output]
         if a is None:
             raise Undecided(f"{output} undecided at TRIM = {trim}, vdiff = {vdiff_mv:.4f} mV")
         return a
 
-    def flip_mv(self, output, trim, lo, hi, moves=3):
-        """vdiff (mV) at which `output` flips 0 -> 1 as vdiff rises, from the bracket [lo, hi];
-        the bracket is checked first and moved by at most `moves` of twice its width."""
-        a_lo, a_hi = self.answer(output, trim, lo), self.answer(output, trim, hi)
-        for _ in range(moves):
-            if (a_lo, a_hi) != (1, 1) and (a_lo, a_hi) != (0, 0):
+    def skew(self, output, trim, vdiff_mv):
+        return self.compare(trim, vdiff_mv)[1][output]
+
+    def flip_mv(self, output, trim, v0, v1, iterations=8, steps=20):
+        """vdiff (mV) at which `output` flips 0 -> 1 as vdiff rises. A secant search from v0 and
+        v1 (either may be a run made already) finds the zero of the output's skew to within half
+        of RESOLUTION; from that last run, runs RESOLUTION apart walk towards the other answer
+        (at most `steps`) until two neighbours differ. Returns the middle of that bracket."""
+        s0, s1 = self.skew(output, trim, v0), self.skew(output, trim, v1)
+        for _ in range(iterations):
+            if s1 == s0:
+                raise Undecided(f"{output} at TRIM = {trim}: the skew does not move between "
+                                f"{v0:.3f} and {v1:.3f} mV")
+            v2 = v1 - s1 * (v1 - v0) / (s1 - s0)
+            v2 = max(v1 - 20.0, min(v1 + 20.0, v2))          # a step of at most 20 mV
+            v0, s0 = v1, s1
+            v1, s1 = v2, self.skew(output, trim, v2)
+            if abs(v1 - v0) < RESOLUTION / 2:
                 break
-            width = 2 * (hi - lo)
-            if a_lo == 1:                       # the flip lies below lo
-                lo, hi, a_hi = lo - width, lo, a_lo
-                a_lo = self.answer(output, trim, lo)
-            else:                               # the flip lies above hi
-                lo, hi, a_lo = hi, hi + width, a_hi
-                a_hi = self.answer(output, trim, hi)
-        if (a_lo, a_hi) != (0, 1):
-            raise Undecided(f"{output} at TRIM = {trim}: no flip 0 -> 1 in [{lo:.1f}, {hi:.1f}] mV "
-                            f"(answers {a_lo}, {a_hi})")
-        while hi - lo > RESOLUTION:
-            mid = (lo + hi) / 2
-            if self.answer(output, trim, mid):
-                hi = mid
-            else:
-                lo = mid
-        return (lo + hi) / 2
+        a1 = self.answer(output, trim, v1)
+        step = RESOLUTION if a1 == 0 else -RESOLUTION
+        for _ in range(steps):
+            v2 = v1 + step
+            a2 = self.answer(output, trim, v2)
+            if a2 != a1:
+                return (v1 + v2) / 2
+            v1 = v2
+        raise Undecided(f"{output} at TRIM = {trim}: no flip within {steps * RESOLUTION:.1f} mV of the "
+                        f"skew's zero")
 
 
 def figure(name, value, digits=3):
     print(f"{name} = {value:.{digits}f}", flush=True)
 
 
-def main():
-    c = Corner()
-    c.dir.mkdir(parents=True, exist_ok=True)
-    start = time.monotonic()
-    b = Bench(c)
-
-    off16 = b.flip_mv("pmh", 16, -12.8, 12.8)
-    figure("offset_untrimmed_mv", off16)
+def trim_and_flips(b, c, sweep=False):
+    """The searches of one sample or corner on Bench b; prints the figures listed at the top."""
+    k = converter.k(c.name)
+    lsb_mv = converter.lsb_mv(c.vdd)
+    ideal = -k * lsb_mv / 2              # the product's trim condition and the ideal flip (R3)
+    print(f"k = {k} (mikaso.converter), LSB = {lsb_mv:.4f} mV, ideal flip and trim condition "
+          f"vdiff = {ideal:.4f} mV", flush=True)
+    off_mid = b.flip_mv("pmh", MID_CODE, ideal, ideal + 2.0)
+    figure("offset_untrimmed_mv", off_mid - ideal)
 
     def report(step, code, pm):
         print(f"trim step {step}: TRIM = {code}, PM = {pm}", flush=True)
 
-    code = T.search(lambda k: b.compare(k, 0.0)[0], report=report)
+    # one comparison per answer: ngspice's devices are silent, so a repeat gives the same answer
+    code = T.search(lambda k_: b.answer("pmh", k_, ideal), votes=1, report=report)
     figure("trim_code", code, 0)
-    # at trim_code PM answered 1 at vdiff = 0: the flip lies at or below 0, within about a step
-    off_trim = b.flip_mv("pmh", code, -3.2, 0.0)
-    figure("offset_trimmed_mv", off_trim)
-    figure("aux_pos_flip_mv", b.flip_mv("paph", code, 6.4, 32.0))     # near +n.kT/q.ln(5/3)
-    figure("aux_neg_flip_mv", b.flip_mv("panh", code, -32.0, -6.4))
-    if TRIM_STEP:            # more trim makes line P slower, so the flip rises with the code
-        off0 = b.flip_mv("pmh", 0, off16 - 25.6, off16)
-        off31 = b.flip_mv("pmh", 31, off16, off16 + 25.6)
-        figure("offset_trim0_mv", off0)
-        figure("offset_trim31_mv", off31)
-        figure("trim_step_mv", (off31 - off0) / 31, 4)
-    print(f"mc_pd: {b.runs} comparisons in {time.monotonic() - start:.1f} s, seed {c.seed}", flush=True)
+    off = b.flip_mv("pmh", code, ideal, ideal - 1.0)
+    figure("offset_trimmed_mv", off - ideal)
+    pos = b.flip_mv("paph", code, ideal, off + 20.0) - off        # from the trim search's run at ideal
+    neg = b.flip_mv("panh", code, ideal, off - 20.0) - off
+    figure("aux_pos_flip_mv", pos)
+    figure("aux_neg_flip_mv", neg)
+    figure("aux_pos_band_lsb", pos / (k * lsb_mv))
+    figure("aux_neg_band_lsb", -neg / (k * lsb_mv))
+    if sweep:
+        flips = []
+        for t in range(32):
+            guess = flips[-1] if flips else off_mid - 12.0
+            flips.append(b.flip_mv("pmh", t, guess, guess + 1.0))
+            figure(f"trim_flip_{t}_mv", flips[-1] - ideal)
+        steps = [b_ - a_ for a_, b_ in zip(flips, flips[1:])]
+        figure("trim_step_max_mv", max(steps))
+        figure("trim_step_min_mv", min(steps))
+
+
+def main():
+    c = Corner()
+    start = time.monotonic()
+    b = Bench(c)
+    trim_and_flips(b, c, sweep=os.environ.get("MIKASO_TRIM_SWEEP") == "1")
+    print(f"mc_pd: {len(b.runs)} comparisons in {time.monotonic() - start:.1f} s, seed {c.seed}", flush=True)
 
 
 def run():

@@ -1,4 +1,6 @@
 * signoff supplies models and cells
+* the driver, a phase detector of the drawn core, as its schematic (the core's layout is one flat cell)
+.include cells/pd.sp
 * mc_shift: up-shifter ls_up, one mismatch sample a run, driven by a phase detector pd at VDDA and
 * loaded by an sg13g2_inv_1 on VDDD. Rail VDDA = {vdd}, shifter and load rail = {vddd}.
 * Prints rise_ns and fall_ns (IN crossing vdd/2 to OUT crossing vddd/2) and delay_ns, the slower

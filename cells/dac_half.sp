@@ -14,11 +14,17 @@
 *        (31 Cu, bottoms at VSS while sampling). LSB weight = Cb/(31 Cu + Cb) = 1/32 of an MSB unit,
 *        exactly binary; a parasitic Cp on SPLIT shrinks the LSB field by Cp/(32 Cu), 0.21 LSB
 *        over the field for the 4 fF wire estimate below.
-* Transfer: TOP = VCMR + k*(D*VDDA/1024 - VIN), k = 32 Cu / C(TOP): 0.94 with a 10 fF line input.
+* Transfer: TOP = VCMR + k*(D*VDDA/1024 - VIN), k = 32 Cu / C(TOP): 0.877 at tt (0.886 ss, 0.865 ff)
+*         at balance with the line pair's input (the steering pair's gates, mikaso_core extracted:
+*         adc.k_top), 0.87-0.90 over the large swings of the dac bench (the gates' capacitance
+*         falls off balance).
 * Budget: TOP and SPLIT inside -0.1 V .. VDDA + 0.45 V at full-scale inputs over the codes a
-*         search visits (met at all corners; codes 0 and 1023 on the wrong side of a full-scale
-*         input take TOP to VCMR - k*0.97*VDDA, about -0.35 V); top-node droop < 1/4 LSB over
-*         10 cycles at ff 70 C (leakage < 35 pA on about 0.7 pF): not met, see the design notes.
+*         search visits, from the sampling instant on (met at every corner: -0.05 to -0.07 V, at the
+*         DAC steps; codes 0 and 1023 on the wrong side of a full-scale input take TOP to
+*         VCMR - k*0.97*VDDA, about -0.3 V, and no search visits them); top-node droop < 1/4 LSB
+*         over 10 cycles at ff 70 C (leakage < 35 pA on about 0.77 pF): not met with the real load,
+*         -1.23 LSB, from the steering pair's gate current (93 pA at ff 70 C on the conducting
+*         side) against 3 pA from this block's own top reset and eqsw (design notes).
 .subckt dac_half TOP SPLIT VIN D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 SAMP SAMPT VCMR VDDA VDDD VSS
 * --- MSB array: top plate (PLUS, the low-parasitic plate) on TOP, bottom plate on the switch
 * D9: 16 unit(s), weight 16/32 of the input weight

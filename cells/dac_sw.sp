@@ -16,7 +16,7 @@
 *        toward VCMR + VDDA, and never undershoot below VSS: design-review F3).
 * The first cut had a 40-device interlocked decode (each enable waiting on the others' gate
 * nodes); the whole converter then took about an hour a bench run, so this cut keeps its rail
-* switch sizes and the rail ordering and drops the interlocks (docs/design-notes.md).
+* switch sizes and the rail ordering and drops the interlocks (doc/design-notes.md).
 * Budget: the bit settles a step to < 1/4 LSB within 300 ns at ss. No static current but leakage.
 .subckt dac_sw BOT VIN D SAMP VDDA VDDD VSS mult=1
 * --- switches (per unit capacitor: tau about 1 ns against 21 fF, far inside 300 ns)

@@ -7,7 +7,7 @@
 *   NE = NAND2(D, SB) again, skewed the other way: series pull-down fast (NMOS rail off at once),
 *        parallel pull-ups with L = 0.5 um (NMOS rail on a few ns late: the bits going up land
 *        first, so SPLIT never undershoots below VSS; design-review F3).
-* The first cut had a 34-device interlocked decode; see dac_sw and docs/design-notes.md.
+* The first cut had a 34-device interlocked decode; see dac_sw and doc/design-notes.md.
 .subckt dac_swl BOT D SAMP VDDA VDDD VSS mult=1
 XRP BOT GP VDDA VDDA sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 * rail PMOS, minimum for every LSB group (mult is not used): scaled LSB switches kicked SPLIT to -0.07 V at the first step

@@ -3,8 +3,9 @@
 *        inside, kept for the block's port list); VSS ground and body.
 * While SAMPT = 1 it shorts TOPP to TOPN, so the sampled differential charge does not depend on
 * how well each half's reset to VCMR matches the other. Off, its gate is at 0 V; at a full-scale
-* input one top sits near 0.04 V during the first step and the stack leaks from the other top
-* into it (the droop budget, 1/4 LSB in 8.3 us, allows about 35 pA at ff 70 C).
+* input one top sits near 0.23 V (ff; 0.1 V at fs 0.75 V) during the first step and the stack
+* leaks from the other top into it: 1.7 pA at ff 70 C (operating point with the real VCMR), inside
+* the droop budget's 35 pA (1/4 LSB in 8.3 us); the steering pair's gate takes 93 pA there.
 * Budget: Ron about 47 kOhm at ss; with the two 47 kOhm top resets in parallel the differential
 * time constant of the 0.7 pF tops is about 20 ns, inside the 417 ns track window.
 .subckt eqsw TOPP TOPN SAMPT VDDD VSS

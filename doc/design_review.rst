@@ -3,7 +3,7 @@ Cases from the second review of the plan
 
 The second review read the plan and the specification; it simulated nothing. Each case below
 held for the plan as it stood, and each is kept as a row of the project's own configuration
-(``signoff/mikaso.toml``). The figures are schematic runs of this release.
+(``signoff/mikaso.toml``). The figures are schematic runs of the first release (before the core was drawn).
 
 1. A shared tail leaves no tap with a usable auxiliary band
 ----------------------------------------------------------
@@ -22,7 +22,8 @@ comparison of mikaso_core, development runs outside CI, schematic),
 the auxiliary flips at the line input are about 10, 21-23, 37-41 and 68-72 mV for the taps after
 stages 8, 6, 4 and 2; the tap after stage 6 (TAP = 10) sits at 15-16 LSB of the converter.
 Rows: ``aux_band_pos`` and ``aux_band_neg`` (every one of 40 mismatch samples at the slow corner
-inside the band [A, A+B] = [10, 22] LSB that ``rtl/sar_pkg.sv`` uses).
+inside the band [A, A+B] that ``rtl/sar_pkg.sv`` uses: [10, 22] LSB in the first release, [10, 23]
+since ``make band``'s fit, ``doc/band.md``).
 
 2. VALID had no up-shifter
 --------------------------

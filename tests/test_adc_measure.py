@@ -70,3 +70,183 @@ def test_garbled_or_short_cases_fail(tmp_path, text):
 def test_missing_cases_file_fails(tmp_path):
     with pytest.raises(SystemExit):
         adc.read_cases(tmp_path / "none.txt")
+
+
+# ---- the top-node gain k (design review R4)
+
+def test_top_gain_known_answer():
+    # TOPN - TOPP rises by 0.9 * 16 mV for a +16 mV input step
+    assert adc.top_gain(0.010, 0.010 + 0.9 * 0.016, 16.0) == pytest.approx(0.9, abs=1e-9)
+
+
+@pytest.mark.parametrize("y0, y1, step", [
+    (0.010, 0.010 - 0.9 * 0.016, 16.0),     # swapped sign
+    (0.010, 0.010 + 0.9 * 0.032, 16.0),     # step read as half its size: k 1.8
+    (0.010, 0.010 + 0.9 * 0.008, 16.0),     # step read as twice its size: k 0.45
+    (0.010, 0.010, 16.0),                   # no response
+])
+def test_top_gain_rejects_a_wrong_sign_or_a_factor_of_two(y0, y1, step):
+    with pytest.raises(ValueError):
+        adc.top_gain(y0, y1, step)
+
+
+@pytest.mark.parametrize("step", [0.0, -16.0, float("nan")])
+def test_top_gain_needs_a_positive_step(step):
+    with pytest.raises(ValueError):
+        adc.top_gain(0.0, 0.0144, step)
+
+
+# ---- the trim range and step at the converter's input (F8, a linear estimate)
+
+def test_range_from_skews_known_answer():
+    # 1.5 ns/mV gain; TRIM 0 and 31 skews 18 ns and -18 ns apart: range 24 mV, step 24/31 mV
+    rng, step, gain = adc.range_from_skews(18.0, -18.0, 0.3, 0.3 + 1.5 * 4, 4.0)
+    assert gain == pytest.approx(1.5)
+    assert rng == pytest.approx(24.0)
+    assert step == pytest.approx(24.0 / 31)
+
+
+def test_range_from_skews_is_the_same_either_way_round():
+    a = adc.range_from_skews(18.0, -18.0, 0.0, 6.0, 4.0)
+    b = adc.range_from_skews(-18.0, 18.0, 0.0, 6.0, 4.0)
+    assert a == pytest.approx(b)
+
+
+@pytest.mark.parametrize("g0, g1", [(6.0, 0.0), (1.0, 1.0)])
+def test_range_from_skews_rejects_a_gain_that_is_not_positive(g0, g1):
+    with pytest.raises(adc.NgspiceError):
+        adc.range_from_skews(18.0, -18.0, g0, g1, 4.0)
+
+
+# ---- the VDDA droop during a comparison and the code error it makes (design review R7)
+
+def _droop_case(dips):
+    """Two comparisons: FIRE at 100 and 1000 ns, VALID at 400 and 1300 ns, captures at 517 and
+    1417 ns; VDDA dips by the given volts at 300 and 1200 ns (inside each race), by 5 mV at 700 ns
+    (between the comparisons) and by 4 mV at 450 and 1350 ns (decided, before the capture)."""
+    t = np.arange(0, 1500e-9, 1e-9)
+    dv = np.zeros_like(t)
+    dv[300] = -dips[0]
+    dv[1200] = -dips[1]
+    dv[700] = -5e-3
+    dv[450] = dv[1350] = -4e-3
+    return t, dv, [100e-9, 1000e-9], [400e-9, 1300e-9], [517e-9, 1417e-9]
+
+
+def test_droop_errors_known_answer():
+    t, dv, fires, valids, clks = _droop_case([0.2e-3, 0.1e-3])
+    droops, means, peaks = adc.droop_errors(t, dv, fires, valids, clks, [993, 512], 0.8)
+    assert droops == pytest.approx([0.2, 0.1])
+    # 0.2 mV * |2*993 - 1023| / (2 * 0.8 V) = 0.1204 LSB; at D = 512 the DAC term is 1/1024 of VDDA
+    assert peaks == pytest.approx([0.2e-3 * 963 / 1.6, 0.1e-3 * 1 / 1.6])
+    # a 1 ns triangle of 0.2 mV in a 300 ns race: mean 0.2 mV * 1 ns / 300 ns
+    assert means == pytest.approx([0.2e-3 / 300 * 963 / 1.6, 0.1e-3 / 300 * 1 / 1.6], rel=0.01)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_droop_errors_worst_in_either_order(order):
+    dips = [0.3e-3, 0.1e-3] if order == 0 else [0.1e-3, 0.3e-3]
+    t, dv, fires, valids, clks = _droop_case(dips)
+    droops, means, peaks = adc.droop_errors(t, dv, fires, valids, clks, [993, 993], 0.8)
+    assert max(droops) == pytest.approx(0.3)
+    assert max(peaks) == pytest.approx(0.3e-3 * 963 / 1.6)
+    assert max(means) == pytest.approx(0.3e-3 / 300 * 963 / 1.6, rel=0.01)
+
+
+def test_droop_after_the_decision_or_between_comparisons_is_not_counted():
+    t, dv, fires, valids, clks = _droop_case([0.0, 0.0])
+    droops, means, peaks = adc.droop_errors(t, dv, fires, valids, clks, [993, 30], 0.8)
+    assert droops == [0.0, 0.0] and means == [0.0, 0.0] and peaks == [0.0, 0.0]
+
+
+def test_without_valid_the_window_runs_to_the_capture():
+    t, dv, fires, valids, clks = _droop_case([0.0, 0.0])
+    droops, _, _ = adc.droop_errors(t, dv, fires, [], clks, [993, 30], 0.8)
+    assert droops == pytest.approx([4.0, 4.0])
+
+
+def test_a_rise_of_vdda_is_no_droop_but_still_an_error():
+    t, dv, fires, valids, clks = _droop_case([-0.2e-3, 0.0])     # VDDA 0.2 mV high in the first race
+    droops, means, peaks = adc.droop_errors(t, dv, fires, valids, clks, [993, 512], 0.8)
+    assert droops[0] == 0.0 and peaks[0] == pytest.approx(0.2e-3 * 963 / 1.6)
+    assert means[0] == pytest.approx(0.2e-3 / 300 * 963 / 1.6, rel=0.01)
+
+
+def test_a_sustained_droop_counts_in_full_in_the_mean():
+    t, dv, fires, valids, clks = _droop_case([0.0, 0.0])
+    dv[100:401] -= 0.4e-3                       # VDDA 0.4 mV low through the whole first race
+    droops, means, peaks = adc.droop_errors(t, dv, fires, valids, clks, [993, 993], 0.8)
+    assert means[0] == pytest.approx(0.4e-3 * 963 / 1.6, rel=0.01) and peaks[0] == pytest.approx(means[0])
+    assert means[1] == 0.0
+
+
+def test_droop_errors_fail_on_missing_inputs():
+    t, dv, fires, valids, clks = _droop_case([0.1e-3, 0.1e-3])
+    with pytest.raises(ValueError):
+        adc.droop_errors(t, dv, fires, valids, clks, [993], 0.8)            # a code short
+    with pytest.raises(ValueError):
+        adc.droop_errors(t, dv, fires, valids, [50e-9], [993, 993], 0.8)    # no capturing edge
+    with pytest.raises(ValueError):
+        adc.droop_errors(t[:50], dv[:50], fires, valids, clks, [993, 993], 0.8)   # no sample in a race
+
+
+# ---- the settled state: operating point to .ic
+
+RAW = """Title: * test
+Date: today
+Plotname: Operating Point
+Flags: real
+No. Variables: 4
+No. Points: 1
+Variables:
+\t0\tv(vdda)\tvoltage
+\t1\tv(xa.topp)\tvoltage
+\t2\tvdda#branch\tcurrent
+\t3\tv(n.xa.xm1.nsg13_lv_nmos#gp)\tvoltage
+Values:
+ 0\t8.000000000000000e-01
+\t4.700000000000000e-01
+\t-1.5e-06
+\t1.2e+00
+"""
+
+
+def test_operating_point_known_answer():
+    op = adc_deck.read_operating_point(RAW)
+    assert op == {"vdda": 0.8, "xa.topp": 0.47, "n.xa.xm1.nsg13_lv_nmos#gp": 1.2}
+    lines = adc_deck.ic_lines(op)
+    assert lines.startswith(".ic ") and "v(xa.topp)=0.47" in lines and "v(vdda)=0.8" in lines
+    assert "branch" not in lines
+
+
+@pytest.mark.parametrize("text", [
+    "",                                                   # empty
+    RAW.replace("No. Points: 1", "No. Points: 2"),        # not one point
+    RAW.replace("\t4.700000000000000e-01\n", ""),         # a value missing
+    RAW.replace("\t1\tv(xa.topp)\tvoltage", "\t1 v(xa.topp)"),   # a garbled variable line
+    RAW.replace("Values:", "Valuez:"),                    # no values
+])
+def test_garbled_operating_point_fails(text):
+    with pytest.raises(ValueError):
+        adc_deck.read_operating_point(text)
+
+
+def test_ic_lines_hold_every_node_eight_a_line():
+    op = {f"n{i}": i * 0.1 for i in range(20)}
+    lines = adc_deck.ic_lines(op).splitlines()
+    assert len(lines) == 3 and all(l.startswith(".ic ") for l in lines)
+    assert sum(l.count("=") for l in lines) == 20
+
+
+# ---- the development subset
+
+def test_subset_known_answers():
+    assert adc.parse_subset(None) == list(range(8))
+    assert adc.parse_subset("") == list(range(8))
+    assert adc.parse_subset("7,0,7") == [0, 7]
+
+
+@pytest.mark.parametrize("text", ["8", "-1", "a", "1,,2", ","])
+def test_garbled_subset_fails(text):
+    with pytest.raises(SystemExit):
+        adc.parse_subset(text)

@@ -53,15 +53,60 @@ def test_garbled_answer_fails(garbled):
         search(lambda code: garbled)
 
 
-def test_answers_that_change_on_repeat_fail():
-    # a comparator that gives a different answer each time it is asked the same code
+def test_a_neighbour_that_disagrees_is_noise_not_an_error():
+    # a comparator whose second answer at the neighbour differs, as a noisy one does at its flip
     calls = []
 
     def flaky(code):
         calls.append(code)
         return int(code <= 12) if calls.count(code) == 1 else int(code > 12)
-    with pytest.raises(TrimError):
-        search(flaky)
+    assert search(flaky) == 12
+
+
+def noisy_die(flip, sigma, rng):
+    """A tester's comparator on one die: PM = 1 when the code lies below the die's flip (in codes,
+    a real number), with Gaussian input noise of sigma codes on every comparison."""
+    return lambda code: int(code + rng.gauss(0.0, sigma) < flip)
+
+
+@pytest.mark.parametrize("votes", [1, 5])
+def test_noisy_comparator_over_many_dies(votes):
+    # 2,000 dies with flips spread over the trim range, noise of a quarter step (design review R2):
+    # no die may fail its trim, and each lands on the code below its flip or one code away
+    import random
+    rng = random.Random(20261225)
+    failures, off_by = 0, {}
+    for _ in range(2000):
+        flip = rng.uniform(0.5, 30.5)
+        try:
+            code = search(noisy_die(flip, 0.25, rng), votes=votes)
+        except TrimError:
+            failures += 1
+            continue
+        err = code - int(flip)          # 0: the highest code below the flip, as without noise
+        off_by[err] = off_by.get(err, 0) + 1
+    print(f"votes {votes}: {failures} failures, code error spread {dict(sorted(off_by.items()))}")
+    assert failures == 0
+    assert set(off_by) <= {-1, 0, 1}
+    assert off_by.get(0, 0) > 1500      # most dies land exactly; the rest are at the flip's noise
+
+
+def test_votes_take_the_majority():
+    # each answer is the majority of the votes: a comparator that answers wrong once in three
+    # at every code still gives the exact flip with three votes
+    calls = {}
+
+    def one_wrong_in_three(code):
+        calls[code] = calls.get(code, 0) + 1
+        right = int(code <= 20)
+        return 1 - right if calls[code] % 3 == 0 else right
+    assert search(one_wrong_in_three, votes=3) == 20
+
+
+@pytest.mark.parametrize("votes", [0, 2, -1, 1.0])
+def test_votes_must_be_odd_and_positive(votes):
+    with pytest.raises(ValueError):
+        search(falling_at(5), votes=votes)
 
 
 def test_wrong_polarity_is_an_error():

@@ -1,9 +1,10 @@
-"""Generator of the datasheet's plots, from the logs of one sign-off run (schematic-level).
+"""Generator of the datasheet's plots, from the logs of one sign-off run (transistors, the drawn core
+extracted, the other cells as schematics).
 
-    python3 docs/plots.py [RUN_FOLDER]     (default build/signoff/mikaso, as `make test` leaves it)
+    python3 doc/plots.py [RUN_FOLDER]     (default build/signoff/mikaso, as `make test` leaves it)
 
-Writes docs/dc_error.png (code error of the eight DC inputs at each corner, adc bench) and
-docs/mc_pd_offset.png (main detector offset before and after trim, and both auxiliary flips, for
+Writes doc/dc_error.png (code error of the eight DC inputs at each corner, adc bench) and
+doc/mc_pd_offset.png (main detector offset before and after trim, and both auxiliary flips, for
 the 40 mismatch samples of mc_pd at ss_0v75_0c). Each plot's title names its source. A missing or
 unparsed log fails.
 """
@@ -48,12 +49,12 @@ def main():
     for corner, mark in zip(CORNERS, "os^"):
         x, e = adc_errors(run, corner)
         ax.plot(x, e, mark, label=corner)
-    ax.axhspan(-2, 2, color="0.9", label="dc_error_typical bar (tt)")
+    ax.axhspan(-2, 2, color="0.9", label="dc_error_typical limit (tt)")
     ax.set_xlabel("input, fraction of 2*VDDA")
     ax.set_ylabel("code - ideal code (LSB)")
     ax.set_ylim(-4.5, 4.5)
     ax.legend(fontsize=7, loc="lower right")
-    ax.set_title("adc bench, schematic, after trim (signoff run, each corner)", fontsize=8)
+    ax.set_title("adc bench, extracted core, after trim (signoff run signoff/mikaso.toml, each corner)", fontsize=8)
     fig.tight_layout()
     fig.savefig(DOCS / "dc_error.png")
 
@@ -64,11 +65,11 @@ def main():
     ax.plot(n, m["offset_trimmed_mv"], "s", ms=3, label="main, trimmed")
     ax.plot(n, m["aux_pos_flip_mv"], "^", ms=3, label="upper auxiliary flip")
     ax.plot(n, m["aux_neg_flip_mv"], "v", ms=3, label="lower auxiliary flip")
-    ax.axhspan(-2, 2, color="0.9", label="pd_offset_trimmed bar")
+    ax.axhspan(-2, 2, color="0.9", label="pd_offset_trimmed limit")
     ax.set_xlabel("mismatch sample")
     ax.set_ylabel("CTLP - CTLN at the flip (mV)")
     ax.legend(fontsize=7, ncol=2)
-    ax.set_title("mc_pd, schematic, ss_0v75_0c, 40 samples (signoff run)", fontsize=8)
+    ax.set_title("mc_pd, extracted core, ss_0v75_0c, 40 samples, seeds 1-40 (signoff run signoff/mikaso.toml)", fontsize=8)
     fig.tight_layout()
     fig.savefig(DOCS / "mc_pd_offset.png")
 

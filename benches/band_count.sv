@@ -1,0 +1,88 @@
+// Comparisons of the product's A-SAR logic (rtl/sar_ctrl.sv) on a list of inputs, for the band
+// fit (benches/band_fit.py, `make band`). Icarus, -g2012, compiled with the sar_pkg that the fit
+// writes into its run folder (the product's rtl/sar_pkg.sv with the candidate band edges), so the
+// product RTL is never changed.
+//
+// The comparator is ideal and has three detectors, as in tests/rtl/tb_sar_ctrl.sv: pm = x >= D,
+// pap = x >= D + fpos, pan = x >= D - fneg, with x the input in LSB (the code transitions at the
+// integers). Files, in the working folder:
+//   inputs.txt  one input a line: "x code", code the ideal code of x
+//   cases.txt   one case a line:  "tap fpos fneg" (fpos, fneg the auxiliary flips in LSB)
+// For each case, every input is converted once (one frame each), and one line is printed:
+//   case I tap=T fpos=F fneg=G conversions=N mean=M max=C errors=E invalid=V
+// then "count: done". A file that cannot be read prints "count: FAIL ..." and stops.
+`timescale 1ns / 1ps
+module band_count;
+  import sar_pkg::*;
+  logic clk = 0, rst_n = 0;
+  logic pm = 0, pap = 0, pan = 0, valid = 0;
+  logic [1:0] tap = 0;
+  logic samp, sampt, fire, done;
+  logic [9:0] dac, code;
+  logic [3:0] ncomp, ninv;
+  logic [7:0] inv_total;
+
+  sar_ctrl dut (.*);
+
+  always #416.667 clk = ~clk;            // 1.2 MHz
+
+  real x, fpos, fneg;
+  real xs [0:4095];
+  int  codes [0:4095];
+
+  always @(posedge fire) begin
+    #50;
+    pm  = (x >= dac);
+    pap = (x >= dac + fpos);
+    pan = (x >= dac - fneg);
+    valid = 1;
+  end
+  always @(negedge fire) begin pm = 0; pap = 0; pan = 0; valid = 0; end
+
+  initial begin : main
+    int fd, r, n, i, t, ci, sum, mx, errors, invalid;
+    real xi, fp, fn;
+    int  cd;
+    string line;
+    fd = $fopen("inputs.txt", "r");
+    if (fd == 0) begin $display("count: FAIL cannot open inputs.txt"); $finish; end
+    n = 0;
+    while (!$feof(fd)) begin
+      r = $fgets(line, fd);
+      if (r == 0 || line.len() < 2) continue;
+      r = $sscanf(line, "%f %d", xi, cd);
+      if (r != 2 || n == 4096) begin $display("count: FAIL unparsed input line: %s", line); $finish; end
+      xs[n] = xi; codes[n] = cd; n++;
+    end
+    $fclose(fd);
+    if (n == 0) begin $display("count: FAIL no inputs"); $finish; end
+    #1000 rst_n = 1;
+    fd = $fopen("cases.txt", "r");
+    if (fd == 0) begin $display("count: FAIL cannot open cases.txt"); $finish; end
+    ci = 0;
+    while (!$feof(fd)) begin
+      r = $fgets(line, fd);
+      if (r == 0 || line.len() < 2) continue;
+      r = $sscanf(line, "%d %f %f", t, fp, fn);
+      if (r != 3) begin $display("count: FAIL unparsed case line: %s", line); $finish; end
+      tap = t; fpos = fp; fneg = fn;
+      sum = 0; mx = 0; errors = 0; invalid = 0;
+      for (i = 0; i < n; i++) begin
+        x = xs[i];
+        @(posedge samp);                  // a new frame starts
+        @(posedge done);
+        @(negedge clk);
+        sum += ncomp;
+        if (ncomp > mx) mx = ncomp;
+        if (code != codes[i]) errors++;
+        invalid += ninv;
+      end
+      $display("case %0d tap=%0d fpos=%0.4f fneg=%0.4f conversions=%0d mean=%0.6f max=%0d errors=%0d invalid=%0d",
+               ci, t, fp, fn, n, sum * 1.0 / n, mx, errors, invalid);
+      ci++;
+    end
+    $fclose(fd);
+    $display("count: done");
+    $finish;
+  end
+endmodule

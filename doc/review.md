@@ -1,9 +1,10 @@
 # Mikaso: the project's review table
 
-One row per finding F1–F9 of the plan's review, with the test or run that shows it handled and
-that run's result in this release. "sign-off" means `signoff run signoff/mikaso.toml` as CI runs
-it (`make test`); its figures are schematic-level transistor runs unless a row says otherwise.
-Nothing here is extracted: the core is not drawn yet.
+One row per finding: F1–F9 of the plan's review, and R1–R11 of the first release's review, each
+with the test or run that shows it handled and that run's result in this release. "sign-off"
+means `signoff run signoff/mikaso.toml` as CI runs it (`make test`, CI_RUN_TBD); its benches
+simulate the drawn core extracted (Magic, from `make layout`) with the other cells as schematics,
+unless a row says otherwise. Every figure is a transistor run in ngspice; none is from a model.
 
 | # | finding | test or run | result in this release |
 |---|---|---|---|

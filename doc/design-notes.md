@@ -1,0 +1,306 @@
+# Design notes
+### ls_up: bench figures lost in batch mode
+Cause: with `run` inside the .control block, `ngspice -b` ran the deck twice and the second pass
+printed the `.meas ... param` figures as failed; .meas results are not vectors in batch mode either.
+Fix: the shifter benches compute every figure with `.meas` (param lines for sums and maxima) and
+keep only `set num_threads=1` in the .control block, so the deck runs once.
+
+### vcdl / steer: the starving-source bias line settled too slowly
+Cause: starving sources of 28 um2 (L 1 um) put ~1.2 pF on each of VBPP/VBPN; with ~0.3 uA in the
+diode, tau was ~110 ns and 417 ns after a 100 mV control step the pair still read 2.9 mV wrong (ss).
+Fix: sources at L 0.5 um (a third of the gate area) plus 100 fF to VDDA; the residue 417 ns after
+a 100 mV step is now that of the bench's 100 kOhm control source (0.4 mV), not of the bias line.
+
+### steer: a large control step turned the losing diode off
+Cause: at 300 mV the losing side's diode carried ~0.2 nA, its gate drifted ~0.26 V toward VDDA and
+took ~360 ns to slew back on the pair current: a 6 mV error at ss 417 ns after the step.
+Fix: a ~35 nA floor sink (gate VBN) on each diode; the error after a 300 mV step fell to the
+bench source's residue (about 1 mV), for ~10 % of the gain.
+
+### steer: the tail mirror ratio was 47 % high
+Cause: the tail used 5 um fingers against the 2 um IBIAS diode; in weak inversion the
+narrow-width shift of VT changes the current by tens of percent, and the lines drew 0.3 uW over budget.
+Fix: the tail is five fingers of exactly the diode's geometry (2 x 4 um); the floor and replica
+devices carry only what their accuracy needs.
+
+### vcdl_stage: 0.3 um starving sources gave half the expected current
+Cause: short-channel VT roll-up of the PMOS: at L 0.3 um a micron of width carries only ~1.9x
+(tt; 1.6x ss, 2.4x ff) what it carries at L 1 um, not 3.3x; the common-mode delay doubled.
+Fix: L 0.5 um (1.5-1.9x over corners) with the width set from the measured ratio.
+
+### pd: metastable latch at the operating point
+Cause: the NAND SR latch has no preferred state; the DC solution sat at mid-rail and drew ~0.45 uA
+of crowbar current until the first comparison, which inflated the static current of a bench.
+Fix: the benches start the three latches at OUT = 0 (.ic); the first comparison sets them anyway.
+
+### trim_cap: one-sided trim steps are not uniform
+Cause: the offset follows n.kT/q.ln(C_P/C_N); with the caps on line P only and line N fixed at
+code 16, the step at ss runs from 2.3 mV (code 0 to 1) to 0.81 mV (30 to 31), 1.1-1.2 mV at mid
+code, for a range of -25.9/+14.3 mV, so "step 0.9-1.0 mV" and "range +-14 mV" cannot both hold. Not fixed in this cut: a complementary
+code on line N (N gets 31 - code) makes the step uniform within ~10 % but needs twice the node
+capacitance for the same step, which does not fit the 1.2 uW budget with this starving current.
+### mc_pd: each comparison spent about 5 s in its operating point
+Cause: the up-shifters' cross-coupled pairs behind the detectors' latches made the direct Newton
+solve and both gmin-stepping passes fail; source stepping then took about 3000 iterations.
+Fix: the bench deck sets `.options noopiter` (dynamic gmin stepping from the start): about 140
+iterations and 0.25 s, with the same solution (same answers and line delays).
+
+### dac: top node pulled below VSS at the first step
+Cause: the rail NMOS (unit 0.15/0.13) was 2-6x stronger than the rail PMOS, whose gate must also
+swing from VDDD down past VDDA - |Vtp| before it conducts; the groups going down dragged the MSB
+bottom held up and the top node fell 0.1-0.15 V below its final value (-0.13 V at ss).
+Fix: rail PMOS unit 0.6/0.13, rail NMOS unit 0.15/0.5, NMOS turn-on delayed about 0.5 ns.
+
+### dac: a long "up first" delay drove SPLIT 0.5 V above VDDA
+Cause: an 8.5 ns turn-on delay of every NMOS rail let the rising groups finish while the falling
+ones floated and followed the top node (gain near 1): SPLIT reached 1.33 V at tt.
+Fix: match the rail strengths instead and keep only a short delay (0.5 ns MSB, a few ns LSB).
+
+### dac: long-L rail NMOS kicked a rising bottom to -0.15 V
+Cause: with L = 2 um the channel charge of the 16-unit NMOS (about 30 fC) went into its bottom
+plate as it turned off, taking B9 to -0.15 V and the top node to -0.07 V.
+Fix: L = 0.5 um, with the PMOS widened to keep the PMOS at least as strong.
+
+### dac: LSB switch gate charge took SPLIT below VSS at the first step
+Cause: when SAMP falls every bottom floats for a moment; the LSB rails opening then (and the
+falling gates of scaled PMOS rails, 9.3 um in all) kicked the split network, held only via Cb,
+to -0.08 V.
+Fix: minimum LSB switches (they weigh 1/32 at the top) and an LSB release delayed about 20 ns
+after SAMP falls, once the MSB bottoms have landed.
+
+### dac: ngspice "timestep too small" at ss on the first step
+Cause: numerical, at the instant all bottoms float and the rails engage (trouble at node samp).
+Fix: `.options rshunt=1e14` in the bench (0.01 pA a node at 1 V, far below the leakage studied).
+
+### dac: top-node droop far above 1/4 LSB at ff 70 C (open)
+Cause: at a full-scale input with D = 512 one top node sits near 0.04 V; an lv NMOS whose gate is
+at 0 V and whose source is that node leaks 0.4-0.8 nA at ff 70 C almost whatever its W and L, so
+the top reset (from VCMR) and eqsw (from the other top) give -6.7 LSB differential over 8.3 us
+held (tt -0.23, ss -0.03 LSB). A three-device stack gave only 0.64x of two.
+Fix: not found with lv devices on these ports. Candidates: a higher top common mode (VCMR about
+0.6 VDDA lifts the low top to about 0.13 V, roughly 10x less leakage), or less top swing.
+
+### core benches: results lost between runs of one ngspice session
+Cause: `let` vectors belong to the plot of the run that made them, so after `reset` and a new
+`tran` a figure from the previous run no longer exists; `>` inside `let` is a redirection.
+Fix: the benches keep figures across runs in `set` variables and compare with `gt`.
+
+### adc bench: the whole converter took about an hour a run
+Cause: the first DAC switches had 40 (MSB) and 34 (LSB) devices each, an interlocked
+break-before-make decode; with PSP devices the simulator's time goes with the device count, and
+the DAC was two thirds of the converter's 1,300 devices. One comparison took 50 s, two frames
+about 20 CPU-minutes, and CI would not have fitted its 120 minutes.
+Fix: dac_sw and dac_swl keep the rail and TG sizes and the rail ordering (PMOS rails on first,
+NMOS rails on late, so no node undershoots) with skewed NAND/NOR gates instead of interlocks: 14
+and 12 devices. The DAC's own bench at ss and tt (benches/dac.sp, dev copies) gave the same
+node extremes (-0.055 V lowest), faster settling (19.9 ns at ss) and a quarter of the driver
+energy; one comparison of the whole top went from 54 s to 22 s.
+
+### adc bench: no operating point with the logic co-simulated
+Cause: with d_cosim in the deck, ngspice's operating point failed in gmin and source stepping
+(the digital outputs are unknown until the first event).
+Fix: the conversion runs start with uic and a reset pulse; the bias and the top nodes settle
+during the reset and the first frame, which converts the previous input and is not judged. The
+single-comparison decks (trim, mc_pd) keep their operating point.
+
+### adc bench: 'timestep too small' at the IBIAS pin
+Cause: the IBIAS diode's gate node had only a current source and 100 MOhm on it, a
+high-impedance node with almost no capacitance, kicked through VBN when the lines fire.
+Fix: the bench's current source has 1 pF of output and pin capacitance, as a real one does.
+
+### sar_ctrl: the co-simulated logic never reset
+Cause: Verilator starts every register at 0; a reset input that is low from time zero has no
+falling edge, so the asynchronous reset never ran and the first frame began mid-search.
+Fix: the benches give a reset pulse (high, low, high) through an sg13g2 buffer, as a power-on
+reset does.
+
+### adc bench: offset searches for the trim range took 18 minutes a corner
+Cause: two binary searches of the input (11 comparisons each) on the whole top at 50 s each.
+Fix: the range and step come from the lines' skew at TRIM = 0 and 31 over the line gain, which a
+4 mV input step measures: three comparisons. It is a linear estimate and the bench says so; the
+mc_pd bench searches the flips themselves on the core alone.
+
+### sar_pkg: Icarus rejected the band tables
+Cause: the band edges A and B per tap were first unpacked, then packed array parameters in the
+package; Icarus 13 supports neither ("sorry: ... array parameters are not supported yet").
+Fix: two functions of the tap select (band_a, band_b) hold the table; Verilator, Icarus and
+synthesis all read them.
+
+### sar_cosim: vlnggen left its library unnamed
+Cause: ngspice's vlnggen names the shared library after a .v source; with only .sv sources it
+wrote ".so".
+Fix: the adc bench and `make cosim` rename it to sar_cosim.so and fail when it is missing.
+
+### tests/cases/rtl_invalid.txt: two F4 cases that could not happen
+Cause: two lines asked for a contradiction (pap = 1 with pm = 0, pan = 0 with pm = 1) at a
+comparison where the right pm had the other value, so the bench first forced pm wrong and the
+plain binary step then took a wrong answer (one case ended on 256 for code 17).
+Fix: pm always stays right in the bench, since the faults are in VALID and the auxiliary
+detectors; a case whose comparison has the other pm now fails as "does not apply", and the two
+lines were changed to comparisons where the contradiction can occur.
+
+### signoff/pending: rows that would have failed as stale
+Cause: the first list had rows for the stretch rows sndr_stretch and comparisons_stretch, which
+sign-off reports as notes, not items, and a row for dc_error, which passes on the schematic at
+every corner; a pending row under which nothing fails is itself a failure.
+Fix: those three are listed under the project's own keys (no colon), with what is missing; the
+first CI run was stopped and run again on the corrected list.
+
+### trim: a fixed half-step skew on line N cannot centre the residual (review R1)
+Cause: the search returns the highest code whose flip lies at or below the trim condition, so the
+trimmed flip lands 0 to 1 step below it. A fixed skew on line N is present during the search too,
+and the search absorbs it: the residual stays uniform over one step below the target, whatever
+the skew. The review's other option, a finer step, is the fix.
+Fix: see the next note.
+
+### trim: the trimmed offset used up to 1.35 mV of the +-2 mV limit (review R1, F8)
+Cause: the 5-bit field loaded all five of line P's starved nodes, so one code was about 6 % of the
+line's base capacitance; a load trim follows n.kT/q.ln(C_P/C_N), so the step was 2.3 mV at code 0
+and 1.1-1.2 mV at mid code (ss), and the residual reached a step.
+Fix: the field loads two of the five nodes (after stages 4 and 8), line N's identical arrays sit at
+code 13 on the same nodes (the middle of the range on the log law), the fixed node load grew from
+3.6 to 4.0 um of MIM and the starving sources narrowed from 22 to 16 um, which brings the
+common-mode delay back into 40-150 ns. First cut of two trimmed nodes with the old fixed load: the
+delay fell to 78 ns at ss and the step at code 0 was 1.07-1.16 mV. With 4.4 um loads the step at
+code 0 was 0.76 mV and the range about 17.5 mV (ss, two samples, `MIKASO_TRIM_SWEEP=1 signoff sim
+signoff/mikaso.toml mc_pd --corner ss_0v75_0c --samples 2`, schematic), short of +-4 sigma; with
+4.2 um, 30 of the 40 samples gave an untrimmed sigma of 2.53 mV and one sample (+9.25 mV) needed
+code 0, the end of the range. 4.0 um is the final size: a step of about 0.86 mV at code 0 against
+a range of about +-10 mV.
+
+### mc_pd: 45 comparisons and about 6 minutes a sample (review R8)
+Cause: each flip was a plain bisection from a 25.6 mV bracket to 0.1 mV, and every transient ran
+with a 1 ns largest step, so the 300 ns between the detectors' decision and the capture cost as
+much as the race itself (766 time points, 4.4 s of device evaluation a comparison; KLU saved 8 %,
+the matrix factor being 4 % of the time).
+Fix: a secant search on the lines' skew (measured in every run) and one 0.1 mV bracket from its
+last run; runs of the trim search are reused as starting points: about 23 comparisons a sample.
+A largest step of 10 ns cut a comparison from 4.8 to 3.3 s but stopped 3 of 26 samples with
+'timestep too small' (next notes), and 2 ns, which ran them through, moved one sample's flips by up
+to 0.16 mV from 1 ns (1 ns and 0.5 ns agree within 0.04 mV): the step stays at 1 ns, and a run that
+stops is run again at 0.5 ns, with a note in the log.
+
+### bias: one mc_pd sample in five stopped with 'timestep too small' at the IBIAS pin
+Cause: the pin reached VBN through a 1 kOhm rppd, which the kit models as an r3_cmc resistor with a
+thermal node; with steps of up to 10 ns the solver lost that node when FIRE's edges kicked VBN
+(6 of 30 samples at ss), and the resistor's model took about 40 % of each comparison's time. It
+filtered nothing (1 kOhm against 150 fF).
+Fix: the pin is VBN itself (bias has one port fewer); the same samples then ran through, in 132 s
+instead of 232 s on the loaded machine.
+
+### vcdl_stage: the drawn lines were 50 % slower than the schematic
+Cause: the first drawn core added 13-40 fF of wiring to each starved node (the Metal4 routes from
+each stage to its tap-mux column, the trim arrays' plates), on top of the 25 fF fixed MIM that the
+schematic had sized alone: 199 ns common-mode delay at ss (budget 150), and the trim, whose step
+is one code's capacitance over the line's, reached only about a third of its range (0.4 mV a code).
+Fix: the fixed MIM is gone; the drawn wiring is the stage's load. Extracted: 126 ns at ss, 77 ns at
+tt, 48 ns at ff (`signoff sim signoff/mikaso.toml vcdl --corner C`), reset 12 ns at ss.
+
+### trim_cap: the drawn trim stepped 0.5 to 1.9 mV (bottom-plate switches)
+Cause: an open bit's bottom plate floated on its own drawn wiring, 1.6-3.6 fF a bit, about the
+size of one 2 fF unit, with 1.7 fF between neighbouring bits' plates; bit 0 kept about half of its
+capacitance when open and bit 3 more than its share, so the extracted steps at ss ran 1.13, 1.25,
+0.80, 1.61, 0.67, 0.67, 0.53, 1.86 mV over codes 0-8 (`MIKASO_TRIM_SWEEP=1 signoff sim
+signoff/mikaso.toml mc_pd --corner ss_0v75_0c --samples 2`, extracted).
+Fix: switches at the top plates: every bottom plate at VSS, each bit's top plates on their own net,
+an NMOS from the node to that net; an open bit leaves the node only the switch's junction.
+
+### drift: the line delay did not follow `option temp`
+Cause: `reset` rebuilds the circuit with the deck's `.temp`, so an `option temp=T` given before it
+was lost (the delay stayed 80.80 ns).
+Fix: the drift bench gives the option after each reset; delays then match separate sessions at 0
+and 70 C from the same seed to 1e-4 ns, and every sample checks the delays' order and a repeat.
+
+### drift: the repeat check failed at 0.001 ns
+Cause: the same run differs by up to 0.02 ns with the session's history.
+Fix: a bound of 0.1 ns, against more than 1 ns for a lost mismatch draw or temperature.
+
+### band: the search stopped on a failed measure at TAP = 00
+Cause: at the flips of the tap after stage 2 (about +-90 mV at ss) the starved line is reset by
+FIRE before it arrives, so its arrival measure fails.
+Fix: a missing arrival becomes NaN in the band bench, and only a search that needs that skew fails.
+
+### band: 55-67 comparisons a sample
+Cause: far from the main flip the skew is noisy (0.05-0.1 ns at 0.7-3.7 ns/mV) and each detector
+flips 0.1-0.4 mV away from the zero of its skew, so the secant wandered.
+Fix: first guesses from the delay and tap ratios, coarse steps, one fine secant step, aimed where
+the detector flipped before: 42-50 comparisons.
+
+### band: 'timestep too small' at large vdiff
+Fix: one retry at a 1 ns largest step, printed and counted (5 in 20 runs of the trial).
+
+### band: the tap check compared the last tap with 0
+Cause: a slip in the check that the tap select reached the circuit; the first trial's samples
+stopped there. Fix: it checks that the flips rise with the tap fraction.
+
+### trim_cap: top-plate switches stepped smoothly but 2.1 mV at code 0
+Cause: with the plates of an open bit isolated, each unit adds its whole 2.15 fF and its drawn
+plate and via stack (about 3.7 fF in all, weights within 0.2 % of binary after the stack tops were
+made alike); a full 5-bit field on each of the two nodes added two units a code, x = 0.054: steps
+of 2.1 mV at code 0 to 0.7 mV at code 31, a 36.6 mV range (ss, two samples, extracted).
+Fix: one field split over the two nodes (bits 4..1 half on each, bit 0 on the first), one unit a
+code, and a 1.8 um MIM back on every stage output to set the line's base capacitance.
+Result (the final core): steps of 0.48 to 0.92 mV (largest at code 0, smallest near code 31, the
+log law) and a range of 20.0 and 20.3 mV, monotonic, on both samples; common-mode delay 132.8 ns
+at ss, 81.9 ns at tt, 51.4 ns at ff, reset 11.9 ns at ss (`MIKASO_TRIM_SWEEP=1 signoff sim
+signoff/mikaso.toml mc_pd --corner ss_0v75_0c --samples 2` and `signoff sim signoff/mikaso.toml
+vcdl --corner C`, extracted). The plan's step budget of 0.9-1.0 mV holds only at code 0; the
+smaller steps at high codes cost range, which still reaches about +-10 mV.
+
+### adc bench: a whole settling frame before each conversion (review R8)
+Cause: every run started from zero (uic), so frame 1 only settled the bias and the tops.
+Fix: the analog alone is solved at the tracking state with this input, and every node goes into
+the .ic of a one-frame co-simulated run: half the Newton iterations. The previous-input case (two
+frames, the last input and then the first) runs at ss only, and counts in max_error_lsb.
+
+### adc bench: XSPICE set trtol to 1 for the whole circuit
+Cause: any 'A' device lowers trtol to 1. Fix: `set xtrtol=7`, the value the comparisons already
+use: 27 % fewer iterations, the same codes.
+
+### adc bench: a third of the steps sat at the 1 ns cap
+Cause: without tmax, ngspice caps every step at tstep through the idle part of each cycle.
+Fix: tmax 10 ns in the conversions: 40 % fewer iterations, the same codes (tt, ss, ff).
+
+### adc bench: KLU
+Cause: the trim comparison's operating point failed with KLU on one extraction ('timestep too
+small at the first point'), and KLU saved under 5 % (the factor and solve are about 5 % of a run).
+Fix: Sparse kept.
+
+### mikaso_analog: VDDA rang +-7 mV at each FIRE edge (review R7)
+Cause: with a real supply path (LDO, 1 uF, 3 nH of lead and bond wire, the pad, 1 Ohm of on-chip
+route), the lines' firing current rings the bond wire against the macro's own capacitance; as the
+DAC's reference that ring would be 4.4 LSB at D = 993 if a whole race saw it.
+Fix: 60 pF of cap_cmim on VDDA inside the macro; the mean error over a race is 0.006-0.012 LSB and
+the peak, if a whole race saw it, 0.13-0.36 LSB (the lines see the tops through the steering
+pair's nodes, which filter over tens of ns). The codes near full scale equal those with an ideal
+supply (31/993 at tt, 388/992 at ff).
+
+### adc bench: the supply path doubled the run time
+Cause: a 3 nH / 60 pF ring of Q about 24 held the steps small (+164 % iterations). Fix: the real
+1 Ohm on-chip route in the bench brings Q to about 5 (+98 %), the same codes.
+
+### adc bench: waves linearised on a 1 ns grid missed the ring's peak
+Fix: the bench writes the waves at the simulator's own points.
+
+### adc bench: one missing vector lost a 12-minute run; one failure discarded 40 minutes
+Cause: a vector that wrdata wrote was missing from .save ('no such vector d9'); the trim range
+failed on a layout without the detectors' input labels and the bench stopped before printing.
+Fix: .save lists everything wrdata writes; k is measured before the range, every figure is
+printed, and the bench fails at the end with the list of failures.
+
+### dac: the lowest DAC node (review R6)
+Cause: the -0.21 V of the first release came from the tracking phase after a full-scale input step,
+not from the uic start: the bottom plates jump from the last code's rails to the new input within
+a nanosecond while the 47 kOhm top reset is slow (TOPP dips to -0.168 V at ss).
+Fix: none in the circuit; the reset erases the dip before SAMPT falls and the history case's code
+equals the settled one. The adc bench judges dac_node_min_v from the sampling instant on (-0.05
+to -0.07 V) and prints the tracking dip apart (dac_node_min_tracking_v). Open: raising SAMPT with
+D = 512 on the rails in cycle 11 would split the kick in two.
+
+### dac: top-node droop 1.23 LSB at ff 70 C (review R5, open)
+Cause: with the real bias block (VCMR 0.60 V at ff) the low top sits at 0.23 V and the DAC's own
+reset and eqsw leak only about 3 pA; the conducting input device of the steering pair draws 93 pA
+of gate tunnelling current from the high top (operating point, ff 70 C).
+Fix: not found within the DAC; the steering pair's gate area (set by the offset) is the lever. A
+conversion sees much less than the held-code figure: after the first comparisons the pair is near
+balance and both gates leak alike.
