@@ -19,12 +19,14 @@ mc:
 	@test "$(BLOCK)" = pd || { echo "make mc: only BLOCK=pd has a mismatch bench"; exit 1; }
 	signoff sim $(CONFIG) mc_pd --corner $(CORNER) --samples 40
 
-# The production trim on one mismatch sample at ss_0v75_0c, each step printed: signoff draws
-# samples 1..SAMPLE and the trim bench simulates only sample SAMPLE (benches/trim_sample.py).
+# The production trim on one mismatch sample at ss_0v75_0c, each step printed: the sign-off's own
+# mismatch bench (mc_pd, the same netlist, extracted core included) on samples 1..SAMPLE, which
+# signoff draws with the sign-off's seeds; prints sample SAMPLE's log.
 trim:
-	MIKASO_SAMPLE=$(SAMPLE) signoff sim $(CONFIG) trim --corner ss_0v75_0c --samples $(SAMPLE) \
-	  --out build/signoff/trim_$(SAMPLE) > /dev/null
-	@cat build/signoff/trim_$(SAMPLE)/spec/trim/ss_0v75_0c_sample_$(SAMPLE)/command.log
+	signoff sim $(CONFIG) mc_pd --corner ss_0v75_0c --samples $(SAMPLE) \
+	  --out build/signoff/trim_$(SAMPLE) > build/signoff/trim_$(SAMPLE).log || \
+	  { tail -n 5 build/signoff/trim_$(SAMPLE).log; exit 1; }
+	@cat build/signoff/trim_$(SAMPLE)/spec/mc_pd/ss_0v75_0c_sample_$(SAMPLE)/command.log
 
 # The DAC's top-node droop at the kit's fs process, 0.75 V, 70 C (review R5), recorded outside CI.
 dac-fs:

@@ -254,14 +254,7 @@ def main():
     figure("netlist_extracted", netlist_extracted(c.netlist), 0)
 
     b = TapBench(c)
-
-    def report(step, code, pm):
-        print(f"trim step {step}: TRIM = {code}, PM = {pm}", flush=True)
-
-    code = T.search(lambda k_: b.answer("pmh", k_, ideal), votes=1, report=report)
-    figure("trim_code", code, 0)
-    off = b.flip_mv("pmh", code, ideal, ideal - 1.0)
-    figure("offset_trimmed_mv", off - ideal)
+    code, off = mc_pd.trim(b, ideal)
     # near the main flip: its skew per mV (line gain) and ln(t_N/t_P) per mV, from its search's runs
     near = sorted(v for (t, v) in b.runs if t == code)
     lo_, hi_ = near[0], near[-1]

@@ -41,6 +41,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 
 from corner import Corner  # noqa: E402
 from band import RetryBench, netlist_extracted  # noqa: E402
+import mc_pd  # noqa: E402
 from mc_pd import MID_CODE, Undecided, figure  # noqa: E402
 from mikaso import converter  # noqa: E402
 from mikaso import trim as T  # noqa: E402
@@ -94,14 +95,8 @@ def main():
     b.at(None)
     off_mid = b.flip_mv("pmh", MID_CODE, ideal, ideal + 2.0)
     figure("offset_untrimmed_mv", off_mid - ideal)
-
-    def report(step, code, pm):
-        print(f"trim step {step}: TRIM = {code}, PM = {pm}", flush=True)
-
-    code = T.search(lambda k_: b.answer("pmh", k_, ideal), votes=1, report=report)
-    figure("trim_code", code, 0)
-    off = {c.temp: b.flip_mv("pmh", code, ideal, ideal - 1.0)}
-    figure(f"offset_{c.temp:.0f}c_mv", off[c.temp] - ideal)
+    code, off_trim = mc_pd.trim(b, ideal, name=f"offset_{c.temp:.0f}c_mv")
+    off = {c.temp: off_trim}
     # the run nearest the 27 C flip: its skew now, and the delay there at each temperature
     v_ref = min((v for (t, v) in b.runs if t == code), key=lambda v: abs(v - off[c.temp]))
     skew_ref = b.skew("pmh", code, v_ref)

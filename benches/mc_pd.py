@@ -207,6 +207,21 @@ def figure(name, value, digits=3):
     print(f"{name} = {value:.{digits}f}", flush=True)
 
 
+def trim(b, ideal, name="offset_trimmed_mv"):
+    """The production trim (mikaso.trim.search) on Bench b at the product's trim condition `ideal`,
+    each step printed, then the trimmed main flip; prints trim_code and `name` (the trimmed flip
+    from the ideal one) and returns (code, trimmed flip in mV). One comparison per answer:
+    ngspice's devices are silent, so a repeat gives the same answer."""
+    def report(step, code, pm):
+        print(f"trim step {step}: TRIM = {code}, PM = {pm}", flush=True)
+
+    code = T.search(lambda k_: b.answer("pmh", k_, ideal), votes=1, report=report)
+    figure("trim_code", code, 0)
+    off = b.flip_mv("pmh", code, ideal, ideal - 1.0)
+    figure(name, off - ideal)
+    return code, off
+
+
 def trim_and_flips(b, c, sweep=False):
     """The searches of one sample or corner on Bench b; prints the figures listed at the top."""
     k = converter.k(c.name)
@@ -216,15 +231,7 @@ def trim_and_flips(b, c, sweep=False):
           f"vdiff = {ideal:.4f} mV", flush=True)
     off_mid = b.flip_mv("pmh", MID_CODE, ideal, ideal + 2.0)
     figure("offset_untrimmed_mv", off_mid - ideal)
-
-    def report(step, code, pm):
-        print(f"trim step {step}: TRIM = {code}, PM = {pm}", flush=True)
-
-    # one comparison per answer: ngspice's devices are silent, so a repeat gives the same answer
-    code = T.search(lambda k_: b.answer("pmh", k_, ideal), votes=1, report=report)
-    figure("trim_code", code, 0)
-    off = b.flip_mv("pmh", code, ideal, ideal - 1.0)
-    figure("offset_trimmed_mv", off - ideal)
+    code, off = trim(b, ideal)
     pos = b.flip_mv("paph", code, ideal, off + 20.0) - off        # from the trim search's run at ideal
     neg = b.flip_mv("panh", code, ideal, off - 20.0) - off
     figure("aux_pos_flip_mv", pos)

@@ -30,7 +30,8 @@ def adc_errors(run, corner):
 
 def mc_pd(run):
     out = {k: [] for k in ("offset_untrimmed_mv", "offset_trimmed_mv", "aux_pos_flip_mv", "aux_neg_flip_mv")}
-    logs = sorted((run / "spec" / "mc_pd").glob("ss_0v75_0c_sample_*/command.log"))
+    logs = sorted((run / "spec" / "mc_pd").glob("ss_0v75_0c_sample_*/command.log"),
+                  key=lambda p: int(p.parent.name.rsplit("_", 1)[1]))     # by sample number
     if len(logs) != 40:
         sys.exit(f"{len(logs)} mc_pd samples, not 40")
     for log in logs:

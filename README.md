@@ -53,7 +53,87 @@ The macro holds 60 pF of cap_cmim on VDDA, the DAC's reference (review R7).
 
 ## Results
 
-RESULTS_TBD
+Every figure here is a transistor run in ngspice; none comes from a model (the model is not
+built). "Extracted" means the drawn core (`make layout`) extracted by Magic, with the DAC, bias and
+up-shifters as their hand-written schematics (they are not drawn: signoff's table reads "met on the
+schematic" for that reason). Unless a row names another command, a figure is from the sign-off
+run that CI made on a clean clone of commit 9599778 (`bash .ci/run`, `signoff run
+signoff/mikaso.toml`, SIGNOFF OPEN). Limits are the specification's; "budget" marks the plan's
+own targets; "row" names the project's own rows.
+
+| figure | tt (0.80 V, 27 °C) | ss_0v75_0c | ff_0v85_70c | limit | run |
+|---|---|---|---|---|---|
+| DC error, eight inputs after trim (LSB), extracted | 1 | 1 | 1 | ≤ 4 at each corner, drawn core extracted (dc_error); ≤ 2 at tt (dc_error_typical) | adc, each corner |
+| codes for −0.47, −0.31, −0.12, −0.0007, +0.0013, +0.18, +0.33, +0.47 (ideal 30, 194, 389, 511, 513, 696, 849, 993) | 30, 194, 389, 511, 513, 696, 850, 993 | 31, 195, 389, 511, 513, 696, 850, 993 | 30, 194, 388, 511, 513, 696, 849, 992 | | adc |
+| the previous-input case: −0.47 after +0.47, two frames | | 31 (the same as from a settled start) | | counted in dc_error | adc at ss |
+| power, VDDA + shifters' VDDD + DAC drivers' VDDD, mean of eight conversions (µW) | 1.424 | 1.162 | 1.967 | ≤ 3 at tt (power) | adc |
+| comparisons per conversion, mean of the eight | 8.50 | 8.25 | 8.50 | 9.4 on the model's sine (comparisons, not built) | adc |
+| captures without VALID or contradictory | 0 | 0 | 0 | 0 (row valid_path) | adc |
+| capture margin, VALID at the logic to the capturing edge (ns) | 329.6 | 275.7 | 361.6 | > 0 | adc |
+| trim code found (shorted input, D = 512) | 12 | 11 | 12 | | adc |
+| k, the line input per mV at the converter input (`mikaso/converter.py`) | 0.8767 | 0.8857 | 0.8653 | | adc (k_top) |
+| trim range / mean step at the converter input (mV, linear estimate) | 28.6 / 0.92 | 23.1 / 0.75 | 34.5 / 1.11 | budget: range ≥ ±4σ; step 0.9–1.0 at ss, ≤ 1.2 at ff | adc |
+| line gain (ns/mV at the converter input) | 1.63 | 3.00 | 0.88 | budget ≥ 1 at ss | adc |
+| lowest / highest DAC node in the frame that converts (V) | −0.054 / 1.018 | −0.052 / 0.819 | −0.071 / 1.198 | budget −0.1 … VDDA + 0.45 | adc |
+| VDDA droop during a race, through the supply path: mean error / bound (LSB) | 0.007 / 0.19 | 0.005 / 0.13 | 0.012 / 0.36 | ¼ LSB (review R7) | adc |
+| common-mode delay / gain at the line input / reset time | 81.9 ns / 1.83 ns/mV / 6.0 ns | 132.8 ns / 3.29 ns/mV / 11.9 ns | 51.4 ns / 1.04 ns/mV / 3.7 ns | rows vcdl_delay 40–150 ns, vcdl_gain ≥ 1 at ss, vcdl_reset ≤ 20 ns | vcdl |
+| DAC: settling error 300 ns after the worst step (LSB); k; F1 sign | 0.061; 0.890; right | 0.050; 0.898; right | 0.139; 0.874; right | rows dac_settle ≤ ¼, dac_sign_f1 | dac |
+| DAC: lowest node over a search / highest above VDDA (V) | −0.052 / 0.216 | −0.050 / 0.063 | −0.071 / 0.350 | rows dac_node_min ≥ −0.1, dac_node_max ≤ 0.45 | dac |
+| DAC: top-node droop of the held difference over 10 cycles (LSB) | −0.12 | −0.03 | −1.23 | row dac_droop ±¼: **not met at ff** (signoff/pending) | dac |
+
+Mismatch at ss_0v75_0c (mc_pd, 40 fixed seeds, extracted; mV of CTLP − CTLN at the line pair's
+input, from the ideal flip −k·LSB/2, the product's trim condition; the converter's k·LSB there is
+1.297 mV):
+
+| figure | result | limit |
+|---|---|---|
+| main detector offset after trim | −0.808 … +0.019 mV (worst sample 31), mean −0.324 | within ±2 mV (pd_offset_trimmed); review R1: within ±1 mV |
+| untrimmed offset | σ 2.19 mV (mean +0.41 mV); extremes −4.12 and +5.78 mV | printed; budget σ ≤ 3.5 mV |
+| trim codes found | 4 … 19 (mean 12.0) | |
+| upper auxiliary flip | 16.70 … 20.29 mV, 12.87 … 15.64 LSB | rows aux_band_pos: [10, 23] LSB, the band of TAP = 10 |
+| lower auxiliary flip | −20.67 … −16.77 mV, 12.93 … 15.93 LSB | rows aux_band_neg: [10, 23] LSB |
+
+Up-shifters, slower edge, 40 samples at each VDDD (mc_shift at ss_0v75_0c): worst 1.82 ns at
+VDDD 1.08 V and 1.47 ns at 1.32 V (limit 60 ns, shifter_delay); `make shifter-skew` (first
+release, schematic) gave 1.08 ns at sf and 1.24 ns at fs.
+
+**The trim** (review R1, R2, R3, R11). The trim searches at the product's condition (shorted input,
+D = 512, so the line pair sees −k·LSB/2) and returns the highest code whose flip lies at or below
+it; the field's finer step (0.48–0.92 mV a code at the line input, largest at code 0; range about
+20 mV, monotonic: `MIKASO_TRIM_SWEEP=1 signoff sim signoff/mikaso.toml mc_pd --corner ss_0v75_0c
+--samples 2`, extracted) keeps the residual within 1 mV. At 0.75 V and 70 °C (ss,
+`MIKASO_ADC_CASES=tests/cases/dc_inputs_mid_code.txt MIKASO_ADC_HISTORY=0 signoff sim
+signoff/mikaso.toml adc --corner ss_0v75_0c --at temp=70`, extracted) eight inputs each half an
+LSB from their transitions (codes 100, 250, 400, 505, 520, 640, 780, 950) all convert to their
+ideal code. Each answer of `mikaso/trim.py` is the majority of an odd number of comparisons; over
+2,000 seeded fake dies with a quarter step of input noise (`tests/test_trim.py`) no trim failed,
+and the codes found lay within ±1 of the noiseless one (1,619 exact with one vote, 1,775 with five).
+A die trimmed once at 27 °C drifts by −0.25 … +0.39 mV at 0 °C and −0.66 … +0.36 mV at 70 °C
+(tt, 8 samples, extracted, `make band`'s drift run, doc/band.md): about −0.11 mV per mV of
+untrimmed offset at 70 °C, some −0.7 mV for a 3σ die, against the ±2 mV that the specification
+sets per corner. The specification trims at each corner; a product trimmed once at room
+temperature keeps that drift.
+
+**The auxiliary band** (design review F5, review R10; `make band`, 8 samples a condition,
+extracted, doc/band.md). The trimmed auxiliary flips were searched for all four taps at tt,
+ss_0v75_0c and ff_0v85_70c, at 0.75 V / 70 °C (ss) and 0.85 V / 0 °C (ff), each at VDDD 1.08 and
+1.32 V. For TAP = 10, the tap in use, the flips span 10.15 … 22.64 LSB as mean ∓ 4σ (lowest at
+0.85 V, 0 °C; highest at 0.75 V, 70 °C), so `rtl/sar_pkg.sv` holds [A, A+B] = [10, 23]; the
+product's logic with that band converts a full-scale sine (bin 137, ideal comparator) in 9.34
+comparisons on average. TAP = 00 and 01 fit [41, 102] and [14, 34]; TAP = 11's flips reach
+−0.44 LSB and it is not usable.
+
+**CI time** (review R8). This CI run took 2,600 s on 8 cores (limit 45 minutes, aim 30): the
+converter's sign-off 2,380 s, the core's 185 s. The converter's time goes to the three adc
+corners (45.2, 54.6 and 44.2 CPU-minutes: per corner the trim search and k, 7–8 CPU-minutes, and
+3–6 CPU-minutes per one-frame conversion, 9.6 for the two-frame previous-input case at ss) and to
+the 40 mc_pd samples (20–24 comparisons each, 2–6 minutes each on the loaded machine); the
+up-shifters' 80 runs, the dac and vcdl benches and the planted fault take a few minutes.
+
+Plots (`make plots`, from the logs of the CI run named above; extracted core):
+
+![DC error of the eight inputs at each corner](doc/dc_error.png)
+![mc_pd: offsets and auxiliary flips of the 40 samples](doc/mc_pd_offset.png)
 
 ## The drawn core
 
@@ -63,7 +143,24 @@ RESULTS_TBD
 doc/layout.png from it. The two lines are mirror images about the steering pair, which sits with
 its mirror loads in a common-centroid row with dummies; the three detectors are drawn alike and
 symmetric; line N's fixed trim arrays are copies of line P's. Every port is labelled on metal in
-the top cell. `signoff run signoff/mikaso_core.toml` judges it: CORE_TBD
+the top cell. `signoff run signoff/mikaso_core.toml` judges it (the same CI run): 0 DRC errors, LVS match,
+the extracted netlist simulated; its `core` bench trims the core alone at each corner and finds
+the trimmed offset −0.096 mV at tt, +0.004 mV at ss_0v75_0c and −0.353 mV at ff_0v85_70c (trim
+code 12 at each; limit ±2 mV, core_offset_trimmed); the planted layout fault (below) fails LVS;
+**SIGNOFF PASS**, area 13,990 µm² (184 µm × 76 µm).
+
+## Planted faults
+
+Each is a patch under `tests/faults/` whose first lines say it is a deliberate test bug; signoff
+applies it to a copy of the project and the named check must fail (both did in the CI run above).
+
+- `ls_up_long_pulldown` (signoff/mikaso.toml): the up-shifter's pull-downs drawn at L = 13 µm for
+  0.13 µm; caught by shifter_delay.
+- `layout_trim_bit1_stack` (signoff/mikaso_core.toml): in the layout script, bit 1's trim switch
+  placed under bit 2's unit (a miscounted island); caught by LVS.
+
+The fault that must move a model figure and the logic fault come with the model and the flow
+(signoff/pending).
 
 ## What this project needs, and the two commands
 
@@ -85,7 +182,7 @@ with numpy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 Recorded targets outside CI: `make mc BLOCK=pd CORNER=ss_0v75_0c` (40 mismatch samples),
 `make trim SAMPLE=17` (the trim on one mismatch sample, each step printed, from `signoff sim`),
-`make band` (the auxiliary band and the trim drift over the whole range, below), `make dac-fs`
+`make band` (the auxiliary band and the trim drift over the whole range, above), `make dac-fs`
 (review R5), `make shifter-skew` (design-review F6), `make plots`. `make model-sndr` is not built
 yet and says so.
 

@@ -304,3 +304,12 @@ of gate tunnelling current from the high top (operating point, ff 70 C).
 Fix: not found within the DAC; the steering pair's gate area (set by the offset) is the lever. A
 conversion sees much less than the held-code figure: after the first comparisons the pair is near
 balance and both gates leak alike.
+
+### make trim: sixteen of seventeen samples failed (review R9)
+Cause: `make trim SAMPLE=17` drew samples 1..17 through a bench (`trim`) that simulated only sample
+17 and let the others exit at once; signoff counts a command that never reads $SIGNOFF_NETLIST as
+a failed run, so the command exited 1 although sample 17 gave mc_pd's figures exactly (trim code
+18, trimmed offset -0.236 mV, auxiliary flips 18.426 and -20.567 mV, as in the sign-off).
+`signoff sim --seed` draws another set of samples, not one sample of the sign-off's set.
+Fix: the trim bench is gone; `make trim` runs the sign-off's own mc_pd bench on samples 1..N
+(about 2.5 minutes a sample, eight at a time) and prints sample N's log.
