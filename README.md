@@ -59,7 +59,9 @@ up-shifters as their hand-written schematics (they are not drawn: signoff's tabl
 schematic" for that reason). Unless a row names another command, a figure is from the sign-off
 run that CI made on a clean clone of commit 9599778 (`bash .ci/run`, `signoff run
 signoff/mikaso.toml`, SIGNOFF OPEN). Limits are the specification's; "budget" marks the plan's
-own targets; "row" names the project's own rows.
+own targets; "row" names the project's own rows. The adc, dac, vcdl and mc_pd benches simulate the
+extracted core, so every figure of theirs below is extracted; mc_shift drives the up-shifters from
+the phase detector's schematic (cells/pd.sp) with no core, so its figures are schematic.
 
 | figure | tt (0.80 V, 27 °C) | ss_0v75_0c | ff_0v85_70c | limit | run |
 |---|---|---|---|---|---|
@@ -93,7 +95,7 @@ input, from the ideal flip −k·LSB/2, the product's trim condition; the conver
 | upper auxiliary flip | 16.70 … 20.29 mV, 12.87 … 15.64 LSB | rows aux_band_pos: [10, 23] LSB, the band of TAP = 10 |
 | lower auxiliary flip | −20.67 … −16.77 mV, 12.93 … 15.93 LSB | rows aux_band_neg: [10, 23] LSB |
 
-Up-shifters, slower edge, 40 samples at each VDDD (mc_shift at ss_0v75_0c): worst 1.82 ns at
+Up-shifters, slower edge, 40 samples at each VDDD (mc_shift at ss_0v75_0c, schematic): worst 1.82 ns at
 VDDD 1.08 V and 1.47 ns at 1.32 V (limit 60 ns, shifter_delay); `make shifter-skew` (first
 release, schematic) gave 1.08 ns at sf and 1.24 ns at fs.
 
