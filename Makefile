@@ -6,23 +6,23 @@ BLOCK ?= pd
 SAMPLE ?= 17
 CONFIG := signoff/mikaso.toml
 
-.PHONY: sim mc trim test pytest plots cosim layout model-sndr band shifter-skew dac-fs clean
+.PHONY: sim mc trim test pytest plots plots-model logic flow cosim layout model-sndr model-long model-band band shifter-skew dac-fs clean
 
 # The whole converter on transistors with the logic co-simulated: eight DC inputs after trim.
-sim:
+sim: layout
 	mkdir -p build
 	signoff sim $(CONFIG) adc --corner $(CORNER) | tee build/sim_$(CORNER).log
 	@grep -h "^input " build/signoff/mikaso.sim.adc/spec/adc/$(CORNER)/command.log
 
 # 40 fixed-seed mismatch samples of the delay lines, detectors and shifters, before and after trim.
-mc:
+mc: layout
 	@test "$(BLOCK)" = pd || { echo "make mc: only BLOCK=pd has a mismatch bench"; exit 1; }
 	signoff sim $(CONFIG) mc_pd --corner $(CORNER) --samples 40
 
 # The production trim on one mismatch sample at ss_0v75_0c, each step printed: the sign-off's own
 # mismatch bench (mc_pd, the same netlist, extracted core included) on samples 1..SAMPLE, which
 # signoff draws with the sign-off's seeds; prints sample SAMPLE's log.
-trim:
+trim: layout
 	signoff sim $(CONFIG) mc_pd --corner ss_0v75_0c --samples $(SAMPLE) \
 	  --out build/signoff/trim_$(SAMPLE) > build/signoff/trim_$(SAMPLE).log || \
 	  { tail -n 5 build/signoff/trim_$(SAMPLE).log; exit 1; }
@@ -70,8 +70,49 @@ layout:
 	mkdir -p build/layout
 	$${PYTHON_EXE:-python3} layout/mikaso_core.py build/layout/mikaso_core.gds
 
-model-sndr:
-	@echo "make $@: not built yet (listed in signoff/pending)"; exit 1
+# The model on the 1024-point sine at bin 137 (rows sndr and comparisons): eight mismatch samples,
+# each calibrated by its own transistor runs (benches/calibrate.py), as the sign-off runs it.
+MODEL_SAMPLES ?= 8
+model-sndr: layout
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples $(MODEL_SAMPLES) --out build/model_sndr_$(CORNER) \
+	  | tee build/model_sndr_$(CORNER).log
+	@grep -h "^sndr_db\|^comparisons_mean" build/model_sndr_$(CORNER)/spec/model/*/command.log
+
+# The model's longer records, kept with their failures (recorded runs, outside CI):
+#   model-long  DNL/INL by code density (2^17 conversions) and SNDR over the input amplitude, at
+#               CORNER, mismatch samples 1 and 2 (benches/model_long.py; signoff sim draws two
+#               samples or more), and the plot doc/model_transfer.png from sample 1
+#   model-band  the model bench at the two supply/temperature extremes of make band (0.75 V at 70 C,
+#               0.85 V at 0 C), BAND_MODEL_SAMPLES samples each
+# make plots-model draws doc/model_spectrum.png and doc/model_comparisons.png from make model-sndr's
+# sample SAMPLE at ss_0v75_0c.
+LONG_OUT = build/model_long_$(CORNER)
+model-long: layout
+	signoff sim $(CONFIG) model_long --corner $(CORNER) --samples 2 --out $(LONG_OUT) | tee $(LONG_OUT).log
+	python3 -m pip install -q --disable-pip-version-check matplotlib
+	python3 doc/plots.py model-transfer $(LONG_OUT)/spec/model_long/$(CORNER)_sample_1/long_out.txt \
+	  --transfer $(LONG_OUT)/spec/model_long/$(CORNER)_sample_1/transfer.txt \
+	  --vdda $$(awk '$$1 == "vdda" {print $$2}' $(LONG_OUT)/spec/model_long/$(CORNER)_sample_1/params.txt) \
+	  --command "make model-long CORNER=$(CORNER)" --corner $(CORNER) --sample 1
+
+BAND_MODEL_SAMPLES ?= 4
+model-band: layout
+	signoff sim $(CONFIG) model --corner ss_0v75_0c --at temp=70 --samples $(BAND_MODEL_SAMPLES) \
+	  --out build/model_band_ss_0v75_70c | tee build/model_band_ss_0v75_70c.log
+	signoff sim $(CONFIG) model --corner ff_0v85_70c --at temp=0 --samples $(BAND_MODEL_SAMPLES) \
+	  --out build/model_band_ff_0v85_0c | tee build/model_band_ff_0v85_0c.log
+
+# The logic's bench (Verilator, around the model) and reset test (Icarus); sar_ctrl through the
+# kit's OpenROAD flow, timed at the slow and fast corners with a 5 % derate (rows logic_*, flow_*).
+logic:
+	signoff sim $(CONFIG) logic --corner tt
+flow:
+	signoff sim $(CONFIG) flow --corner tt
+
+plots-model:
+	python3 -m pip install -q --disable-pip-version-check matplotlib
+	python3 doc/plots.py model-sine build/model_sndr_ss_0v75_0c/spec/model/ss_0v75_0c_sample_$(SAMPLE)/model_out.txt \
+	  --command "make model-sndr CORNER=ss_0v75_0c" --corner ss_0v75_0c --sample $(SAMPLE)
 
 # The auxiliary band over the whole range (design review F5, R10) and the trim drift (R11): the band
 # bench (benches/band.py) at the three locked corners and at the two supply/temperature extremes

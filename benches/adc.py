@@ -29,7 +29,11 @@ fall of VDDA at the macro's pin below the corner's VDDA during a race: FIRE's ri
 VALID's rise), vdda_droop_error_lsb (the code error that VDDA's mean deviation over a race makes
 at that comparison's D, |dV| * |2D - 1023| / (2 VDDA); the worst comparison) and
 vdda_droop_bound_lsb (the same from the race's largest excursion, as if the race saw it all the
-time: a bound), history_code and history_shift_lsb (at HISTORY_CORNER), and a profile of
+time: a bound), history_code and history_shift_lsb (at HISTORY_CORNER); from the model (model/mikaso_model.sv),
+calibrated at this corner by benches/calibrate.py (run as its own process beside the conversions)
+and run on the same eight inputs: model_code_K and model_comparisons_K, model_error_lsb (the
+largest |model code - transistor code|, row model_agreement) and comparisons_diff_K with
+comparisons_diff_mean (transistor minus model comparison counts: the second review's check); and a profile of
 the CPU time of each phase (and the Newton iterations of each co-simulated run, which do not
 depend on the machine's load). Exits non-zero when any simulation fails or any figure is missing.
 
@@ -58,6 +62,7 @@ import numpy as np  # noqa: E402
 
 import adc_deck as A  # noqa: E402
 from corner import spiceinit  # noqa: E402
+from mikaso import measure, model  # noqa: E402
 from mikaso import trim as T  # noqa: E402
 from mikaso.ngspice import NgspiceError, Session  # noqa: E402
 
@@ -418,6 +423,51 @@ def analyse(c, folder, meas, t_conv, t_end):
                 droop_err=max(dmeans, default=0.0), droop_peak=max(dpeaks, default=0.0))
 
 
+# ---------------------------------------------------------------- the model on the same inputs
+
+def calibration(c):
+    """benches/calibrate.py at this corner as its own process (it holds its own ngspice session),
+    in its own folder; returns the model's parameters that it wrote."""
+    folder = c.dir / "calibration"
+    folder.mkdir(exist_ok=True)
+    t0 = time.monotonic()
+    with open(folder / "calibrate.log", "w") as log:
+        proc = subprocess.Popen([sys.executable, str(A.ROOT / "benches" / "calibrate.py")], cwd=A.ROOT,
+                                stdout=log, stderr=subprocess.STDOUT, env={**os.environ, "SIGNOFF_DIR": str(folder)})
+        _, wstatus, usage = os.wait4(proc.pid, 0)
+    with CPU_LOCK:
+        CPU["model calibration (benches/calibrate.py)"] = usage.ru_utime + usage.ru_stime
+    if os.waitstatus_to_exitcode(wstatus) != 0:
+        raise RuntimeError(f"the calibration failed, see {folder / 'calibrate.log'}")
+    print(f"calibration: {time.monotonic() - t0:.0f} s, parameters in {folder / 'params.txt'}", flush=True)
+    return model.read_params(folder / "params.txt")
+
+
+def model_agreement(c, params, cases, analysed, fig):
+    """The model, calibrated at this corner, on the eight inputs (the transistor runs' own VINP and
+    VINN), noise seed 0: prints each model code and comparison count, model_error_lsb (row
+    model_agreement: the largest |model code - transistor code|) and the comparison counts'
+    differences, transistor minus model (the second review's open case, comparisons_vs_model)."""
+    inputs = [(c.vdd / 2 + f * c.vdd, c.vdd / 2 - f * c.vdd) for f in cases]
+    results = model.run(params, inputs, 0, TAP, c.dir / "model")
+    keys = [k for k in range(8) if k in analysed]
+    if len(keys) != 8:
+        raise ValueError(f"{8 - len(keys)} transistor conversions missing: no model comparison")
+    for k in keys:
+        code, ncomp, _ = results[k]
+        print(f"model input {k}: code {code} (transistors {analysed[k]['code']}), comparisons {ncomp} "
+              f"(transistors {analysed[k]['ncomp']})")
+        fig(f"model_code_{k}", code)
+        fig(f"model_comparisons_{k}", ncomp)
+    worst, signed, at = measure.worst_difference([results[k][0] for k in keys], [analysed[k]["code"] for k in keys])
+    fig("model_error_lsb", worst)
+    print(f"model_error_lsb: model minus transistors {signed:+d} LSB at input {keys[at]}")
+    diffs, mean = measure.count_differences([analysed[k]["ncomp"] for k in keys], [results[k][1] for k in keys])
+    for k, d in zip(keys, diffs):
+        fig(f"comparisons_diff_{k}", d)
+    fig("comparisons_diff_mean", f"{mean:.3f}")
+
+
 def main():
     c = A.Corner()
     cases_file = os.environ.get("MIKASO_ADC_CASES")     # a recorded run's own inputs (tests/cases)
@@ -464,6 +514,8 @@ def main():
         for k in subset:
             jobs[k] = pool.submit(conversion, c, so, f"input_{k}", cases[k], cases[k], code, 1, ideal_vdda)
         jobs["range"] = pool.submit(range_and_k, comparator, code)
+        if not dev:
+            jobs["calibration"] = pool.submit(calibration, c)
         for key, job in jobs.items():
             try:
                 results[key] = job.result()
@@ -471,6 +523,7 @@ def main():
                 problems.append(f"{key}: {err}")
 
     # 3. the figures; a run that failed leaves its figures and the ones built on them unprinted
+    params = results.pop("calibration", None)
     if "range" in results:
         k_top, rng = results.pop("range")
         print(f"k_top: the step of TOPN - TOPP at FIRE's rise for a +{K_STEP_MV:g} mV input step at D = 512, TRIM {code}")
@@ -540,6 +593,13 @@ def main():
         fig("vdda_droop_mv", f"{max(r['droop'] for r in runs):.5f}")
         fig("vdda_droop_error_lsb", f"{max(r['droop_err'] for r in runs):.5f}")
         fig("vdda_droop_bound_lsb", f"{max(r['droop_peak'] for r in runs):.4f}")
+    if params is not None:
+        try:
+            model_agreement(c, params, cases, analysed, fig)
+        except (model.ModelError, ValueError) as err:
+            problems.append(f"model: {err}")
+    elif not dev:
+        problems.append("model: no calibration, so no model_error_lsb")
     for name, sec in CPU.items():
         its = f", {ITER[name]} Newton iterations" if name in ITER else ""
         print(f"profile: {name}: {sec / 60:.2f} CPU-minutes{its}")

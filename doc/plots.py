@@ -1,13 +1,33 @@
-"""Generator of the datasheet's plots, from the logs of one sign-off run (transistors, the drawn core
-extracted, the other cells as schematics).
+"""Generator of the datasheet's plots.
+
+From the logs of one sign-off run (transistors, the drawn core extracted, the other cells as
+schematics):
 
     python3 doc/plots.py [RUN_FOLDER]     (default build/signoff/mikaso, as `make test` leaves it)
 
-Writes doc/dc_error.png (code error of the eight DC inputs at each corner, adc bench) and
+writes doc/dc_error.png (code error of the eight DC inputs at each corner, adc bench) and
 doc/mc_pd_offset.png (main detector offset before and after trim, and both auxiliary flips, for
-the 40 mismatch samples of mc_pd at ss_0v75_0c). Each plot's title names its source. A missing or
-unparsed log fails.
+the 40 mismatch samples of mc_pd at ss_0v75_0c).
+
+From the model's output files (one line "code ncomp ninv" per conversion, as the model's runner
+writes them; every figure printed on a plot is computed by mikaso.measure):
+
+    python3 doc/plots.py model-transfer FILE --command CMD --corner C --sample S [--out DIR]
+                         [--transfer RAMP --vdda V]
+        doc/model_transfer.png: DNL and INL against code (code-density method, end-point INL)
+        of a long run of a sine that overdrives both ends; with --transfer, on top, the error of
+        a ramp's codes (lines "VINP-VINN in mV, code") against the ideal code at VDDA V;
+    python3 doc/plots.py model-sine FILE --command CMD --corner C --sample S [--out DIR]
+        doc/model_spectrum.png: the spectrum in dBFS of the 1024-point sine at bin 137, with SNDR
+        and SFDR in the legend; doc/model_comparisons.png: the histogram of comparisons per
+        conversion (1..10) of the same run, with the mean.
+
+CMD is the command that made FILE, C its corner and S its mismatch sample (a number, or
+"nominal"); each model plot's title names all three and says that the figure comes from the
+model. --out writes the PNGs to another folder (default doc/). Each plot's title names its source.
+A missing or unparsed log or file fails (non-zero exit, with the reason).
 """
+import argparse
 import re
 import sys
 from pathlib import Path
@@ -15,6 +35,10 @@ from pathlib import Path
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from mikaso import measure  # noqa: E402
 
 CORNERS = ["tt", "ss_0v75_0c", "ff_0v85_70c"]
 DOCS = Path(__file__).resolve().parent
@@ -44,8 +68,8 @@ def mc_pd(run):
     return out
 
 
-def main():
-    run = Path(sys.argv[1] if len(sys.argv) > 1 else "build/signoff/mikaso")
+def signoff_plots(argv):
+    run = Path(argv[0] if argv else "build/signoff/mikaso")
     fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
     for corner, mark in zip(CORNERS, "os^"):
         x, e = adc_errors(run, corner)
@@ -73,6 +97,163 @@ def main():
     ax.set_title("mc_pd, extracted core, ss_0v75_0c, 40 samples, seeds 1-40 (signoff run signoff/mikaso.toml)", fontsize=8)
     fig.tight_layout()
     fig.savefig(DOCS / "mc_pd_offset.png")
+
+
+# ---------------------------------------------------------------- the model's plots
+
+SINE_N = 1024          # the model's sine: 1024 points, coherent at bin 137 (specification)
+SINE_BIN = 137
+
+
+def model_title(what, command, corner, sample):
+    return f"{what}, from the model:\n{command}, {corner}, sample {sample}"
+
+
+def read_transfer(path):
+    """A ramp's (input in mV, code) pairs from lines "VINP-VINN_mV code" ('#' comments). Raises ValueError."""
+    path = Path(path)
+    if not path.is_file():
+        raise ValueError(f"{path}: no such file")
+    vin, codes = [], []
+    for n, line in enumerate(path.read_text().splitlines(), 1):
+        line = line.split("#")[0].strip()
+        if not line:
+            continue
+        parts = line.split()
+        try:
+            if len(parts) != 2:
+                raise ValueError
+            v, c = float(parts[0]), int(parts[1])
+        except ValueError:
+            raise ValueError(f"{path}:{n}: not 'mV code': {line!r}") from None
+        if not (np.isfinite(v) and 0 <= c < 1 << measure.NBITS):
+            raise ValueError(f"{path}:{n}: out of range: {line!r}")
+        vin.append(v)
+        codes.append(c)
+    if len(codes) < 2:
+        raise ValueError(f"{path}: fewer than two points")
+    return np.array(vin), np.array(codes)
+
+
+def model_transfer(path, command, corner, sample, out, transfer=None, vdda=None):
+    """DNL and INL against code of a long model run, and, with transfer (a ramp's file) and vdda,
+    the transfer's error (code - ideal code) against the input on top; writes out (a PNG).
+    Raises ValueError."""
+    run = measure.read_conversions(path)
+    lin = measure.dnl_inl_histogram(run.codes)
+    dnl_max = float(np.max(np.abs(lin.dnl)))
+    inl_max = float(np.max(np.abs(lin.inl)))
+    if transfer is not None:
+        if not vdda or vdda <= 0:
+            raise ValueError("the transfer panel needs the run's VDDA")
+        vin, codes = read_transfer(transfer)
+        ideal = np.clip(np.floor(512 + 1024 * vin * 1e-3 / (2 * vdda)), 0, 1023)
+        fig, (a0, a1, a2) = plt.subplots(3, 1, figsize=(6, 5.4), dpi=100)
+        a0.plot(vin, codes - ideal, ".", ms=1.5, color="C2",
+                label=f"code - ideal code over a {len(codes)}-point ramp (VDDA {vdda:g} V)")
+        a0.set_xlabel("VINP - VINN (mV)", fontsize=7)
+        a0.set_ylabel("error (LSB)")
+        a0.legend(fontsize=7, loc="upper right")
+        a0.set_title(model_title(f"transfer, and code density of {len(run.codes)} conversions", command, corner, sample),
+                     fontsize=7)
+    else:
+        fig, (a1, a2) = plt.subplots(2, 1, figsize=(6, 4), dpi=100, sharex=True)
+    a1.plot(lin.dnl_codes, lin.dnl, lw=0.6, label=f"DNL, max |DNL| {dnl_max:.2f} LSB, "
+            f"{len(lin.missing)} missing code(s)")
+    a1.set_ylabel("DNL (LSB)")
+    a1.legend(fontsize=7, loc="upper right")
+    a2.plot(lin.inl_codes, lin.inl, lw=0.6, color="C1",
+            label=f"INL (end-point line), max |INL| {inl_max:.2f} LSB")
+    a2.set_ylabel("INL (LSB)")
+    a2.set_xlabel("code")
+    a2.set_xlim(0, 1023)
+    a2.legend(fontsize=7, loc="upper right")
+    if transfer is None:
+        a1.set_title(model_title(f"code density of {len(run.codes)} conversions", command, corner, sample),
+                     fontsize=7)
+    fig.tight_layout()
+    fig.savefig(out)
+    plt.close(fig)
+    return dnl_max, inl_max, lin.missing
+
+
+def model_sine(path, command, corner, sample, out_spectrum, out_comparisons):
+    """Spectrum and comparison histogram of the model's 1024-point sine at bin 137; writes both PNGs."""
+    run = measure.read_conversions(path)
+    sndr = measure.sndr_db(run.codes, SINE_BIN, SINE_N)
+    sfdr = measure.sfdr_db(run.codes, SINE_BIN, SINE_N)
+    spec = measure.spectrum_dbfs(run.codes)
+    mean = measure.comparisons_mean(run.ncomp)
+
+    fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
+    ax.plot(np.arange(len(spec)) / SINE_N, spec, lw=0.7,
+            label=f"SNDR {sndr:.1f} dB (row sndr: >= 55), SFDR {sfdr:.1f} dB")
+    ax.set_xlabel("frequency / sampling rate")
+    ax.set_ylabel("dBFS (full-scale sine = 0)")
+    ax.set_xlim(0, 0.5)
+    ax.set_ylim(max(-160.0, float(spec.min()) - 5), 5)
+    ax.legend(fontsize=7, loc="upper right")
+    ax.set_title(model_title(f"{SINE_N}-point sine at bin {SINE_BIN}, no window", command, corner, sample),
+                 fontsize=7)
+    fig.tight_layout()
+    fig.savefig(out_spectrum)
+    plt.close(fig)
+
+    counts = np.bincount(run.ncomp, minlength=measure.MAX_COMPARISONS + 1)[1:]
+    fig, ax = plt.subplots(figsize=(6, 4), dpi=100)
+    ax.bar(np.arange(1, measure.MAX_COMPARISONS + 1), counts, width=0.8, color="0.6")
+    ax.axvline(mean, color="C3", label=f"mean {mean:.2f} (row comparisons: <= 9.4)")
+    ax.set_xticks(range(1, measure.MAX_COMPARISONS + 1))
+    ax.set_xlabel("comparisons in a conversion")
+    ax.set_ylabel(f"conversions (of {len(run.ncomp)})")
+    ax.legend(fontsize=7, loc="upper left")
+    ax.set_title(model_title(f"comparisons, {SINE_N}-point sine at bin {SINE_BIN}", command, corner, sample),
+                 fontsize=7)
+    fig.tight_layout()
+    fig.savefig(out_comparisons)
+    plt.close(fig)
+    return sndr, sfdr, mean
+
+
+def model_plots(argv):
+    parser = argparse.ArgumentParser(prog="doc/plots.py", description="the datasheet's model plots")
+    parser.add_argument("what", choices=["model-transfer", "model-sine"])
+    parser.add_argument("file", type=Path, help='the run\'s file, lines "code ncomp ninv"')
+    parser.add_argument("--command", required=True, help="the command that made the file")
+    parser.add_argument("--corner", required=True, choices=CORNERS)
+    parser.add_argument("--sample", required=True, help="mismatch sample: a number or 'nominal'")
+    parser.add_argument("--out", type=Path, default=DOCS, help="folder of the PNGs (default doc/)")
+    parser.add_argument("--transfer", type=Path, help="model-transfer: a ramp's file, lines 'mV code'")
+    parser.add_argument("--vdda", type=float, help="model-transfer: the run's VDDA in V (with --transfer)")
+    args = parser.parse_args(argv)
+    if not args.command.strip():
+        parser.error("--command is empty")
+    if not (args.sample == "nominal" or (args.sample.isdigit() and int(args.sample) >= 1)):
+        parser.error(f"--sample must be a positive number or 'nominal', not {args.sample!r}")
+    if not args.out.is_dir():
+        parser.error(f"--out {args.out}: no such folder")
+    names = (args.command, args.corner, args.sample)
+    try:
+        if args.what == "model-transfer":
+            dnl, inl, missing = model_transfer(args.file, *names, args.out / "model_transfer.png",
+                                               args.transfer, args.vdda)
+            print(f"{args.out / 'model_transfer.png'}: max |DNL| {dnl:.3f} LSB, max |INL| {inl:.3f} LSB, "
+                  f"missing codes {missing}")
+        else:
+            sndr, sfdr, mean = model_sine(args.file, *names, args.out / "model_spectrum.png",
+                                          args.out / "model_comparisons.png")
+            print(f"{args.out / 'model_spectrum.png'}: SNDR {sndr:.2f} dB, SFDR {sfdr:.2f} dB; "
+                  f"{args.out / 'model_comparisons.png'}: mean {mean:.3f} comparisons")
+    except ValueError as err:
+        sys.exit(f"doc/plots.py {args.what}: {err}")
+
+
+def main():
+    argv = sys.argv[1:]
+    if argv and argv[0].startswith("model-"):
+        model_plots(argv)
+    else:
+        signoff_plots(argv)
 
 
 if __name__ == "__main__":

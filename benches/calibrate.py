@@ -1,0 +1,376 @@
+"""The model's calibration: transistor runs of one corner and mismatch sample that give the parameters
+of model/mikaso_model.sv (architecture section 4), for that run only (no cache, nothing shared).
+
+It is a part of the model bench (benches/model.py) and of the adc bench (which runs it as its own
+process, `python3 benches/calibrate.py`, beside the conversions). Every deck includes
+$SIGNOFF_HEADER (the corner's libraries, the sample's mismatch seed) and $SIGNOFF_NETLIST (the leaf
+cells: mikaso_core extracted, bias, ls_up, the DAC switches, eqsw).
+
+1. The lines (mc_pd's comparison bench, one ngspice session): the production trim at the product's
+   trim condition and the trimmed main flip (its residue, off_trim_mv), both auxiliary flips from
+   the trimmed main flip, the skew per mV at the flip (gain_ns_per_mv, from two comparisons 2 mV
+   apart) and the common-mode delay of the line pair (FIRE to line P's arrival at the flip).
+2. The DAC (one transient of mikaso_analog, FIRE low, the logic's outputs as PWL sources through
+   the sg13g2 buffers that the logic drives it with): the input shorted at VDDA/2 is sampled, then
+   for each bit i the code steps from 512 + 2^i - 1 to 512 + 2^i (bit 9: 511 to 512) and back,
+   each code held 500 ns, with the top nodes read at the end of each code; the step is the after
+   code's read less the mean of the two before reads (the design notes: a first cut that read one
+   way only, right after the jump from the last bit's codes, put the mid-scale transition 0.6 LSB
+   early). Bit i's step of half P's top is
+   s_p_i - sum_{j<i} s_p_j (half N takes ~D, so its top falls by s_n_i - sum_{j<i} s_n_j): the
+   steps near balance, where a search's last comparisons are judged, and every carry of the
+   code, give the per-bit weights s_p_i and s_n_i. D = 512 is then held for 4 us: the drift of
+   TOPN - TOPP is the top-node leakage (droop_mv_per_us, at the trim condition). Two more samples,
+   at VINP - VINN = +VDDA/8 and -VDDA/8, give each half's input gain g_p and g_n (the difference of
+   the two, so that the tops' common-mode shift, which the steering pair's gates make about
+   balance, drops out). Each of the two converts at D = 512 + 64 and 512 - 64, the codes of its
+   input, so that the tops sit near balance as at a search's last comparisons: the steering pair's
+   gate capacitance is not linear, and the input gain over a 40 mV swing of the tops read 0.45 %
+   high against the weights near balance (the model then read -2 and +2 LSB at the ends of the
+   eight DC inputs at tt); g_p and g_n are the input's share of each top's move, the code's
+   share (from the weights) taken out.
+3. The noise (.noise, an estimate): the steering stage (cells/steer.sp) and one stage of each
+   line (cells/vcdl_stage.sp) fired, each starved output held at VDDA/2 (the detectors' threshold)
+   by a sense source; the output is the difference of the two lines' charging currents, the input
+   the control voltage difference. Those are the schematic cells: the extracted core has no
+   separate steering cell to drive. The input-referred density is integrated with the weight of
+   a race that integrates the current for the common-mode delay T: |sinc(pi f T)|^2, 100 Hz to
+   1 GHz (white noise gives S/(2T); the five starved stages of a line, each T/5, add to the same
+   as one over T). The detectors' own noise is not counted. kT/C: the two top nodes are reset
+   and shorted together, so the sampled difference has sqrt(2kT/C_top), C_top = 32 Cu / g with
+   the unit capacitor Cu read from the kit's cap_cmim at this corner (.ac).
+Writes params.txt in $SIGNOFF_DIR (the model's keys, documented in model/mikaso_model.sv) and
+prints each parameter as cal_NAME = value. Exits non-zero when a simulation fails or a figure is
+missing.
+"""
+import concurrent.futures
+import math
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import numpy as np  # noqa: E402
+
+import adc_deck as A  # noqa: E402
+import mc_pd  # noqa: E402
+from corner import Corner, spiceinit  # noqa: E402
+from mikaso import converter  # noqa: E402
+from mikaso import trim as T  # noqa: E402
+from mikaso.ngspice import NgspiceError  # noqa: E402
+
+K_BOLTZMANN = 1.380649e-23
+TAP = mc_pd.TAP
+T_SAMPT = 200e-9          # top reset opens: the sampling instant
+T_SAMP = 400e-9           # bottom switches open
+SLOT = 500e-9             # each code of the weight sequence is held this long
+HOLD = 4e-6               # D = 512 held at the end: the leakage drift
+GAIN_CODES = (576, 448)   # the codes of the samples at VINP - VINN = +VDDA/8 and -VDDA/8 (+-64 LSB)
+EDGE = 2e-9
+
+
+class CalibrationError(RuntimeError):
+    """A calibration run failed or gave a figure outside what the circuit can give."""
+
+
+def weight_codes():
+    """(before, after) codes of each bit's step, bit 0 first: near D = 512, each a carry of the code."""
+    pairs = [(512 + (1 << i) - 1, 512 + (1 << i)) for i in range(9)]
+    return pairs + [(511, 512)]
+
+
+def code_sequence():
+    """The codes of the weight run in order, each held SLOT, and for each bit the slot indices
+    (a, b, a') of its before code, after code and before code again. The run starts with two
+    slots at 512 (the bottom plates settle from the sampling switches' opening); each bit's
+    before code is held one slot more first, so that the jump from the last bit's codes (up to
+    257 LSB) has settled before the first read."""
+    seq, where = [512, 512], []
+    for a, b in weight_codes():
+        seq += [a, a, b, a]
+        where.append((len(seq) - 3, len(seq) - 2, len(seq) - 1))
+    return seq + [512], where                    # then D = 512, the trim condition's code, for the hold
+
+
+def weights_from_steps(steps_p, steps_n):
+    """Per-bit weights from the steps of each half's top node (bit 0 first). A step of the code to
+    its next carry at bit i sets bit i and clears the bits below: half P's top moves by s_p_i minus
+    the sum of the lower s_p, half N's (which takes ~D) by minus that. Returns (s_p, s_n) in V."""
+    if len(steps_p) != 10 or len(steps_n) != 10:
+        raise CalibrationError("ten bit steps are needed for each half")
+    s_p, s_n = [], []
+    for dp, dn in zip(steps_p, steps_n):
+        s_p.append(dp + sum(s_p))
+        s_n.append(-dn + sum(s_n))
+    for name, s in (("P", s_p), ("N", s_n)):
+        ratios = [s[i + 1] / s[i] for i in range(9)] if all(x > 0 for x in s) else []
+        if not ratios or not all(1.5 < r < 2.5 for r in ratios):
+            raise CalibrationError(f"half {name}'s weights are not binary: {['%.4g' % x for x in s]}")
+    return s_p, s_n
+
+
+def dac_deck(c):
+    """mikaso_analog with FIRE low: the weight sequence after a sample of the shorted input, the
+    leakage hold, and two samples at VINP - VINN = +-VDDA/8 converted at D = 512 +- 64, where the
+    tops come back near balance."""
+    vd = c.vddd
+    seq, _ = code_sequence()
+    t_seq = T_SAMP                               # the sequence starts as the bottom switches open
+    t_hold_end = t_seq + len(seq) * SLOT + HOLD
+    t2 = t_hold_end                              # second frame: track again
+    t2_sampt, t2_samp = t2 + 400e-9, t2 + 600e-9
+    t3 = t2_samp + SLOT                          # third frame
+    t3_sampt, t3_samp = t3 + 400e-9, t3 + 600e-9
+    events = [(t_seq + j * SLOT, code) for j, code in enumerate(seq)]
+    events += [(t2, 512), (t2_samp, GAIN_CODES[0]), (t3, 512), (t3_samp, GAIN_CODES[1])]
+    lines = []
+    for i in range(10):
+        pts = [(0.0, vd if (512 >> i) & 1 else 0.0)]
+        for t, code in events:
+            level = vd if (code >> i) & 1 else 0.0
+            if level != pts[-1][1]:
+                pts += [(t, pts[-1][1]), (t + EDGE, level)]
+        pwl = " ".join(f"{t:.9g} {v:.4g}" for t, v in pts)
+        lines.append(f"VD{i} dl{i} 0 PWL({pwl})\nXBD{i} d{i} dl{i} vddd 0 sg13g2_buf_2")
+    cm, dv = c.vdd / 2, c.vdd / 16
+    # three frames: the shorted input (the weight sequence and the hold), then +VDDA/8 and -VDDA/8,
+    # each read the same time after its bottom switches open
+    t_stop = t3_samp + SLOT
+    t_in2, t_in3 = t2 + 100e-9, t3 + 100e-9
+    vip = f"PWL(0 {cm} {t_in2} {cm} {t_in2 + 10e-9} {cm + dv} {t_in3} {cm + dv} {t_in3 + 10e-9} {cm - dv})"
+    vin = f"PWL(0 {cm} {t_in2} {cm} {t_in2 + 10e-9} {cm - dv} {t_in3} {cm - dv} {t_in3 + 10e-9} {cm + dv})"
+
+    def pulses(first_fall, second, third):
+        return (f"PWL(0 {vd} {first_fall} {vd} {first_fall + EDGE} 0 {t2} 0 {t2 + EDGE} {vd} {second} {vd} "
+                f"{second + EDGE} 0 {t3} 0 {t3 + EDGE} {vd} {third} {vd} {third + EDGE} 0)")
+    samp, sampt = pulses(T_SAMP, t2_samp, t3_samp), pulses(T_SAMPT, t2_sampt, t3_sampt)
+    reads = [t_seq + (j + 1) * SLOT - 5e-9 for j in range(len(seq))]
+    meas = []
+    for j, t in enumerate(reads):
+        meas.append(f"meas tran p{j} find v(xa.topp) at={t:.9g}")
+        meas.append(f"meas tran n{j} find v(xa.topn) at={t:.9g}")
+    t_h0, t_h1 = reads[-1], t_hold_end - 5e-9
+    meas += [f"meas tran hp0 find v(xa.topp) at={t_h0:.9g}", f"meas tran hn0 find v(xa.topn) at={t_h0:.9g}",
+             f"meas tran hp1 find v(xa.topp) at={t_h1:.9g}", f"meas tran hn1 find v(xa.topn) at={t_h1:.9g}"]
+    after = reads[0] - T_SAMP                     # the same time after each frame's bottom switches open
+    t_g2, t_g3 = t2_samp + after, t3_samp + after
+    meas += [f"meas tran gp2 find v(xa.topp) at={t_g2:.9g}", f"meas tran gn2 find v(xa.topn) at={t_g2:.9g}",
+             f"meas tran gp3 find v(xa.topp) at={t_g3:.9g}", f"meas tran gn3 find v(xa.topn) at={t_g3:.9g}"]
+    meas_text = "\n".join(meas)
+    code_lines = "\n".join(lines)
+    return f"""* Mikaso calibration: DAC weights, leakage and input gain, corner {c.name}, seed {c.seed}
+{A.includes(c)}
+{A.OPTIONS}
+{A.supplies(c)}
+VIP vinp_s 0 {vip}
+RIP vinp_s vinp 1k
+VIN vinn_s 0 {vin}
+RIN vinn_s vinn 1k
+{A.static_pins(c, 13, TAP)}
+VS samp_l 0 {samp}
+VT sampt_l 0 {sampt}
+VF fire_l 0 0
+XBS samp samp_l vddd 0 sg13g2_buf_2
+XBT sampt sampt_l vddd 0 sg13g2_buf_2
+XBF fire fire_l vddd 0 sg13g2_buf_2
+{code_lines}
+{A.dut()}
+.save v(xa.topp) v(xa.topn)
+.control
+set num_threads=1
+tran 1n {t_stop:.9g} 0 20n
+{meas_text}
+.endc
+.end
+"""
+
+
+NOISE_DECK = """* Mikaso calibration: noise of the steering stage and one stage of each line (an estimate), corner {name}, seed {seed}
+.include {header}
+.include {netlist}
+.include {root}/cells/steer.sp
+.include {root}/cells/vcdl_stage.sp
+.options method=gear reltol=1e-4
+VDDA vdda 0 {vdd}
+IB vdda vbn 100n
+RB vdda vbn 100meg
+XB vbn vcmr vdda 0 bias
+* the control difference: TOPN - TOPP at the line pair's input, split about VCMR
+VCTL vc 0 DC 0 AC 1
+ECP ctlp vcmr vc 0 0.5
+ECN ctln vcmr vc 0 -0.5
+XS ctlp ctln vbn vbpp vbpn vdda 0 steer
+* one stage of each line while it races: FIRE and the input high, the starved output held at the
+* detectors' threshold VDDA/2 by a sense source (0 V in series with the level)
+VFIRE fire 0 {vddd}
+VINL inl 0 {vdd}
+XST inl inl outp outn fire vbpp vbpn vdda 0 vcdl_stage
+VLP lp 0 {half}
+VLN ln 0 {half}
+VSP outp lp 0
+VSN outn ln 0
+* the output: line P's charging current minus line N's, in V per A
+HP hp 0 VSP 1
+HD hd hp VSN -1
+* the unit capacitor of the DAC at this corner
+VCU cu 0 DC 0 AC 1
+XCU cu 0 cap_cmim w=3.7u l=3.7u
+.control
+set num_threads=1
+ac lin 1 1meg 1meg
+let cu_f = abs(imag(i(vcu))) / (2 * pi * 1e6)
+print cu_f
+noise v(hd) VCTL dec 20 100 1e9
+setplot noise1
+wrdata {out} inoise_spectrum
+.endc
+.end
+"""
+
+
+def run_ngspice(folder, name, text):
+    """ngspice -b on one deck in folder; returns its log. A failed run or an error line raises."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out,
+                                stderr=subprocess.STDOUT).returncode
+    lines = log.read_text(errors="replace").splitlines()
+    bad = [x for x in lines if any(w in x.lower() for w in ("error", "timestep too small", "aborted", "fatal"))]
+    if status != 0 or bad:
+        raise CalibrationError(f"{name}: ngspice failed ({status}): {' | '.join(bad[:3])}; see {log}")
+    return lines
+
+
+def read_values(lines, names):
+    """{name: value} of 'name = value' lines of an ngspice log; a missing one raises."""
+    out = {}
+    for line in lines:
+        parts = line.replace("=", " = ").split()
+        if len(parts) >= 3 and parts[1] == "=" and parts[0].lower() in names:
+            try:
+                out[parts[0].lower()] = float(parts[2])
+            except ValueError:
+                raise CalibrationError(f"unparsed value line {line!r}") from None
+    missing = [n for n in names if n not in out]
+    if missing:
+        raise CalibrationError(f"values missing: {missing[:6]}")
+    return out
+
+
+def dac(c):
+    """The DAC run: (g_p, g_n, s_p, s_n, droop_mv_per_us)."""
+    seq, where = code_sequence()
+    names = [f"{h}{j}" for j in range(len(seq)) for h in "pn"]
+    names += ["hp0", "hn0", "hp1", "hn1", "gp2", "gn2", "gp3", "gn3"]
+    v = read_values(run_ngspice(c.dir / "cal_dac", "dac", dac_deck(c)), names)
+    # each step up and back down, averaged: a drift of the top nodes that is linear over the three
+    # slots drops out
+    steps_p = [v[f"p{b}"] - (v[f"p{a}"] + v[f"p{a2}"]) / 2 for a, b, a2 in where]
+    steps_n = [v[f"n{b}"] - (v[f"n{a}"] + v[f"n{a2}"]) / 2 for a, b, a2 in where]
+    s_p, s_n = weights_from_steps(steps_p, steps_n)
+    def top_p(code):                             # half P's top above its level at D = 0
+        return sum(s for i, s in enumerate(s_p) if (code >> i) & 1)
+
+    def top_n(code):                             # half N takes ~D
+        return sum(s for i, s in enumerate(s_n) if not (code >> i) & 1)
+    d2, d3 = GAIN_CODES
+    step = c.vdd / 8                             # each half's input moves by VDDA/8 between the two
+    g_p = -((v["gp2"] - top_p(d2)) - (v["gp3"] - top_p(d3))) / step
+    g_n = ((v["gn2"] - top_n(d2)) - (v["gn3"] - top_n(d3))) / step
+    for name, g in (("g_p", g_p), ("g_n", g_n)):
+        if not 0.5 < g < 1.0:
+            raise CalibrationError(f"{name} = {g:.4g} is outside 0.5 .. 1 (a swapped sign or a broken run)")
+    droop = 1e3 * ((v["hn1"] - v["hp1"]) - (v["hn0"] - v["hp0"])) / (HOLD * 1e6)
+    return g_p, g_n, s_p, s_n, droop
+
+
+def noise(c, t_cm_ns):
+    """(input-referred rms of one comparison in mV, unit capacitor in F) from the noise deck."""
+    folder = c.dir / "cal_noise"
+    text = NOISE_DECK.format(name=c.name, seed=c.seed, header=c.header, netlist=c.netlist, root=ROOT,
+                             vdd=c.vdd, vddd=c.vddd, half=c.vdd / 2, out="inoise.txt")
+    lines = run_ngspice(folder, "noise", text)
+    cu = read_values(lines, ["cu_f"])["cu_f"]
+    data = np.loadtxt(folder / "inoise.txt")
+    if data.ndim != 2 or data.shape[1] < 2 or len(data) < 100:
+        raise CalibrationError(f"{folder}/inoise.txt holds no noise spectrum")
+    f, density = data[:, 0], data[:, 1]            # V/sqrt(Hz) at the control input
+    if not np.all(np.isfinite(density)) or density.min() <= 0:
+        raise CalibrationError("the input-referred noise density is not positive and finite")
+    t = t_cm_ns * 1e-9
+    weight = np.sinc(f * t) ** 2                   # numpy's sinc(x) = sin(pi x)/(pi x)
+    y = density ** 2 * weight
+    var = float(np.sum(0.5 * (y[1:] + y[:-1]) * np.diff(f)))
+    return 1e3 * math.sqrt(var), cu
+
+
+def lines(c):
+    """The mc_pd comparison bench on the extracted core: the trim and the flips. Returns
+    (off_trim_mv, aux_pos_mv, aux_neg_mv, gain_ns_per_mv, t_cm_ns, trim_code)."""
+    b = mc_pd.Bench(c, log="cal_lines.log")
+    k = converter.k(c.name)
+    ideal = -k * converter.lsb_mv(c.vdd) / 2       # the product's trim condition (R3)
+    code, flip = mc_pd.trim(b, ideal, name="cal_offset_trimmed_mv")
+    pos = b.flip_mv("paph", code, ideal, flip + 20.0) - flip
+    neg = b.flip_mv("panh", code, ideal, flip - 20.0) - flip
+    lo, hi = flip - 1.0, flip + 1.0
+    gain = (b.skew("pmh", code, hi) - b.skew("pmh", code, lo)) / (hi - lo)
+    if not gain > 0:
+        raise CalibrationError(f"the skew does not grow with the input (gain {gain:.4g} ns/mV)")
+    b.compare(code, flip + 0.013)                  # a fresh run at the flip: its common-mode delay
+    t_cm = 1e9 * (b.session.measure(f"meas tran tcm when v(xc.outp)={c.vdd / 2} rise=1 td={mc_pd.T_FIRE}")
+                  - mc_pd.T_FIRE)
+    return flip - ideal, pos, neg, gain, t_cm, code
+
+
+def calibrate(c, out=None):
+    """All runs of one corner and sample; writes the parameter file and returns the parameters."""
+    spiceinit(c)
+    start = time.monotonic()
+    with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
+        dac_job = pool.submit(dac, c)               # its own ngspice process, beside the session
+        off, pos, neg, gain, t_cm, code = lines(c)
+        g_p, g_n, s_p, s_n, droop = dac_job.result()
+    rms, cu = noise(c, t_cm)
+    g = (g_p + g_n) / 2
+    c_top = 32 * cu / g
+    ktc = 1e3 * math.sqrt(2 * K_BOLTZMANN * (c.temp + 273.15) / c_top)
+    params = {"vdda": c.vdd, "g_p": g_p, "g_n": g_n}
+    params.update({f"s_p{i}": s for i, s in enumerate(s_p)})
+    params.update({f"s_n{i}": s for i, s in enumerate(s_n)})
+    params.update(off_trim_mv=off, aux_pos_mv=pos, aux_neg_mv=neg, gain_ns_per_mv=gain,
+                  noise_mv=rms, ktc_mv=ktc, droop_mv_per_us=droop)
+    path = Path(out or c.dir / "params.txt")
+    head = [f"# Mikaso model parameters: corner {c.name}, seed {c.seed or 'none (no mismatch)'}, from the",
+            "# transistor runs of benches/calibrate.py (generated; the noise is an estimate from .noise)",
+            f"# trim code {code}, common-mode line delay {t_cm:.2f} ns, unit capacitor {cu * 1e15:.3f} fF,"
+            f" top node {c_top * 1e15:.1f} fF"]
+    path.write_text("\n".join(head + [f"{k_} {v:.9g}" for k_, v in params.items()]) + "\n")
+    for k_, v in params.items():
+        print(f"cal_{k_} = {v:.6g}", flush=True)
+    print(f"cal_t_cm_ns = {t_cm:.3f}", flush=True)
+    print(f"calibration: {time.monotonic() - start:.0f} s, parameters in {path}", flush=True)
+    return params
+
+
+# the failures of a calibration run, for the benches that run one
+ERRORS = (CalibrationError, NgspiceError, T.TrimError, mc_pd.Undecided)
+
+
+def main():
+    try:
+        calibrate(Corner())
+    except ERRORS as err:
+        print(f"calibration error: {err}", file=sys.stderr, flush=True)
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main()

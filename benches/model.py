@@ -1,0 +1,78 @@
+"""model bench (a signoff command bench): the real-number model of the converter, calibrated by
+transistor runs of this corner and mismatch sample, on a 1024-point sine at coherent bin 137.
+
+1. benches/calibrate.py's runs at this corner and sample (the extracted core's trim and flips,
+   the DAC's weights and leakage, the .noise estimate) write this run's parameter file.
+2. model/mikaso_model.sv with rtl/sar_ctrl.sv in the loop (Icarus, through mikaso.model) converts
+   x_n = A sin(2 pi 137 n / 1024 + 0.3), n = 0..1023, with A = SINE_DBFS below a full-scale sine
+   (VINP - VINN = +-VDDA), at common mode VDDA/2, at TAP = 10, with the sample's own noise seed.
+Prints sndr_db and comparisons_mean (rows sndr, comparisons, and their stretch rows), with
+sfdr_db, enob and sndr_noiseless_db (the same model with its three noise terms at zero: the
+share of the DAC's weights, the flips and the leakage); the parameters as cal_NAME; and writes
+the codes to model_out.txt in $SIGNOFF_DIR ("code ncomp ninv" a line, the datasheet's plots).
+Exits non-zero when a calibration run or the model fails.
+"""
+import math
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import calibrate  # noqa: E402
+from corner import Corner  # noqa: E402
+from mikaso import measure  # noqa: E402
+from mikaso import model  # noqa: E402
+
+N = 1024
+BIN = 137
+SINE_DBFS = -1.0             # the sine's amplitude below full scale
+PHASE = 0.3                  # rad: a sine that starts off zero, so no sample lands on a code edge by symmetry
+TAP = calibrate.TAP
+NOISE_KEYS = ("noise_mv", "ktc_mv")
+
+
+def sine_inputs(vdda, n=N, cycles=BIN, dbfs=SINE_DBFS, phase=PHASE):
+    """(vinp, vinn) of a coherent sine: VINP - VINN = A sin(2 pi cycles k / n + phase), A = VDDA at 0 dBFS."""
+    a = vdda * 10 ** (dbfs / 20)
+    out = []
+    for k in range(n):
+        x = a * math.sin(2 * math.pi * cycles * k / n + phase)
+        out.append((vdda / 2 + x / 2, vdda / 2 - x / 2))
+    return out
+
+
+def seed_of(c):
+    """The model's noise seed: the sample's own (signoff's), 0 for a run without mismatch."""
+    return int(c.seed) if str(c.seed).strip().isdigit() else 0
+
+
+def write_results(path, results):
+    path.write_text("".join(f"{code} {ncomp} {ninv}\n" for code, ncomp, ninv in results))
+
+
+def main():
+    c = Corner()
+    params = calibrate.calibrate(c)
+    inputs = sine_inputs(c.vdd)
+    results = model.run(params, inputs, seed_of(c), TAP, c.dir / "model")
+    write_results(c.dir / "model_out.txt", results)
+    codes = [r[0] for r in results]
+    quiet = dict(params, **{k: 0.0 for k in NOISE_KEYS})
+    codes_quiet = [r[0] for r in model.run(quiet, inputs, seed_of(c), TAP, c.dir / "model_quiet")]
+    print(f"model: {N}-point sine at bin {BIN}, {SINE_DBFS:g} dBFS, TAP = {TAP:02b}, seed {seed_of(c)}, corner {c.name}")
+    print(f"sndr_db = {measure.sndr_db(codes, BIN, N):.3f}")
+    print(f"sfdr_db = {measure.sfdr_db(codes, BIN, N):.3f}")
+    print(f"enob = {measure.enob(measure.sndr_db(codes, BIN, N)):.3f}")
+    print(f"sndr_noiseless_db = {measure.sndr_db(codes_quiet, BIN, N):.3f}")
+    print(f"comparisons_mean = {measure.comparisons_mean([r[1] for r in results]):.4f}")
+    print(f"invalid_total = {sum(r[2] for r in results)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except calibrate.ERRORS + (model.ModelError, ValueError) as err:
+        print(f"model bench error: {err}", file=sys.stderr, flush=True)
+        sys.exit(1)

@@ -10,11 +10,14 @@ bounds of the search (the accelerated SAR, A-SAR, of "Analog to Digital Converte
 chapter 3), and most conversions end in fewer than ten comparisons. A 5-bit trim sets each die's
 offset in production.
 
-This release is the whole converter on transistors with the A-SAR logic co-simulated at every
-corner, and the core (the delay-line pair with its steering pair, tap muxes and trim capacitors,
-the three detectors and their VALID combiner) drawn: DRC-clean, LVS-matched and extracted, and
-the converter's benches simulate the extracted core. The real-number model, the logic's own flow
-and two of the four planted faults are not built: `signoff/pending` lists all that is open.
+This release builds the whole specification: the converter on transistors with the A-SAR logic
+co-simulated at every corner; the core (the delay-line pair with its steering pair, tap muxes and
+trim capacitors, the three detectors and their VALID combiner) drawn, DRC-clean, LVS-matched and
+extracted, which the converter's benches simulate; a real-number model of the analog macro
+(`model/mikaso_model.sv`, with the logic itself in its loop) calibrated for each corner and
+mismatch sample by transistor runs; the logic's self-checking bench, reset test and its run
+through the kit's OpenROAD flow; four planted faults; and the datasheet (`doc/datasheet.md`).
+`signoff/pending` lists what is not met: two of the plan's budgets and one part found missing.
 
 ## Block diagram
 
@@ -50,6 +53,11 @@ The macro holds 60 pF of cap_cmim on VDDA, the DAC's reference (review R7).
 | `sar_pkg`, `sar_ctrl`, `sar_cosim` | `rtl/` | the 12-cycle frame, bound updates of cases 1–4 with 12-bit guarded sums, the code-update cell, DONE, the counted plain binary step on an invalid capture; the one-vector wrapper for d_cosim |
 | `mikaso/trim.py` | `mikaso/` | the production trim: shorted input, D = 512, binary search of TRIM to the main detector's flip, each answer the majority of an odd number of comparisons, driving any comparator function |
 | `mikaso/converter.py` | `mikaso/` | the converter's LSB and its measured k (the line input per LSB, from the adc bench) |
+| `mikaso_model` | `model/` | the real-number model: the DAC's per-bit weights of both halves and input gains, the trim residue, the auxiliary flips, the line gain, the top-node leakage, and a seeded noise estimate (from .noise, and kT/C), with `sar_ctrl` in its loop (Icarus and Verilator) |
+| `calibrate.py`, `model.py`, `model_long.py` | `benches/` | the model's calibration at the bench's corner and sample (the extracted core's trim and flips, a DAC weight run, .noise), the model bench (1024-point sine at bin 137), the model's longer records |
+| `mikaso/model.py`, `mikaso/measure.py` | `mikaso/` | the model's runner; SNDR, SFDR, comparisons per conversion, code-density DNL/INL, worst differences (product code with tests) |
+| `logic.py`, `logic_tb.sv`, `reset_tb.sv` | `benches/` | the logic's self-checking bench around the model (Verilator) and its reset test (Icarus) |
+| `flow.py`, `flow/` | `benches/`, `flow/` | `sar_ctrl` through the kit's OpenROAD flow (ORFS, ihp-sg13g2), then timing at the slow and fast corners alone with a 5 % derate |
 
 ## Results
 
@@ -161,35 +169,44 @@ applies it to a copy of the project and the named check must fail (both did in t
 - `layout_trim_bit1_stack` (signoff/mikaso_core.toml): in the layout script, bit 1's trim switch
   placed under bit 2's unit (a miscounted island); caught by LVS.
 
-The fault that must move a model figure and the logic fault come with the model and the flow
-(signoff/pending).
+- `dac_msb_unit_missing` (signoff/mikaso.toml): one unit capacitor of the DAC's MSB group left
+  out; the model's calibration measures the weights, and sndr fails.
+- `logic_sum_10bit` (signoff/mikaso.toml): the bound sums cut to 10 bits (the 12th-bit guard of
+  "Analog to Digital Converter Design", section 3.3, dropped); caught by the logic bench.
 
 ## What this project needs, and the two commands
 
 `signoff` (the project's sign-off command, on PATH here) judges every row of the specification;
 its last line is the verdict, and only **SIGNOFF PASS** is signed off. The converter
 (`signoff/mikaso.toml`) ends **SIGNOFF OPEN**: everything that fails is in `signoff/pending`. It
-also needs ngspice 45 with its shared library, Verilator, Icarus Verilog, KLayout's Python module
-(`$PYTHON_EXE`), Magic and Netgen (which signoff drives for DRC, extraction and LVS), Python 3
-with numpy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`.
+also needs ngspice 45 with its shared library, Verilator, Icarus Verilog, Yosys (with its built-in
+read_slang), OpenROAD and the OpenROAD flow scripts (ORFS, in `$FLOW_HOME`) for the flow bench,
+KLayout's Python module (`$PYTHON_EXE`), Magic and Netgen (which signoff drives for DRC, extraction
+and LVS), Python 3 with numpy and pytest, and the IHP SG13G2 kit under `$PDK_ROOT`.
 
 - `make sim` (CORNER=tt by default; also ss_0v75_0c, ff_0v85_70c): the production trim at the
   corner, then the whole converter on the eight DC inputs of `tests/cases/dc_inputs.txt`, each one
   frame from a 1.2 MHz bench clock from a settled tracking state, the SAR logic co-simulated
   through d_cosim and Verilator, the core extracted; prints each code against its ideal code.
 - `make test`: the pytest suite (trim search, the adc bench's measurements, the band fit, the
-  RTL's own bench in Icarus), the drawn core's GDS, then `signoff run` whole on each configuration
-  in `signoff/`. `.ci/run` installs pytest and numpy first and prints each configuration's wall
+  RTL's own bench in Icarus, the converter's measurements, the model's runner, the flow bench's
+  report reading), the drawn core's GDS, then `signoff run` whole on each configuration in
+  `signoff/`. `.ci/run` installs pytest and numpy first and prints each configuration's wall
   time.
 
 Recorded targets outside CI: `make mc BLOCK=pd CORNER=ss_0v75_0c` (40 mismatch samples),
 `make trim SAMPLE=17` (the trim on one mismatch sample, each step printed, from `signoff sim`),
-`make band` (the auxiliary band and the trim drift over the whole range, above), `make dac-fs`
-(review R5), `make shifter-skew` (design-review F6), `make plots`. `make model-sndr` is not built
-yet and says so.
+`make model-sndr CORNER=ss_0v75_0c` (the model bench on eight mismatch samples, each calibrated by
+its own transistor runs), `make model-long CORNER=ss_0v75_0c` (DNL/INL by code density, SNDR over
+the input amplitude, the band's edges), `make model-band` (the model bench at 0.75 V / 70 °C and
+0.85 V / 0 °C), `make logic`, `make flow`, `make band` (the auxiliary band and the trim drift over
+the whole range, above), `make dac-fs` (review R5), `make shifter-skew` (design-review F6),
+`make plots` and `make plots-model`.
 
 ## Documents
 
+- `doc/datasheet.md`: the datasheet (ports, supplies, range, the frame's timing, the trim and
+  TAP, results, figures).
 - `doc/review.md`: the plan's review findings F1–F9 and the first release's review R1–R11, each
   with its test or run and result.
 - `doc/design_review.rst`: the cases of the plan's second review.

@@ -313,3 +313,62 @@ a failed run, so the command exited 1 although sample 17 gave mc_pd's figures ex
 `signoff sim --seed` draws another set of samples, not one sample of the sign-off's set.
 Fix: the trim bench is gone; `make trim` runs the sign-off's own mc_pd bench on samples 1..N
 (about 2.5 minutes a sample, eight at a time) and prints sample N's log.
+
+### measure: an ideal quantiser's SNDR read 62.3 dB at bin 137
+Cause: `sndr_db`'s first test quantised A sin(2 pi 137 n / 1024) with zero phase and the sine's
+centre on a transition; the samples then pair up symmetrically, the quantisation error is not
+spread like noise, and an ideal 10-bit quantiser read 62.32 dB (61.47-62.46 dB over offsets of
+0, 1/2 and 1/4 LSB and amplitudes 510-511.5 LSB at phases 0 and 1 rad) against 6.02 N + 1.76 =
+61.96 dB.
+Fix: the tests use a generic phase (0.3 rad) and centre (a quarter LSB off a transition): 61.98
+dB. A noiseless model run of the coherent sine at zero phase can read up to 0.5 dB from 6.02 N +
+1.76 for the same reason.
+
+### model: Icarus 13 crashed at time zero reading the parameter file
+Cause: `.atoreal()` called on an element of a string array (`tok[1].atoreal()`) makes vvp 13
+segfault before any statement runs. Fix: the token is copied to a plain string first.
+
+### model: "off_trim_mv" read as two words in Icarus
+Cause: "\r" is no escape of SystemVerilog's string literals; Icarus took it as "r", so the
+tokeniser split words at every 'r'. Fix: the carriage return is compared as 8'd13.
+
+### model: $sscanf's count could not judge an unparsed line in both simulators
+Cause: where the line ends before the format does, Verilator 5.046 returns -1 and Icarus the
+count of items read. Fix: the model and the logic bench split lines themselves and check each
+number against an explicit grammar before converting it.
+
+### logic bench: Verilator refused the RTL beside the model's timescale
+Cause: rtl/ has no `timescale and the model and benches do (TIMESCALEMOD is an error). Fix:
+benches/logic.py passes --timescale 1ns/1ps; the RTL is unchanged.
+
+### flow: rst_n's recovery at the falling-edge flip-flops missed by 0.13 ns
+Cause: the first constraints gave rst_n half a cycle of input delay against the rising edge, but
+fire_n and sampt_n (falling-edge flip-flops) check its release half a cycle after that edge, so the
+path had no budget at all: the stock flow's final report read -0.13 ns (recovery, fast corner),
+and the flow's setup repair could not fix it (RSZ-0062).
+Fix: rst_n and tap get a quarter cycle of input delay (flow/constraint.sdc), as the outputs that
+move at either edge do; the release then reaches the falling-edge flip-flops a quarter cycle early.
+
+### model: the model read -2 and +2 LSB at the two ends of the eight DC inputs (tt)
+Cause: the calibration's first cut took each half's input gain from samples at VINP - VINN =
++-100 mV converted at D = 512, where the top nodes sit some 40 mV off balance, and the DAC's
+weights from steps near balance. The steering pair's gate capacitance on the tops is not linear,
+so the two gains differ: g = 0.881 against k = 0.877 from the weights (0.45 %), which the model
+turned into a gain error of 2.2 LSB at +-0.47 of full scale (model_error_lsb 2 at tt, on the bar).
+At a search's last comparisons the tops are near balance, where the charge balance sets the code
+by the capacitor ratios alone. Fix: each gain sample converts at the code of its input (D = 512
++- 64 for +-VDDA/8), and g is the input's share of each top's move with the code's share taken
+out by the weights: g = 0.877 at tt, and the model's codes on the eight inputs lie within 1 LSB
+of the transistors' (tt, the adc bench's trim and codes against benches/model.py's calibration).
+
+### model: the calibrated DAC put the mid-scale transition 0.6 LSB early (ss, sample 1)
+Cause: the weight run's first cut read each bit's step one way (before code, then after code),
+and the before code's read came 500 ns after the jump from the previous bit's after code (up to
+257 LSB, 768 to 511 for bit 9), which had not settled to the tens of microvolts a step needs; the
+recursion s_i = step_i + sum of the lower s_j carries each error upwards. The model's ramp then read
+one code high for 46 % of its inputs, and the calibrated transitions lay -0.29 LSB from ideal on
+average (-0.68 worst, at code 511). Fix: two settling slots after the sampling switches open, each
+bit's before code held one slot more before its first read, and the step taken up and back down
+(the after read less the mean of the two before reads): at tt the transitions then lie -0.10 LSB
+from ideal on average (-0.28 worst, the LSB field's shortfall from the split node's parasitic),
+and the model's codes on the eight DC inputs are those of the transistors within 1 LSB.
