@@ -52,10 +52,15 @@ pytest:
 	mkdir -p build
 	python3 -m pytest -q tests
 
-# The datasheet's plots from the last sign-off run; installs matplotlib, which only they use.
+# The datasheet's plots from the last sign-off run (PLOTS_RUN, default the one `make test` leaves):
+# the adc and mc_pd figures, the model bench's spectrum and comparison counts at ss_0v75_0c sample
+# 1, and the layout; installs matplotlib, which only they use.
+PLOTS_RUN ?= build/signoff/mikaso
 plots: layout
 	python3 -m pip install -q --disable-pip-version-check matplotlib
-	python3 doc/plots.py build/signoff/mikaso
+	python3 doc/plots.py $(PLOTS_RUN)
+	python3 doc/plots.py model-sine $(PLOTS_RUN)/spec/model/ss_0v75_0c_sample_1/model_out.txt \
+	  --command "signoff run signoff/mikaso.toml, model bench" --corner ss_0v75_0c --sample 1
 	$${PYTHON_EXE:-python3} layout/plot.py build/layout/mikaso_core.gds doc/layout.png
 
 # The logic's shared library for d_cosim (the adc bench builds its own copy in its run folder).

@@ -36,5 +36,9 @@ right codes, and no locked row that notices.
 Fix: ``valid3`` combines the three VALIDs at VDDA inside ``mikaso_core`` and a fourth ``ls_up``
 carries the result (``cells/mikaso_analog.sp``). The adc bench reads the logic's count of invalid
 captures after each conversion and prints ``invalid_total``; row ``valid_path`` holds it at 0. The
-review's further check, the transistor run's comparison counts against the model's, waits for the
-model (signoff/pending); the bench prints each conversion's comparison count meanwhile.
+review's further check, the transistor run's comparison counts against the model's: the adc bench
+runs the model, calibrated at the same corner, on the same eight inputs and prints
+``comparisons_diff_K`` (transistors minus model) and their mean. In the CI run of commit 01a46de the
+counts are equal on 22 of the 24 conversions; the transistors took one more at input 3 at tt (6
+against 5) and at input 7 at ss_0v75_0c (10 against 9), with the same codes; the means differ by
+0.125, 0.125 and 0 at tt, ss and ff. No run showed VALID missing (``invalid_total`` 0 at each corner).

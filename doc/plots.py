@@ -5,9 +5,10 @@ schematics):
 
     python3 doc/plots.py [RUN_FOLDER]     (default build/signoff/mikaso, as `make test` leaves it)
 
-writes doc/dc_error.png (code error of the eight DC inputs at each corner, adc bench) and
+writes doc/dc_error.png (code error of the eight DC inputs at each corner, adc bench),
 doc/mc_pd_offset.png (main detector offset before and after trim, and both auxiliary flips, for
-the 40 mismatch samples of mc_pd at ss_0v75_0c).
+the 40 mismatch samples of mc_pd at ss_0v75_0c) and doc/mc_pd_histogram.png (the histogram of the
+main detector's offset of those samples before and after trim).
 
 From the model's output files (one line "code ncomp ninv" per conversion, as the model's runner
 writes them; every figure printed on a plot is computed by mikaso.measure):
@@ -97,6 +98,26 @@ def signoff_plots(argv):
     ax.set_title("mc_pd, extracted core, ss_0v75_0c, 40 samples, seeds 1-40 (signoff run signoff/mikaso.toml)", fontsize=8)
     fig.tight_layout()
     fig.savefig(DOCS / "mc_pd_offset.png")
+    plt.close(fig)
+
+    fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
+    edges = np.arange(-6.0, 6.51, 0.5)
+    for key, label, color in (("offset_untrimmed_mv", "untrimmed (TRIM = 13)", "C0"),
+                              ("offset_trimmed_mv", "after the production trim", "C1")):
+        x = np.array(m[key])
+        if x.min() < edges[0] or x.max() > edges[-1]:
+            sys.exit(f"mc_pd {key} lies outside the histogram's {edges[0]} .. {edges[-1]} mV")
+        ax.hist(x, bins=edges, alpha=0.6, color=color,
+                label=f"{label}: mean {x.mean():+.2f} mV, sigma {x.std(ddof=1):.2f} mV")
+    ax.axvline(-2, color="0.5", ls="--", lw=0.8, label="pd_offset_trimmed limit, +-2 mV")
+    ax.axvline(2, color="0.5", ls="--", lw=0.8)
+    ax.set_xlabel("main detector offset at the line pair's input, from the ideal flip (mV)")
+    ax.set_ylabel("samples (of 40)")
+    ax.legend(fontsize=7, loc="upper left")
+    ax.set_title("mc_pd, extracted core, ss_0v75_0c, 40 samples, seeds 1-40 (signoff run signoff/mikaso.toml)", fontsize=8)
+    fig.tight_layout()
+    fig.savefig(DOCS / "mc_pd_histogram.png")
+    plt.close(fig)
 
 
 # ---------------------------------------------------------------- the model's plots

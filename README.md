@@ -19,6 +19,43 @@ mismatch sample by transistor runs; the logic's self-checking bench, reset test 
 through the kit's OpenROAD flow; four planted faults; and the datasheet (`doc/datasheet.md`).
 `signoff/pending` lists what is not met: two of the plan's budgets and one part found missing.
 
+## Results at a glance
+
+The specification's rows, from the sign-off that CI ran on a clean clone of commit 01a46de
+(`bash .ci/run`, empty HOME, exit 0 in 3,115 s: `signoff run signoff/mikaso.toml` 2,929 s, SIGNOFF
+OPEN, all that fails is in `signoff/pending`; `signoff run signoff/mikaso_core.toml` 143 s, SIGNOFF
+PASS). "Extracted" is the drawn core extracted by Magic, with the DAC, bias and up-shifters as
+their schematics; "model" is `model/mikaso_model.sv`, calibrated for each corner and sample by
+transistor runs of that corner and sample (extracted core); "logic" is the RTL in Verilator,
+Icarus or the kit's OpenROAD flow.
+
+| row | condition | limit | result | from | bench |
+|---|---|---|---|---|---|
+| dc_error | tt, ss_0v75_0c, ff_0v85_70c | ≤ 4 LSB | 1, 1, 1 LSB | transistors, extracted | adc |
+| dc_error_typical | tt | ≤ 2 LSB | 1 LSB | transistors, extracted | adc |
+| power | tt, 100 kS/s | ≤ 3 µW | 1.424 µW | transistors, extracted | adc |
+| model_agreement | tt, ss_0v75_0c, ff_0v85_70c | ≤ 2 LSB | 1, 1, 1 LSB | model against transistors (extracted) | adc |
+| pd_offset_trimmed | ss_0v75_0c, 40 samples | ±2 mV | −0.808 … +0.019 mV | transistors, extracted | mc_pd |
+| (printed) untrimmed offset σ; auxiliary flips, mean ∓ 3σ | ss_0v75_0c, 40 samples | — | 2.19 mV; +16.02 … +20.99 mV and −21.55 … −16.23 mV | transistors, extracted | mc_pd |
+| shifter_delay | ss_0v75_0c, 40 samples at VDDD 1.08 and 1.32 V | ≤ 60 ns | 1.82 ns worst | transistors, schematic | mc_shift |
+| sndr | ss_0v75_0c, 8 samples, −1 dBFS sine at bin 137 | ≥ 55 dB | 58.55 … 59.02 dB | model | model |
+| comparisons | the same run | ≤ 9.4 | 8.96 … 9.04 | model | model |
+| sndr_stretch (printed) | the same run | ≥ 58 dB | 58.55 … 59.02 dB: met | model | model |
+| comparisons_stretch (printed) | the same run | ≤ 9.0 | 8.96 … 9.04: missed on 5 of 8 samples | model | model |
+| logic_bench | the self-checking bench around the model, 1,045 conversions | 0 failures | 0 | logic (Verilator) | logic |
+| logic_reset | reset with the clock running, every output bit after it | 0 unknown | 0 | logic (Icarus) | logic |
+| flow_route | sar_ctrl through the kit's OpenROAD flow | 0 violations | 0 | logic (ORFS) | flow |
+| flow_derate | the timing below | ≥ 5 % | 5 % early and late | logic (OpenSTA) | flow |
+| flow_setup_slow, flow_hold_slow | slow Liberty alone, routed, 1.2 MHz | ≥ 0 ns | +115.2 ns, +0.376 ns | logic (OpenSTA) | flow |
+| flow_setup_fast, flow_hold_fast | fast Liberty alone | ≥ 0 ns | +115.9 ns, +0.131 ns | logic (OpenSTA) | flow |
+| core_offset_trimmed (mikaso_core.toml) | tt, ss_0v75_0c, ff_0v85_70c, no mismatch | ±2 mV | −0.096, +0.004, −0.353 mV | transistors, extracted | core |
+
+Planted faults, each caught in that run: `dac_msb_unit_missing` (sndr 33.6 … 33.8 dB over the 8
+samples), `logic_sum_10bit` (972 failed checks), `ls_up_long_pulldown` (shifter_delay: 6 of 80
+runs never switched), `layout_trim_bit1_stack` (LVS). Not met, in `signoff/pending`: two of the
+plan's budgets (the DAC's top-node droop at ff, −1.23 LSB against ±¼; the trim step's log law)
+and the trim's test mode, found missing (no locked row is missed).
+
 ## Block diagram
 
 ```
@@ -59,14 +96,14 @@ The macro holds 60 pF of cap_cmim on VDDA, the DAC's reference (review R7).
 | `logic.py`, `logic_tb.sv`, `reset_tb.sv` | `benches/` | the logic's self-checking bench around the model (Verilator) and its reset test (Icarus) |
 | `flow.py`, `flow/` | `benches/`, `flow/` | `sar_ctrl` through the kit's OpenROAD flow (ORFS, ihp-sg13g2), then timing at the slow and fast corners alone with a 5 % derate |
 
-## Results
+## Results on transistors
 
-Every figure here is a transistor run in ngspice; none comes from a model (the model is not
-built). "Extracted" means the drawn core (`make layout`) extracted by Magic, with the DAC, bias and
-up-shifters as their hand-written schematics (they are not drawn: signoff's table reads "met on the
-schematic" for that reason). Unless a row names another command, a figure is from the sign-off
-run that CI made on a clean clone of commit 9599778 (`bash .ci/run`, `signoff run
-signoff/mikaso.toml`, SIGNOFF OPEN). Limits are the specification's; "budget" marks the plan's
+Every figure in this section is a transistor run in ngspice. "Extracted" means the drawn core
+(`make layout`) extracted by Magic, with the DAC, bias and up-shifters as their hand-written
+schematics (they are not drawn: signoff's table reads "met on the schematic" for that reason).
+Unless a row names another command, a figure is from the sign-off run that CI made on a clean
+clone of commit 01a46de (above); every figure of the tables below was read from that run's logs
+(adc, vcdl, dac, mc_pd and mc_shift), and none differs from the release before (commit 9599778). Limits are the specification's; "budget" marks the plan's
 own targets; "row" names the project's own rows. The adc, dac, vcdl and mc_pd benches simulate the
 extracted core, so every figure of theirs below is extracted; mc_shift drives the up-shifters from
 the phase detector's schematic (cells/pd.sp) with no core, so its figures are schematic.
@@ -77,7 +114,7 @@ the phase detector's schematic (cells/pd.sp) with no core, so its figures are sc
 | codes for −0.47, −0.31, −0.12, −0.0007, +0.0013, +0.18, +0.33, +0.47 (ideal 30, 194, 389, 511, 513, 696, 849, 993) | 30, 194, 389, 511, 513, 696, 850, 993 | 31, 195, 389, 511, 513, 696, 850, 993 | 30, 194, 388, 511, 513, 696, 849, 992 | | adc |
 | the previous-input case: −0.47 after +0.47, two frames | | 31 (the same as from a settled start) | | counted in dc_error | adc at ss |
 | power, VDDA + shifters' VDDD + DAC drivers' VDDD, mean of eight conversions (µW) | 1.424 | 1.162 | 1.967 | ≤ 3 at tt (power) | adc |
-| comparisons per conversion, mean of the eight | 8.50 | 8.25 | 8.50 | 9.4 on the model's sine (comparisons, not built) | adc |
+| comparisons per conversion, mean of the eight | 8.50 | 8.25 | 8.50 | printed (row comparisons is on the model's sine) | adc |
 | captures without VALID or contradictory | 0 | 0 | 0 | 0 (row valid_path) | adc |
 | capture margin, VALID at the logic to the capturing edge (ns) | 329.6 | 275.7 | 361.6 | > 0 | adc |
 | trim code found (shorted input, D = 512) | 12 | 11 | 12 | | adc |
@@ -133,17 +170,73 @@ product's logic with that band converts a full-scale sine (bin 137, ideal compar
 comparisons on average. TAP = 00 and 01 fit [41, 102] and [14, 34]; TAP = 11's flips reach
 −0.44 LSB and it is not usable.
 
-**CI time** (review R8). This CI run took 2,600 s on 8 cores (limit 45 minutes, aim 30): the
-converter's sign-off 2,380 s, the core's 185 s. The converter's time goes to the three adc
-corners (45.2, 54.6 and 44.2 CPU-minutes: per corner the trim search and k, 7–8 CPU-minutes, and
-3–6 CPU-minutes per one-frame conversion, 9.6 for the two-frame previous-input case at ss) and to
-the 40 mc_pd samples (20–24 comparisons each, 2–6 minutes each on the loaded machine); the
-up-shifters' 80 runs, the dac and vcdl benches and the planted fault take a few minutes.
+**CI time** (review R8). This CI run took 3,115 s on 8 cores (limit 120 minutes; aim 30, missed):
+the converter's sign-off 2,929 s, of which the rows 2,346 s and the three planted faults of this
+configuration 582 s (the DAC fault reruns the model bench's eight samples), and the core's 143 s.
+The rows' time goes to the three adc corners (44.2, 50.7 and 44.4 CPU-minutes at tt, ss and ff:
+the trim search and k, 3–6 CPU-minutes per one-frame conversion, 8–9 for the two-frame case at ss,
+and 4–5 for the model's calibration beside them), the 40 mc_pd samples and the model bench's eight
+samples (each a calibration of about 300 s on the loaded machine, then 1,024 conversions of the
+model in Icarus in about a second); the flow bench took 177 s and the logic bench some 10 s.
 
-Plots (`make plots`, from the logs of the CI run named above; extracted core):
+Plots (`make plots PLOTS_RUN=<the CI run's build/signoff/mikaso>`, from the logs of the CI run
+named above; transistors, extracted core):
 
 ![DC error of the eight inputs at each corner](doc/dc_error.png)
 ![mc_pd: offsets and auxiliary flips of the 40 samples](doc/mc_pd_offset.png)
+![mc_pd: histogram of the main detector's offset before and after trim](doc/mc_pd_histogram.png)
+
+## Results of the model
+
+`model/mikaso_model.sv` is the analog macro as equations, with `rtl/sar_ctrl.sv` itself in its
+loop. `benches/calibrate.py` sets its parameters for one corner and mismatch sample from
+transistor runs of that corner and sample: the extracted core's production trim and trimmed
+residue, both auxiliary flips and the line gain (mc_pd's comparison bench); the DAC's per-bit
+weights of both halves, measured near balance as each bit's carry step up and back, each half's
+input gain, and the top nodes' leakage (one transient of `mikaso_analog` with FIRE low); and the
+noise, an estimate: `.noise` of the steering stage and one stage of each line, input-referred and
+weighted by a race that integrates over the line's delay (0.22–0.23 mV rms at ss), with the tops'
+kT/C (0.095 mV). The model bench calibrates each of its samples and converts a −1 dBFS sine,
+1,024 points at coherent bin 137:
+
+| figure (ss_0v75_0c, the CI run above, samples 1–8) | result | row |
+|---|---|---|
+| SNDR | 58.84, 58.86, 58.70, 58.55, 58.86, 58.66, 59.02, 58.80 dB | sndr ≥ 55 dB; stretch ≥ 58 |
+| SNDR with the model's noise at zero (the DAC's weights, the trim, the flips and the leakage) | 59.51 … 60.63 dB | printed |
+| SFDR | 70.5 … 76.7 dB | printed |
+| comparisons per conversion | 8.97, 9.03, 8.96, 9.00, 9.04, 9.03, 9.01, 9.02 | comparisons ≤ 9.4; stretch ≤ 9.0 (missed on 5 samples) |
+| model codes on the eight DC inputs against the transistors' (adc bench, each corner calibrated alone) | within 1 LSB at tt, ss and ff; comparison counts equal on 22 of 24 conversions, one more on the transistors at one input at tt (6 against 5) and one at ss (10 against 9) | model_agreement ≤ 2 LSB |
+
+Recorded runs of the model (outside CI; their commands and results, all of them):
+- `make model-long CORNER=ss_0v75_0c` (samples 1 and 2): code density of 131,072 conversions of
+  a sine 0.5 % beyond full scale: DNL −0.16 … +0.62 and −0.18 … +0.40 LSB, INL −0.44 … +0.47 and
+  −0.31 … +0.25 LSB (end-point), no missing code; SNDR over the amplitude (sample 1 / 2): 1.9 / 2.3
+  dB at −60 dBFS, 19.3 / 20.1 at −40, 39.9 / 40.1 at −20, 49.8 / 49.9 at −10, 53.8 / 54.1 at −6,
+  56.6 / 57.3 at −3, 58.8 / 58.9 at −1, 59.7 / 59.5 dB at −0.5 dBFS; with both auxiliary flips
+  moved to the band's edges (design review F5), 58.90 / 59.12 dB at 10 LSB and 58.91 / 59.15 dB at
+  23 LSB, 8.45 and 8.57 comparisons.
+- `make model-band` (4 samples each): at 0.75 V / 70 °C (ss) SNDR 57.50 … 58.02 dB and 8.88 …
+  8.98 comparisons; at 0.85 V / 0 °C (ff) 58.06 … 58.91 dB and 8.88 … 8.94 comparisons; the stretch
+  SNDR (58 dB) is missed on 3 of the 4 samples at 0.75 V / 70 °C, where the noise estimate is the
+  largest of the runs (0.33–0.34 mV rms, against 0.22–0.23 mV at 0 °C).
+
+![model: transfer error, DNL and INL (make model-long, ss_0v75_0c, sample 1)](doc/model_transfer.png)
+![model: spectrum of the sine at ss_0v75_0c, sample 1 (the CI run)](doc/model_spectrum.png)
+![model: comparisons per conversion, the same run](doc/model_comparisons.png)
+
+## The logic
+
+The logic bench (`make logic`) builds `benches/logic_tb.sv` around the model with its ideal
+parameters (`tests/cases/model_ideal_tap2.params`) in Verilator and converts 1,045 inputs: every
+code's mid-bin, the eight DC inputs, two inputs beyond full scale, one input for each case of
+Table 3.1 (design-review F1) and seven with VALID forced low or a contradictory state forced at one
+comparison (F4). It checks each code against the ideal one, the bounds and next code after every
+capture, DONE's timing and width, and the comparison and invalid counts: 0 failures in the CI run.
+The reset test in Icarus looked at sar_ctrl's 40 output bits over 24 cycles after reset: none
+unknown. `make flow` takes sar_ctrl through the kit's OpenROAD flow (1,024 instances at global placement) with its
+slow and fast Liberty, then times the routed design with each alone and a 5 % derate early and
+late: 0 route violations, setup slack +115.2 / +115.9 ns and hold slack +0.376 / +0.131 ns at the
+slow / fast corner (CI run, 177 s).
 
 ## The drawn core
 
@@ -162,7 +255,7 @@ code 12 at each; limit ±2 mV, core_offset_trimmed); the planted layout fault (b
 ## Planted faults
 
 Each is a patch under `tests/faults/` whose first lines say it is a deliberate test bug; signoff
-applies it to a copy of the project and the named check must fail (both did in the CI run above).
+applies it to a copy of the project and the named check must fail (each did in the CI run above).
 
 - `ls_up_long_pulldown` (signoff/mikaso.toml): the up-shifter's pull-downs drawn at L = 13 µm for
   0.13 µm; caught by shifter_delay.
@@ -212,6 +305,8 @@ the whole range, above), `make dac-fs` (review R5), `make shifter-skew` (design-
 - `doc/design_review.rst`: the cases of the plan's second review.
 - `doc/band.md`: `make band`'s record, written by `benches/band_fit.py`.
 - `doc/design-notes.md`: each design failure met, its cause and fix.
-- `doc/dc_error.png`, `doc/mc_pd_offset.png`, `doc/layout.png`: generated by `doc/plots.py` and
-  `layout/plot.py` (`make plots`).
+- `doc/dc_error.png`, `doc/mc_pd_offset.png`, `doc/mc_pd_histogram.png`, `doc/model_spectrum.png`,
+  `doc/model_comparisons.png`, `doc/layout.png`: generated by `doc/plots.py` and `layout/plot.py`
+  (`make plots`, from the CI run named above); `doc/model_transfer.png`: by `make model-long
+  CORNER=ss_0v75_0c`.
 - `signoff/pending`: every row, budget and part not met or not built yet, with its best figure.

@@ -142,18 +142,60 @@ inside [A, A+B] = [10, 23] LSB from the main detector's flip, which holds the tr
 
 ## 6. Results
 
-(filled from the sign-off run; see README)
+The specification's rows, from the sign-off that CI ran on a clean clone of commit 01a46de
+(`bash .ci/run`, empty HOME, exit 0 in 3,115 s: `signoff run signoff/mikaso.toml` 2,929 s, SIGNOFF
+OPEN, all that fails is in `signoff/pending`; `signoff run signoff/mikaso_core.toml` 143 s, SIGNOFF
+PASS). "Extracted" is the drawn core extracted by Magic, with the DAC, bias and up-shifters as
+their schematics; "model" is `model/mikaso_model.sv`, calibrated for each corner and sample by
+transistor runs of that corner and sample (extracted core); "logic" is the RTL in Verilator,
+Icarus or the kit's OpenROAD flow.
+
+| row | condition | limit | result | from | bench |
+|---|---|---|---|---|---|
+| dc_error | tt, ss_0v75_0c, ff_0v85_70c | ≤ 4 LSB | 1, 1, 1 LSB | transistors, extracted | adc |
+| dc_error_typical | tt | ≤ 2 LSB | 1 LSB | transistors, extracted | adc |
+| power | tt, 100 kS/s | ≤ 3 µW | 1.424 µW | transistors, extracted | adc |
+| model_agreement | tt, ss_0v75_0c, ff_0v85_70c | ≤ 2 LSB | 1, 1, 1 LSB | model against transistors (extracted) | adc |
+| pd_offset_trimmed | ss_0v75_0c, 40 samples | ±2 mV | −0.808 … +0.019 mV | transistors, extracted | mc_pd |
+| (printed) untrimmed offset σ; auxiliary flips, mean ∓ 3σ | ss_0v75_0c, 40 samples | — | 2.19 mV; +16.02 … +20.99 mV and −21.55 … −16.23 mV | transistors, extracted | mc_pd |
+| shifter_delay | ss_0v75_0c, 40 samples at VDDD 1.08 and 1.32 V | ≤ 60 ns | 1.82 ns worst | transistors, schematic | mc_shift |
+| sndr | ss_0v75_0c, 8 samples, −1 dBFS sine at bin 137 | ≥ 55 dB | 58.55 … 59.02 dB | model | model |
+| comparisons | the same run | ≤ 9.4 | 8.96 … 9.04 | model | model |
+| sndr_stretch (printed) | the same run | ≥ 58 dB | 58.55 … 59.02 dB: met | model | model |
+| comparisons_stretch (printed) | the same run | ≤ 9.0 | 8.96 … 9.04: missed on 5 of 8 samples | model | model |
+| logic_bench | the self-checking bench around the model, 1,045 conversions | 0 failures | 0 | logic (Verilator) | logic |
+| logic_reset | reset with the clock running, every output bit after it | 0 unknown | 0 | logic (Icarus) | logic |
+| flow_route | sar_ctrl through the kit's OpenROAD flow | 0 violations | 0 | logic (ORFS) | flow |
+| flow_derate | the timing below | ≥ 5 % | 5 % early and late | logic (OpenSTA) | flow |
+| flow_setup_slow, flow_hold_slow | slow Liberty alone, routed, 1.2 MHz | ≥ 0 ns | +115.2 ns, +0.376 ns | logic (OpenSTA) | flow |
+| flow_setup_fast, flow_hold_fast | fast Liberty alone | ≥ 0 ns | +115.9 ns, +0.131 ns | logic (OpenSTA) | flow |
+| core_offset_trimmed (mikaso_core.toml) | tt, ss_0v75_0c, ff_0v85_70c, no mismatch | ±2 mV | −0.096, +0.004, −0.353 mV | transistors, extracted | core |
+
+Planted faults, each caught in that run: `dac_msb_unit_missing` (sndr 33.6 … 33.8 dB over the 8
+samples), `logic_sum_10bit` (972 failed checks), `ls_up_long_pulldown` (shifter_delay: 6 of 80
+runs never switched), `layout_trim_bit1_stack` (LVS). Not met, in `signoff/pending`: two of the
+plan's budgets (the DAC's top-node droop at ff, −1.23 LSB against ±¼; the trim step's log law)
+and the trim's test mode, found missing (no locked row is missed).
+
+The README has the transistor figures behind these rows at each corner (trim codes, power parts,
+the DAC's and the lines' budgets, capture margins, the supply path), the model's recorded runs
+(DNL/INL by code density, SNDR over amplitude, at the band's edges and at 0.75 V / 70 °C and
+0.85 V / 0 °C) and the logic's bench and flow. In short, from the model: DNL −0.16 … +0.62 LSB,
+INL −0.44 … +0.47 LSB, no missing code (`make model-long CORNER=ss_0v75_0c`, sample 1, 131,072
+conversions); SNDR 57.50 … 58.02 dB at 0.75 V / 70 °C and 58.06 … 58.91 dB at 0.85 V / 0 °C
+(`make model-band`, 4 samples each).
 
 ## 7. Figures
 
 | file | what it shows | the run that makes it |
 |---|---|---|
-| `doc/dc_error.png` | code − ideal code of the eight DC inputs after trim, at each corner; transistors, drawn core extracted (adc bench) | the sign-off run named in README (`signoff run signoff/mikaso.toml`), drawn by `make plots` (`python3 doc/plots.py build/signoff/mikaso`) |
-| `doc/mc_pd_offset.png` | main detector offset before and after trim, and both auxiliary flips, for the 40 mismatch samples at ss_0v75_0c; extracted core (mc_pd bench) | the same sign-off run, `make plots` |
+| `doc/dc_error.png` | code − ideal code of the eight DC inputs after trim, at each corner; transistors, drawn core extracted (adc bench) | the CI run of commit 01a46de (`signoff run signoff/mikaso.toml`), drawn by `make plots PLOTS_RUN=<its build/signoff/mikaso>` |
+| `doc/mc_pd_offset.png` | main detector offset before and after trim, and both auxiliary flips, for the 40 mismatch samples at ss_0v75_0c; transistors, extracted core (mc_pd bench) | the same run, `make plots` |
+| `doc/mc_pd_histogram.png` | the histogram of the main detector's offset of those 40 samples before and after trim, with the ±2 mV limit; transistors, extracted core (mc_pd bench) | the same run, `make plots` |
 | `doc/layout.png` | the drawn core (KLayout, the kit's layer colours) | `make layout` (layout/mikaso_core.py), drawn by `make plots` (layout/plot.py) |
-| `doc/model_transfer.png` | DNL and INL against code, code-density (sine histogram) method, INL against the end-point line; from the model | the model's long run of a sine that overdrives both ends; `python3 doc/plots.py model-transfer FILE --command CMD --corner C --sample S`. Not drawn in this tree yet |
-| `doc/model_spectrum.png` | the spectrum (dBFS) of the 1024-point sine at bin 137, SNDR and SFDR in the legend; from the model | one model run at ss_0v75_0c, one sample (the model bench's `model_out.txt`); `python3 doc/plots.py model-sine FILE --command CMD --corner ss_0v75_0c --sample S`. Not drawn in this tree yet |
-| `doc/model_comparisons.png` | the histogram of comparisons per conversion (1..10) of the same run, with the mean; from the model | the same run and command as the spectrum. Not drawn in this tree yet |
+| `doc/model_transfer.png` | on top, the error of the codes of an 8,192-point ramp against the ideal code; below, DNL and INL against code by the code-density (sine histogram) method, INL against the end-point line; from the model, calibrated at ss_0v75_0c, sample 1 | `make model-long CORNER=ss_0v75_0c` (benches/model_long.py, then `doc/plots.py model-transfer`) |
+| `doc/model_spectrum.png` | the spectrum (dBFS) of the −1 dBFS, 1024-point sine at bin 137, SNDR and SFDR in the legend; from the model, calibrated at ss_0v75_0c, sample 1 | the model bench of the CI run named above (its `model_out.txt`), drawn by `make plots` (`doc/plots.py model-sine`) |
+| `doc/model_comparisons.png` | the histogram of comparisons per conversion (1..10) of the same run, with the mean; from the model | the same run and command as the spectrum |
 
 Each model plot's title names the command, the corner and the sample of its run and says that it
 comes from the model; every figure printed on it is computed by `mikaso/measure.py`.
