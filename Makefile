@@ -1,6 +1,8 @@
 # Mikaso: a 10-bit, 100 kS/s time-domain A-SAR ADC on IHP SG13G2.
 # `make sim` and `make test` are the two commands of the README; the rest are recorded runs.
 SHELL := /bin/bash
+# a recipe that pipes a run into tee fails when the run fails
+.SHELLFLAGS := -o pipefail -c
 CORNER ?= tt
 BLOCK ?= pd
 SAMPLE ?= 17
