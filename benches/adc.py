@@ -64,7 +64,7 @@ import adc_deck as A  # noqa: E402
 from corner import spiceinit  # noqa: E402
 from mikaso import measure, model  # noqa: E402
 from mikaso import trim as T  # noqa: E402
-from mikaso.ngspice import NgspiceError, Session  # noqa: E402
+from mikaso.ngspice import NgspiceError, Session, check_batch, run_batch  # noqa: E402
 
 TAP = int(os.environ.get("MIKASO_TAP", "2"))     # the band's tap select, a pin fixed from the corner runs
 CASES = A.ROOT / "tests" / "cases" / "dc_inputs.txt"
@@ -254,23 +254,14 @@ MEASURES = ["p_vdda", "p_dac", "p_ls"] + [f"{a}_{n}" for a in ("min", "max", "tr
 
 def run_ngspice(folder, deck_name, label):
     """ngspice -b on a deck in folder; returns its log text. Counts its CPU time under label."""
-    log_path = folder / (Path(deck_name).stem + ".log")
-    with open(log_path, "w") as log:
-        proc = subprocess.Popen(["ngspice", "-b", deck_name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-        _, wstatus, usage = os.wait4(proc.pid, 0)
-        proc.returncode = status = os.waitstatus_to_exitcode(wstatus)
+    status, text, usage = run_batch(folder, deck_name)
     with CPU_LOCK:
         CPU[label] = CPU.get(label, 0.0) + usage.ru_utime + usage.ru_stime
-    text = log_path.read_text(errors="replace")
     for line in text.splitlines():
         if line.startswith("Total iterations ="):
             with CPU_LOCK:
                 ITER[label] = int(line.split("=")[1])
-    bad = [line for line in text.splitlines()
-           if any(w in line.lower() for w in ("error", "timestep too small", "aborted", "fatal"))]
-    if status != 0 or bad:
-        raise RuntimeError(f"{folder.name}/{deck_name}: ngspice failed ({status}): {' | '.join(bad[:3])}; "
-                           f"see {log_path}")
+    check_batch(folder, deck_name, status, text)
     return text
 
 

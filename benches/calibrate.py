@@ -45,8 +45,6 @@ missing.
 """
 import concurrent.futures
 import math
-import os
-import subprocess
 import sys
 import time
 from pathlib import Path
@@ -62,7 +60,8 @@ import mc_pd  # noqa: E402
 from corner import Corner, spiceinit  # noqa: E402
 from mikaso import converter  # noqa: E402
 from mikaso import trim as T  # noqa: E402
-from mikaso.ngspice import NgspiceError  # noqa: E402
+from mikaso import model  # noqa: E402
+from mikaso.ngspice import NgspiceError, check_batch, run_batch  # noqa: E402
 
 K_BOLTZMANN = 1.380649e-23
 TAP = mc_pd.TAP
@@ -234,18 +233,12 @@ wrdata {out} inoise_spectrum
 
 
 def run_ngspice(folder, name, text):
-    """ngspice -b on one deck in folder; returns its log. A failed run or an error line raises."""
+    """Write the deck folder/name.sp and run it (mikaso.ngspice.run_batch); returns its log's lines."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(text)
-    log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        status = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=out,
-                                stderr=subprocess.STDOUT).returncode
-    lines = log.read_text(errors="replace").splitlines()
-    bad = [x for x in lines if any(w in x.lower() for w in ("error", "timestep too small", "aborted", "fatal"))]
-    if status != 0 or bad:
-        raise CalibrationError(f"{name}: ngspice failed ({status}): {' | '.join(bad[:3])}; see {log}")
-    return lines
+    status, log, _ = run_batch(folder, f"{name}.sp")
+    check_batch(folder, f"{name}.sp", status, log)
+    return log.splitlines()
 
 
 def read_values(lines, names):
@@ -348,11 +341,11 @@ def calibrate(c, out=None):
     params.update(off_trim_mv=off, aux_pos_mv=pos, aux_neg_mv=neg, gain_ns_per_mv=gain,
                   noise_mv=rms, ktc_mv=ktc, droop_mv_per_us=droop)
     path = Path(out or c.dir / "params.txt")
-    head = [f"# Mikaso model parameters: corner {c.name}, seed {c.seed or 'none (no mismatch)'}, from the",
-            "# transistor runs of benches/calibrate.py (generated; the noise is an estimate from .noise)",
-            f"# trim code {code}, common-mode line delay {t_cm:.2f} ns, unit capacitor {cu * 1e15:.3f} fF,"
-            f" top node {c_top * 1e15:.1f} fF"]
-    path.write_text("\n".join(head + [f"{k_} {v:.9g}" for k_, v in params.items()]) + "\n")
+    model.write_params(params, path, header="\n".join([
+        f"Mikaso model parameters: corner {c.name}, seed {c.seed or 'none (no mismatch)'}, from the",
+        "transistor runs of benches/calibrate.py (generated; the noise is an estimate from .noise)",
+        f"trim code {code}, common-mode line delay {t_cm:.2f} ns, unit capacitor {cu * 1e15:.3f} fF,"
+        f" top node {c_top * 1e15:.1f} fF"]))
     for k_, v in params.items():
         print(f"cal_{k_} = {v:.6g}", flush=True)
     print(f"cal_t_cm_ns = {t_cm:.3f}", flush=True)

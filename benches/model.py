@@ -12,7 +12,6 @@ share of the DAC's weights, the flips and the leakage); the parameters as cal_NA
 the codes to model_out.txt in $SIGNOFF_DIR ("code ncomp ninv" a line, the datasheet's plots).
 Exits non-zero when a calibration run or the model fails.
 """
-import math
 import sys
 from pathlib import Path
 
@@ -33,14 +32,14 @@ TAP = calibrate.TAP
 NOISE_KEYS = ("noise_mv", "ktc_mv")
 
 
+def pins(vdda, xs):
+    """(vinp, vinn) at common mode VDDA/2 for each differential input VINP - VINN in xs."""
+    return [(vdda / 2 + x / 2, vdda / 2 - x / 2) for x in xs]
+
+
 def sine_inputs(vdda, n=N, cycles=BIN, dbfs=SINE_DBFS, phase=PHASE):
     """(vinp, vinn) of a coherent sine: VINP - VINN = A sin(2 pi cycles k / n + phase), A = VDDA at 0 dBFS."""
-    a = vdda * 10 ** (dbfs / 20)
-    out = []
-    for k in range(n):
-        x = a * math.sin(2 * math.pi * cycles * k / n + phase)
-        out.append((vdda / 2 + x / 2, vdda / 2 - x / 2))
-    return out
+    return pins(vdda, measure.sine_inputs(n, vdda * 10 ** (dbfs / 20), 0.0, cycles, phase=phase))
 
 
 def seed_of(c):
@@ -62,9 +61,10 @@ def main():
     quiet = dict(params, **{k: 0.0 for k in NOISE_KEYS})
     codes_quiet = [r[0] for r in model.run(quiet, inputs, seed_of(c), TAP, c.dir / "model_quiet")]
     print(f"model: {N}-point sine at bin {BIN}, {SINE_DBFS:g} dBFS, TAP = {TAP:02b}, seed {seed_of(c)}, corner {c.name}")
-    print(f"sndr_db = {measure.sndr_db(codes, BIN, N):.3f}")
+    sndr = measure.sndr_db(codes, BIN, N)
+    print(f"sndr_db = {sndr:.3f}")
     print(f"sfdr_db = {measure.sfdr_db(codes, BIN, N):.3f}")
-    print(f"enob = {measure.enob(measure.sndr_db(codes, BIN, N)):.3f}")
+    print(f"enob = {measure.enob(sndr):.3f}")
     print(f"sndr_noiseless_db = {measure.sndr_db(codes_quiet, BIN, N):.3f}")
     print(f"comparisons_mean = {measure.comparisons_mean([r[1] for r in results]):.4f}")
     print(f"invalid_total = {sum(r[2] for r in results)}")

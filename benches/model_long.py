@@ -41,8 +41,7 @@ def main():
     params = calibrate.calibrate(c)
     seed = bench.seed_of(c)
     x = measure.sine_inputs(HIST_N, c.vdd * (1 + HIST_OVER), 0.0, HIST_CYCLES, phase=0.1)
-    inputs = [(c.vdd / 2 + v / 2, c.vdd / 2 - v / 2) for v in x]
-    results = model.run(params, inputs, seed, bench.TAP, c.dir / "model_hist")
+    results = model.run(params, bench.pins(c.vdd, x), seed, bench.TAP, c.dir / "model_hist")
     bench.write_results(c.dir / "long_out.txt", results)
     lin = measure.dnl_inl_histogram([r[0] for r in results])
     print(f"model, code density: {HIST_N} conversions, {HIST_CYCLES} periods, "
@@ -67,7 +66,7 @@ def main():
         print(f"sndr_band_{name}_db = {measure.sndr_db([r[0] for r in res], bench.BIN, bench.N):.3f}")
         print(f"comparisons_band_{name} = {measure.comparisons_mean([r[1] for r in res]):.4f}")
     ramp = [c.vdd * 1.01 * (2 * k / (RAMP_N - 1) - 1) for k in range(RAMP_N)]
-    res = model.run(params, [(c.vdd / 2 + v / 2, c.vdd / 2 - v / 2) for v in ramp], seed, bench.TAP, c.dir / "model_ramp")
+    res = model.run(params, bench.pins(c.vdd, ramp), seed, bench.TAP, c.dir / "model_ramp")
     (c.dir / "transfer.txt").write_text(
         "# VINP - VINN (mV), code: model, ramp, corner %s, seed %d\n" % (c.name, seed)
         + "".join(f"{1e3 * v:.4f} {r[0]}\n" for v, r in zip(ramp, res)))

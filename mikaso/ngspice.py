@@ -7,6 +7,7 @@ read once per sample and a mismatch sample keeps its draw across the search (des
 import ctypes
 import ctypes.util
 import os
+import subprocess
 from pathlib import Path
 
 
@@ -137,3 +138,27 @@ class Session:
                 except ValueError:
                     break
         raise NgspiceError(f"measure failed: {line}")
+
+
+# lines of a batch run's log that void it
+_BATCH_FATAL = ("error", "timestep too small", "aborted", "fatal")
+
+
+def run_batch(folder, deck_name):
+    """`ngspice -b deck_name` in folder, its output in folder/<deck's stem>.log. Returns (exit
+    status, the log's text, the run's resource usage); check_batch judges the first two."""
+    folder = Path(folder)
+    log_path = folder / (Path(deck_name).stem + ".log")
+    with open(log_path, "w") as log:
+        proc = subprocess.Popen(["ngspice", "-b", deck_name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        _, wstatus, usage = os.wait4(proc.pid, 0)
+    return os.waitstatus_to_exitcode(wstatus), log_path.read_text(errors="replace"), usage
+
+
+def check_batch(folder, deck_name, status, text):
+    """A batch run with a non-zero exit or an error line in its log raises NgspiceError."""
+    bad = [line for line in text.splitlines() if any(w in line.lower() for w in _BATCH_FATAL)]
+    if status != 0 or bad:
+        log_path = Path(folder) / (Path(deck_name).stem + ".log")
+        raise NgspiceError(f"{Path(folder).name}/{deck_name}: ngspice failed ({status}): {' | '.join(bad[:3])}; "
+                           f"see {log_path}")
