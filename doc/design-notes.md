@@ -372,3 +372,9 @@ bit's before code held one slot more before its first read, and the step taken u
 (the after read less the mean of the two before reads): at tt the transitions then lie -0.10 LSB
 from ideal on average (-0.28 worst, the LSB field's shortfall from the split node's parasitic),
 and the model's codes on the eight DC inputs are those of the transistors within 1 LSB.
+
+### make model-long: `signoff sim --samples 1` is refused
+Cause: the first cut of the target passed `--samples $(SAMPLE)` to draw one sample; signoff sim
+takes `--samples 0` or two or more, and exited 2 (SIGNOFF ERROR) before any run (seen on the DAC
+fault's first trial run in a copy of the tree). Fix: make model-long runs samples 1 and 2 and plots
+sample 1; the fault's trial ran with `--samples 2`.
