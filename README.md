@@ -53,8 +53,9 @@ Icarus or the kit's OpenROAD flow.
 Planted faults, each caught in that run: `dac_msb_unit_missing` (sndr 33.6 … 33.8 dB over the 8
 samples), `logic_sum_10bit` (972 failed checks), `ls_up_long_pulldown` (shifter_delay: 6 of 80
 runs never switched), `layout_trim_bit1_stack` (LVS). Not met, in `signoff/pending`: two of the
-plan's budgets (the DAC's top-node droop at ff, −1.23 LSB against ±¼; the trim step's log law)
-and the trim's test mode, found missing (no locked row is missed).
+plan's budgets (the DAC's top-node droop at ff, −1.23 LSB against ±¼; the trim step's log law),
+the trim's test mode, found missing, and the comparisons stretch row (printed, gating nothing;
+no other locked row is missed).
 
 ## Block diagram
 
