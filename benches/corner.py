@@ -1,5 +1,6 @@
-"""The corner and sample of a signoff command bench, as signoff gives them in the environment,
-and the few files that every command bench includes besides them."""
+# -----------------------------------------------------------------------------
+# corner.py  corner and sample of a signoff command bench
+# -----------------------------------------------------------------------------
 import os
 from pathlib import Path
 

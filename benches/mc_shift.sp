@@ -1,37 +1,37 @@
-* signoff supplies models and cells
-* the driver, a phase detector of the drawn core, as its schematic (the core's layout is one flat cell)
+* mc_shift: up-shifter driven by a phase detector, loaded by a gate
+* -----------------------------------------------------------------------------
+* mc_shift.sp  up-shifter delay, energy and static current
+* -----------------------------------------------------------------------------
+* The detector's cells are included here because the core's layout is one flat cell.
 .include cells/pd.sp
-* mc_shift: up-shifter ls_up, one mismatch sample a run, driven by a phase detector pd at VDDA and
-* loaded by an sg13g2_inv_1 on VDDD. Rail VDDA = {vdd}, shifter and load rail = {vddd}.
-* Prints rise_ns and fall_ns (IN crossing vdd/2 to OUT crossing vddd/2) and delay_ns, the slower
-* of the two; erise_fj and efall_fj, the energy a toggle drawn by the shifter from its two rails
-* (leakage removed); istat_outhigh_na and istat_outlow_na, its static current in each state.
-* Driver: the phase detector pd at VDDA; its OUT is the shifter's IN. Edges at VDDA level, 1 ns,
-* through 1 kOhm. Cycle 1 (B before A) sets OUT = 0 from reset; cycle 2 (A before B) makes OUT
-* rise; cycle 3 (B before A) makes it fall. Both inputs low between cycles precharge the pd,
-* whose SR latch holds OUT.
-* Load: an sg13g2_inv_1 on VDDD with its own source. Supplies of driver, shifter (VDDA and VDDD)
-* and load are separate sources so the shifter's charge is measured alone.
+
+* Cycle 1 (B before A) sets OUT = 0 from reset, cycle 2 (A first) makes it rise and cycle 3 makes
+* it fall. The driver, the shifter's two rails and the load have separate sources, so the
+* shifter's own charge is measured alone.
 .options method=gear reltol=1e-4
+
+* supplies
 Vdrv vdrv 0 {vdd}
 Vla vla 0 {vdd}
 Vld vld 0 {vddd}
 Vlo vlo 0 {vddd}
+
+* detector inputs, 1 ns edges through 1 kOhm
 Vsa sa 0 PWL(0 0 25n 0 26n {vdd} 100n {vdd} 101n 0 200n 0 201n {vdd} 300n {vdd} 301n 0 405n 0 406n {vdd} 500n {vdd} 501n 0)
 Vsb sb 0 PWL(0 0 20n 0 21n {vdd} 100n {vdd} 101n 0 205n 0 206n {vdd} 300n {vdd} 301n 0 400n 0 401n {vdd} 500n {vdd} 501n 0)
 Rsa sa a 1k
 Rsb sb b 1k
+
+* detector, shifter, load
 Xpd a b in inb valid vdrv 0 pd
-Cw_valid valid 0 3f
-* wire estimate plus the valid3 input it drives
+Cw_valid valid 0 3f  $ wire and valid3 input
 Xls in out outb vla vld 0 ls_up
-Cw_in in 0 1f
-* wire estimate, pd to shifter
-Cw_out out 0 2f
-* wire estimate, shifter to logic
+Cw_in in 0 1f  $ wire, detector to shifter
+Cw_out out 0 2f  $ wire, shifter to logic
 Xload y out vlo 0 sg13g2_inv_1
-Cy y 0 2f
-* the load inverter's own fan-out estimate
+Cy y 0 2f  $ load fan-out estimate
+
+* delays, currents, energies
 .tran 0.05n 600n
 .meas tran rise_s trig v(in) val={vdd/2} rise=1 td=150n targ v(out) val={vddd/2} rise=1 td=150n
 .meas tran fall_s trig v(in) val={vdd/2} fall=1 td=350n targ v(out) val={vddd/2} fall=1 td=350n
@@ -52,6 +52,7 @@ Cy y 0 2f
 * static current of the shifter (both rails) with OUT high and with OUT low
 .meas tran istat_outhigh_na param='-1e9*(ihi_d+ihi_a)'
 .meas tran istat_outlow_na param='-1e9*(ilo_d+ilo_a)'
+
 .control
 set num_threads=1
 .endc

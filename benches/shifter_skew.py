@@ -1,7 +1,8 @@
-"""make shifter-skew: benches/shifter_skew.sp at the kit's sf and fs processes with mismatch,
-0.75 V, 0 C, VDDD 1.32 V, seeds 1..40 of each (design-review F6). A recorded run outside CI.
-It writes its own header, in the same form as the sign-off's, and prints the worst delay of each
-process; any failed run or missing figure exits non-zero."""
+# -----------------------------------------------------------------------------
+# shifter_skew.py  up-shifter at the sf and fs processes
+# -----------------------------------------------------------------------------
+# signoff sim cannot change the process, so this writes its own header in the sign-off's form
+# and runs the mc_shift deck with 40 seeds of each process (design review F6).
 import concurrent.futures
 import os
 import re
@@ -25,7 +26,7 @@ def run(process, seed, out):
         f".option seed={seed}", ".temp 0", ".param vdd=0.75", ".param vddd=1.32",
         f".include {KIT}/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"]
         + [f".include {ROOT}/cells/{c}.sp" for c in LEAVES])
-    body = (ROOT / "benches/shifter_skew.sp").read_text()
+    body = (ROOT / "benches/mc_shift.sp").read_text().replace(".include cells/pd.sp", "")
     (folder / "run.sp").write_text(f"* shifter_skew {process} seed {seed}\n{header}\n{body}\n.end\n")
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     found = re.search(r"^delay_ns\s*=\s*(\S+)", done.stdout, re.M)

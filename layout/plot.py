@@ -1,7 +1,6 @@
-"""doc/layout.png: the drawn core in the kit's layer colours (KLayout's viewer, headless).
-
-    $PYTHON_EXE layout/plot.py build/layout/mikaso_core.gds doc/layout.png
-"""
+# -----------------------------------------------------------------------------
+# plot.py  picture of the drawn core in the kit's colours
+# -----------------------------------------------------------------------------
 import os
 import sys
 

@@ -1,14 +1,8 @@
-"""The converter's own scale factors, shared by the benches that turn mV into LSB.
-
-LSB = 2 VDDA / 1024 at the converter's input (architecture section 1). At the line pair's input a
-converter-input voltage appears multiplied by the top-node gain k = 32 Cu / C(TOP), which the
-steering pair's gate capacitance lowers (design review R4). K_TOP holds k at each locked corner,
-measured by the adc bench (adc.k_top, the step of TOPN - TOPP at FIRE's rise for a small input
-step at D = 512) with the core extracted, this release's development runs (`signoff sim
-signoff/mikaso.toml adc --corner C`); the adc bench prints its own k at every run, so a change of
-the DAC or of the line input shows there.
-"""
-
+# -----------------------------------------------------------------------------
+# converter.py  LSB and top-node gain of the converter
+# -----------------------------------------------------------------------------
+# K_TOP is the top-node gain k = 32 Cu / C(TOP) at each locked corner, measured by the adc bench
+# (adc.k_top) with the core extracted. The steering pair's gate lowers it (design review R4).
 K_TOP = {"tt": 0.8767, "ss_0v75_0c": 0.8857, "ff_0v85_70c": 0.8653}
 
 

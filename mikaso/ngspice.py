@@ -1,9 +1,8 @@
-"""One ngspice session in this process, through the shared library libngspice.
-
-Searches (the production trim, offset and flip-point searches) change parameters with
-`alterparam`, `reset` and run the transient again inside one session, so the kit's models are
-read once per sample and a mismatch sample keeps its draw across the search (design-review F9).
-"""
+# -----------------------------------------------------------------------------
+# ngspice.py  one ngspice session through libngspice
+# -----------------------------------------------------------------------------
+# Searches alter parameters and reset inside one session, so the kit's models load once a sample
+# and a mismatch sample keeps its draw across the search (design-review F9).
 import ctypes
 import ctypes.util
 import os
