@@ -97,7 +97,7 @@ Cw_ctl_n topn 0 5f
 * rshunt (0.01 pA a node at 1 V) lets ngspice through the ss first step ("timestep too small")
 .control
 set num_threads=1
-save v(topp) v(topn) v(splitp) v(splitn) v(vdda) v(vdddac) v(vddc) v(vcmr) i(va) i(vd) i(vc)
+save v(topp) v(topn) v(splitp) v(splitn) v(vdda) v(vdddac) v(vddc) v(vcmr) v(xhp.vmax) v(xhn.vmax) i(va) i(vd) i(vc)
 let tc = 833.333e-9
 * runs: input (fraction of 2*VDDA), frames, role, codes of cycles 1..11
 * roles: 1 mid-scale steps (k, zero crossing, MSB and all-bit toggles), 2 a binary search
@@ -134,6 +134,7 @@ let droop_diff = 0
 let ea = 0
 let ed = 0
 let ec = 0
+let vmax_drop = 0
 foreach rn run1 run2 run3 run4 run5 run6 run7
   let rv = $rn
   let vin = rv[0]
@@ -184,6 +185,14 @@ foreach rn run1 run2 run3 run4 run5 run6 run7
       if hi - va > const.rs_hi
         let const.rs_hi = hi - va
       end
+    end
+  end
+* PMOS gate supply: its largest drop below the drivers' rail
+  foreach node xhp.vmax xhn.vmax
+    meas tran vmlo min v($node) from=2e-9 to=$&tstop
+    let drop = v(vdddac)[0] - vmlo
+    if drop > const.vmax_drop
+      let const.vmax_drop = drop
     end
   end
 * settling of every step (error left after 300 ns, last time above 1/4 LSB) and transfer points
@@ -320,5 +329,7 @@ echo "energy_vdda_pj = $&ea_pj"
 echo "energy_vddd_drivers_pj = $&ed_pj"
 echo "energy_bias_and_lines_pj = $&ec_pj"
 echo "power_dac_uw = $&p_uw"
+let vmax_drop_mv = vmax_drop*1000
+echo "vmax_drop_mv = $&vmax_drop_mv"
 .endc
 .end

@@ -106,18 +106,29 @@ XC1_02 SPLIT B1 cap_cmim w=3.7u l=3.7u
 * D0: 1 unit(s), weight 1/1024 of the input weight
 XC0_01 SPLIT B0 cap_cmim w=3.7u l=3.7u
 * --- bottom-plate switches (mult = units driven; same time constant on every bit)
-XS9 B9 VIN D9 SAMP VDDA VDDD VSS dac_sw mult=16
-XS8 B8 VIN D8 SAMP VDDA VDDD VSS dac_sw mult=8
-XS7 B7 VIN D7 SAMP VDDA VDDD VSS dac_sw mult=4
-XS6 B6 VIN D6 SAMP VDDA VDDD VSS dac_sw mult=2
-XS5 B5 VIN D5 SAMP VDDA VDDD VSS dac_sw mult=1
+XS9 B9 VIN D9 SAMP VDDA vmax VDDD VSS dac_sw mult=16
+XS8 B8 VIN D8 SAMP VDDA vmax VDDD VSS dac_sw mult=8
+XS7 B7 VIN D7 SAMP VDDA vmax VDDD VSS dac_sw mult=4
+XS6 B6 VIN D6 SAMP VDDA vmax VDDD VSS dac_sw mult=2
+XS5 B5 VIN D5 SAMP VDDA vmax VDDD VSS dac_sw mult=1
 * termination switch: D tied to VSS, so it goes to VSS after sampling
-XST BT VIN VSS SAMP VDDA VDDD VSS dac_sw mult=1
-XS4 B4 D4 SAMP VDDA VDDD VSS dac_swl mult=16
-XS3 B3 D3 SAMP VDDA VDDD VSS dac_swl mult=8
-XS2 B2 D2 SAMP VDDA VDDD VSS dac_swl mult=4
-XS1 B1 D1 SAMP VDDA VDDD VSS dac_swl mult=2
-XS0 B0 D0 SAMP VDDA VDDD VSS dac_swl mult=1
+XST BT VIN VSS SAMP VDDA vmax VDDD VSS dac_sw mult=1
+XS4 B4 D4 SAMP VDDA vmax VDDD VSS dac_swl mult=16
+XS3 B3 D3 SAMP VDDA vmax VDDD VSS dac_swl mult=8
+XS2 B2 D2 SAMP VDDA vmax VDDD VSS dac_swl mult=4
+XS1 B1 D1 SAMP VDDA vmax VDDD VSS dac_swl mult=2
+XS0 B0 D0 SAMP VDDA vmax VDDD VSS dac_swl mult=1
+* --- PMOS gate supply VMAX, the larger of VDDA and VDDD (review R12)
+XVA vmax VDDD VDDA vmax sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* from VDDA while VDDD is down
+XVD vmax vsel VDDD vmax sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+* from VDDD while it is up; its gate comes from VDDD's complement, not from VDDA, because
+* VDDD - VDDA is only 0.23-0.57 V over the supply range, too little to turn it on. 4 um: with
+* 1 um VMAX sagged 170 mV as SAMP fell, SB and GP came late, and TOP dipped to -0.093 V (ss)
+XVIP vsel VDDD vmax vmax sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XVIN vsel VDDD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+XCV vmax VSS cap_cmim w=8u l=8u
+* 100 fF: carries the gate charge of a code step
 * --- top reset to VCMR while SAMPT = 1: three NMOS 0.5/1 in series
 XRT1 TOP SAMPT nrt1 VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * the off current of an lv NMOS at ff 70 C with Vgs near 0 (TOP down to 0.04 V at full scale) is

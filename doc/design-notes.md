@@ -378,3 +378,33 @@ Cause: the first cut of the target passed `--samples $(SAMPLE)` to draw one samp
 takes `--samples 0` or two or more, and exited 2 (SIGNOFF ERROR) before any run (seen on the DAC
 fault's first trial run in a copy of the tree). Fix: make model-long runs samples 1 and 2 and plots
 sample 1; the fault's trial ran with `--samples 2`.
+
+### dac_sw: VDDA joined to the input pins with the drivers' rail down (review R12)
+Cause: with VDDDAC at 0 V the decode outputs SB and GP sat at 0 V, so the sampling PMOS and the
+rail PMOS of every MSB switch were on together: 190-210 uA a pin at tt, 282-295 uA at ff 70 C,
+both halves 0.38-0.59 mA from VDDA (the supply bench before the change, extracted core).
+Fix: each dac_half makes VMAX, the larger of VDDA and VDDDAC (a PMOS from each rail, wells on
+VMAX, the VDDDAC PMOS gated by VDDDAC's complement), and the SB inverter and the GP NAND of every
+switch run from it. With VDDDAC down their outputs sit at VDDA, so the rail PMOS is off, and SB
+and GP come from one inverter, so the sampling and rail PMOS are never on together. The NMOS
+rails keep their decode on VDDDAC and are off with it. The largest pin current over the supply
+states is now 0.89 nA at tt, 0.043 nA at ss and 34.6 nA at ff, the last with VDDA down while a
+front end still drives the pins at vdd/2 (`signoff sim signoff/mikaso.toml supply --corner C`).
+
+### dac_half: VMAX sagged 170 mV as SAMP fell
+Cause: with a 1 um VDDDAC PMOS in the selector, the SB inverters' edge pulled VMAX 124-275 mV
+down (dac bench), SB and GP came late at ss, the NMOS rails of the bits going down turned on
+first and the top node dipped to -0.093 V (dac_node_min, limit -0.1 V; -0.050 V before).
+Fix: the PMOS is 4 um wide; VMAX then dips 93-152 mV for a nanosecond and the lowest node is
+-0.046 V at tt, -0.047 V at ss and -0.071 V at ff.
+
+### supply bench: VDDA draws about 115 nA of leakage at ff 70 C in every state (open)
+Cause: with IBIAS at 0 and FIRE low the drawn core alone draws 110-114 nA from VDDA at
+ff_0v85_70c (schematic core split by block: steering pair 30 nA, mostly its long tail at
+VBN = 0, the ten stage halves 33 nA, the three detectors 38 nA, the tap multiplexers 11 nA),
+and each DAC half adds 25-57 nA through its rail NMOS, whose L of 0.5 um leaks some 7 nA per um
+(the kit's lv NMOS leaks least at minimum L). VDDA's figure in the supply states is 176-211 nA
+there, against 117-149 nA in normal operation with IBIAS at 0; at tt it is 6.3 nA and at ss
+0.28 nA.
+Fix: none in the DAC. The 100 nA budget at ff needs the core's idle leakage cut (a power-down
+switch in the core's supply, or longer stacks), which is outside the DAC.
