@@ -139,9 +139,10 @@ XRT2 nrt1 SAMPT nrt2 VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68
 XRT3 nrt2 SAMPT VCMR VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
 * third of the stack
 * --- split reset to VSS while SAMPT = 1
-XRS SPLIT SAMPT VSS VSS sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* L = 0.5 um: SPLIT's leakage reaches TOP divided by 33, so a single device is enough;
-* Ron about 10 kOhm against 0.67 pF
+XRS1 SPLIT SAMPT nrs VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* two minimum-L devices in series: the kit's lv NMOS leaks least at minimum L, and the first cut
+* (one 0.3/0.5) let a high SPLIT fall 36 mV in 10 cycles at ff 70 C, 0.6 LSB on TOP through Cb
+XRS2 nrs SAMPT VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * --- wire estimates
 Cw_top TOP VSS 10f
 * wire estimate: top-plate route over the 33-unit MSB side and out to the delay-line input
