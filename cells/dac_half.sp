@@ -1,32 +1,27 @@
-* dac_half: one half of the differential split-capacitor DAC (bottom-plate sampling on the MSB array).
-* Ports: TOP    top node (MSB array top plates; goes to a delay-line input)
-*        SPLIT  split node (LSB array top plates)
-*        VIN    analog input of this half (sampled on the MSB array and the termination unit)
-*        D9..D0 code bits, VDDD logic (half P gets D, half N gets ~D from outside)
-*        SAMP   bottom-plate sample command, VDDD logic (falls after SAMPT)
-*        SAMPT  top/split reset command, VDDD logic (its falling edge is the sampling instant)
-*        VCMR   top-plate reset level from the bias block (about VDDA/2)
-*        VDDA   analog rail (DAC reference), VDDD switch-driver rail, VSS ground
-* Array: Cu = one cap_cmim 3.7 um x 3.7 um = 21.1 fF (area 13.7 um^2: sigma 1 %/sqrt(13.7) = 0.27 %,
-*        top plate 20.5 fF + 0.6 fF fringe). Every unit is its own instance, as drawn, so each
-*        mismatches independently. MSB array 16/8/4/2/1 Cu and one termination Cu on TOP sample VIN
-*        (input weight 32 Cu); bridge Cb = Cu from TOP to SPLIT; LSB array 16/8/4/2/1 Cu on SPLIT
-*        (31 Cu, bottoms at VSS while sampling). LSB weight = Cb/(31 Cu + Cb) = 1/32 of an MSB unit,
-*        exactly binary; a parasitic Cp on SPLIT shrinks the LSB field by Cp/(32 Cu), 0.21 LSB
-*        over the field for the 4 fF wire estimate below.
-* Transfer: TOP = VCMR + k*(D*VDDA/1024 - VIN), k = 32 Cu / C(TOP): 0.877 at tt (0.886 ss, 0.865 ff)
-*         at balance with the line pair's input (the steering pair's gates, mikaso_core extracted:
-*         adc.k_top), 0.87-0.90 over the large swings of the dac bench (the gates' capacitance
-*         falls off balance).
-* Budget: TOP and SPLIT inside -0.1 V .. VDDA + 0.45 V at full-scale inputs over the codes a
-*         search visits, from the sampling instant on (met at every corner: -0.05 to -0.07 V, at the
-*         DAC steps; codes 0 and 1023 on the wrong side of a full-scale input take TOP to
-*         VCMR - k*0.97*VDDA, about -0.3 V, and no search visits them); top-node droop < 1/4 LSB
-*         over 10 cycles at ff 70 C (leakage < 35 pA on about 0.77 pF): not met with the real load,
-*         -1.23 LSB, from the steering pair's gate current (93 pA at ff 70 C on the conducting
-*         side) against 3 pA from this block's own top reset and eqsw (design notes).
+* ---------------------------------------------------------------------------
+* dac_half.sp  one half of the split-capacitor DAC
+* ---------------------------------------------------------------------------
+* Bottom-plate sampling on the MSB array: the five MSB groups (16/8/4/2/1 Cu) and one termination
+* unit sample VIN (input weight 32 Cu), then go to VDDA or VSS by the code, the termination unit to
+* VSS. The bridge Cb = Cu joins TOP to SPLIT, whose LSB array (16/8/4/2/1 Cu) sits at VSS while
+* sampling, so the LSB weight is exactly 1/32 of an MSB unit; a parasitic Cp on SPLIT shrinks the
+* LSB field by Cp/(32 Cu), 0.21 LSB over the field for the 4 fF wire estimate. TOP resets to VCMR
+* and SPLIT to VSS while SAMPT is high. Every unit is its own instance, as drawn, so each
+* mismatches alone.
+*
+* Cu is one cap_cmim of 3.7 um x 3.7 um, 21.1 fF (sigma 1 %/sqrt(13.7 um2) = 0.27 %). With the line
+* pair's input on TOP, k = 32 Cu over TOP's total is 0.877 at tt, 0.886 at ss and 0.865 at ff at
+* balance (adc.k_top, extracted core) and 0.87-0.90 over the dac bench's large swings, where the
+* steering pair's gate capacitance falls.
+*
+* Budgets: TOP and SPLIT inside -0.1 V .. VDDA + 0.45 V over the codes a search visits from the
+* sampling instant on (codes 0 and 1023 on the wrong side of a full-scale input take TOP to about
+* -0.3 V, and no search visits them); a step settled to < 1/4 LSB in 300 ns at ss; droop of the
+* held difference < 1/4 LSB over 10 cycles at ff 70 C. The droop is -0.65 LSB there, nearly all
+* the steering pair's gate current from the high top (design notes, review R18).
 .subckt dac_half TOP SPLIT VIN D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 SAMP SAMPT VCMR VDDA VDDD VSS
-* --- MSB array: top plate (PLUS, the low-parasitic plate) on TOP, bottom plate on the switch
+
+* ---- MSB array: top plate (PLUS, the low-parasitic plate) on TOP, bottom plate on the switch
 * D9: 16 unit(s), weight 16/32 of the input weight
 XC9_01 TOP B9 cap_cmim w=3.7u l=3.7u
 XC9_02 TOP B9 cap_cmim w=3.7u l=3.7u
@@ -63,12 +58,13 @@ XC6_01 TOP B6 cap_cmim w=3.7u l=3.7u
 XC6_02 TOP B6 cap_cmim w=3.7u l=3.7u
 * D5: 1 unit(s), weight 1/32 of the input weight
 XC5_01 TOP B5 cap_cmim w=3.7u l=3.7u
-* termination unit: samples VIN, then sits at VSS (makes the input weight 32 Cu, exact binary)
+* termination unit: samples VIN, then sits at VSS (input weight 32 Cu, exactly binary)
 XCT TOP BT cap_cmim w=3.7u l=3.7u
-* --- bridge Cb = Cu: top plate on SPLIT (keeps SPLIT's parasitic small, which sets the LSB
-* field's gain), bottom plate on TOP (its parasitic only lowers k)
+
+* ---- bridge: top plate on SPLIT, whose parasitic sets the LSB field's gain
 XCB SPLIT TOP cap_cmim w=3.7u l=3.7u
-* --- LSB array on SPLIT
+
+* ---- LSB array on SPLIT
 * D4: 16 unit(s), weight 16/1024 of the input weight
 XC4_01 SPLIT B4 cap_cmim w=3.7u l=3.7u
 XC4_02 SPLIT B4 cap_cmim w=3.7u l=3.7u
@@ -105,20 +101,22 @@ XC1_01 SPLIT B1 cap_cmim w=3.7u l=3.7u
 XC1_02 SPLIT B1 cap_cmim w=3.7u l=3.7u
 * D0: 1 unit(s), weight 1/1024 of the input weight
 XC0_01 SPLIT B0 cap_cmim w=3.7u l=3.7u
-* --- bottom-plate switches (mult = units driven; same time constant on every bit)
+
+* ---- bottom-plate switches (mult: units driven)
 XS9 B9 VIN D9 SAMP VDDA vmax VDDD VSS dac_sw mult=16
 XS8 B8 VIN D8 SAMP VDDA vmax VDDD VSS dac_sw mult=8
 XS7 B7 VIN D7 SAMP VDDA vmax VDDD VSS dac_sw mult=4
 XS6 B6 VIN D6 SAMP VDDA vmax VDDD VSS dac_sw mult=2
 XS5 B5 VIN D5 SAMP VDDA vmax VDDD VSS dac_sw mult=1
-* termination switch: D tied to VSS, so it goes to VSS after sampling
+* termination unit's switch: D at VSS, so it goes to VSS after sampling
 XST BT VIN VSS SAMP VDDA vmax VDDD VSS dac_sw mult=1
 XS4 B4 D4 SAMP VDDA vmax VDDD VSS dac_swl mult=16
 XS3 B3 D3 SAMP VDDA vmax VDDD VSS dac_swl mult=8
 XS2 B2 D2 SAMP VDDA vmax VDDD VSS dac_swl mult=4
 XS1 B1 D1 SAMP VDDA vmax VDDD VSS dac_swl mult=2
 XS0 B0 D0 SAMP VDDA vmax VDDD VSS dac_swl mult=1
-* --- PMOS gate supply VMAX, the larger of VDDA and VDDD (review R12)
+
+* ---- VMAX, the larger of VDDA and VDDD: supply of the switches' PMOS gates (review R12)
 XVA vmax VDDD VDDA vmax sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * from VDDA while VDDD is down
 XVD vmax vsel VDDD vmax sg13_lv_pmos w=4u l=0.13u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
@@ -129,35 +127,30 @@ XVIP vsel VDDD vmax vmax sg13_lv_pmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps
 XVIN vsel VDDD VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 XCV vmax VSS cap_cmim w=8u l=8u
 * 100 fF: carries the gate charge of a code step
-* --- top reset to VCMR while SAMPT = 1: three NMOS 0.5/1 in series
+
+* ---- top reset to VCMR while SAMPT is high
 XRT1 TOP SAMPT nrt1 VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* the off current of an lv NMOS at ff 70 C with Vgs near 0 (TOP down to 0.04 V at full scale) is
-* 0.4-0.8 nA almost whatever its W and L; a stack of three gives 0.64x that of two. Ron of the stack
-* about 47 kOhm at ss: tau 33 ns on 0.7 pF, 12 tau in the 417 ns track window
+* three in series, L = 1 um: about 47 kOhm at ss, tau 33 ns on the 0.7 pF top, 12 tau in the
+* half cycle before SAMPT falls
 XRT2 nrt1 SAMPT nrt2 VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* second of the stack
 XRT3 nrt2 SAMPT VCMR VSS sg13_lv_nmos w=0.5u l=1u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u
-* third of the stack
-* --- split reset to VSS while SAMPT = 1
+
+* ---- split reset to VSS while SAMPT is high
 XRS1 SPLIT SAMPT nrs VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 * two minimum-L devices in series: the kit's lv NMOS leaks least at minimum L, and the first cut
 * (one 0.3/0.5) let a high SPLIT fall 36 mV in 10 cycles at ff 70 C, 0.6 LSB on TOP through Cb
 XRS2 nrs SAMPT VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-* --- wire estimates
+
+* ---- wire estimates
 Cw_top TOP VSS 10f
-* wire estimate: top-plate route over the 33-unit MSB side and out to the delay-line input
+* top-plate route over the 33-unit MSB side and out to the delay-line input
 Cw_split SPLIT VSS 4f
-* wire estimate: top-plate route over the 32-unit LSB side
+* top-plate route over the 32-unit LSB side
 Cw_b9 B9 VSS 4f
-* wire estimate: bottom-plate route of 16 units
 Cw_b8 B8 VSS 2f
-* wire estimate: bottom-plate route of 8 units
 Cw_b7 B7 VSS 1f
-* wire estimate: bottom-plate route of 4 units
 Cw_b4 B4 VSS 4f
-* wire estimate: bottom-plate route of 16 units
 Cw_b3 B3 VSS 2f
-* wire estimate: bottom-plate route of 8 units
 Cw_b2 B2 VSS 1f
-* wire estimate: bottom-plate route of 4 units
+* bottom-plate routes of the 16-, 8- and 4-unit groups
 .ends dac_half

@@ -408,3 +408,53 @@ there, against 117-149 nA in normal operation with IBIAS at 0; at tt it is 6.3 n
 0.28 nA.
 Fix: none in the DAC. The 100 nA budget at ff needs the core's idle leakage cut (a power-down
 switch in the core's supply, or longer stacks), which is outside the DAC.
+
+### dac: top-node droop, attempt 1, the split reset (review R18, kept)
+Cause: the -1.23 LSB at ff 70 C had two parts. The steering pair's gate draws 89 pA from the high
+top (operating point with the tops forced to their held levels, 0.912 and 0.231 V). Beside it the
+single 0.3/0.5 split reset leaked about 2.9 nA from the high SPLIT (0.83 V), which fell 36 mV in
+10 cycles and took TOPN 0.6 LSB down through Cb. The kit's lv NMOS leaks least at minimum L: at
+Vgs = 0 and 0.82 V (ff 70 C) a 0.3/0.5 leaks 2.7 nA, a 0.15/0.13 0.23 nA, two 0.3/0.13 in series
+0.069 nA, and a 0.15/1 3.4 nA.
+Fix: two 0.3/0.13 in series. The droop went from -1.234 to -0.647 LSB at ff (tt -0.117 to -0.104,
+ss -0.034 to -0.034), dac_settle at ff from 0.139 to 0.104 LSB and dac_node_min at ff from -0.071
+to -0.046 V; the other DAC figures moved by less than 0.001 (`signoff sim signoff/mikaso.toml dac
+--corner C`, extracted core).
+
+### dac: the rest of the droop is the pair's gate in triode (review R18)
+Cause: in the held full-scale state the conducting pair device is in triode. Its drain sits at
+VBPP (0.568 V at ff) and pins its source near 0.565 V, while its gate is the high top at 0.912 V,
+and its gate current doubles for about every 50 mV of the high top: 17, 38, 77 and 140 pA at 0.80,
+0.85, 0.90 and 0.95 V (steer and bias alone, DC sweep, ff 70 C). Its gate capacitance, large in
+triode, also compresses the high top's excursion, so a smaller gate or more linear capacitance on
+TOP lets the high top rise and the current partly grows back.
+Fix: none found (the three attempts are this note, the one above and the two below). Estimates
+made before the runs: within 1/4 LSB (0.415 mV at ff) over 8.33 us on the 0.77 pF top the leak
+must stay below about 38 pA, which asks for the gate area over 2.4 (pair sigma 1.3 to 2.0 mV,
+untrimmed sigma about 2.7 mV, beyond the 2.5 mV that the trim's +-10 mV covers at +-4 sigma) or
+the top capacitance times 2.4 at an unchanged high-top level. The kit's hv NMOS (its model has no
+gate current) needs some 0.4 V more gate-source voltage than the lv pair at the tail's 0.26 uA a
+side (0.6 V at W/L 22 against 0.21 V, ss 0 C), and the tail has 0.13 V of headroom at ss, so the
+thick oxide does not fit. An lv PMOS draws 34 pA against the NMOS's 91 pA at the same 0.35 V
+across an inverted channel (ff 70 C), too little gain for a new steering stage and replica.
+
+### dac: top-node droop, attempt 2, three times the top capacitance (dropped)
+Cause: attempt 2 of R18. Cu went from 3.7 to 6.41 um (62.5 fF), every device of dac_sw times 3,
+the top and split resets, eqsw and the VMAX PMOS and capacitor times 3, 125 fF of MIM on each top
+to keep k at small signal, wire estimates times 1.7. The droop at ff went from -0.647 to -0.337
+LSB, not a third: the held high top rose from 0.912 to 0.928 V (k at the large swing rose) and the
+gate current with it. dac_settle improved (0.026, 0.023 and 0.047 LSB at tt, ss, ff), but
+dac_node_min at ss fell to -0.145 V (limit -0.1 V), dac_node_max at ff rose from 0.350 to 0.407
+V, and the DAC's power at tt rose from 0.138 to 0.388 uW (dac bench, extracted core).
+Fix: dropped, since it did not close the row, broke dac_node_min and cost 0.25 uW. Extrapolated,
+about five to six times the capacitance would close it, for 0.5 uW or more at tt.
+
+### dac: top-node droop, attempt 3, a smaller steering pair (dropped)
+Cause: attempt 3 of R18. The pair's L went from 2 to 1.35 um (gate area over 1.48; the drawn core
+left as it was, so both runs simulate the schematic core, `signoff sim signoff/mikaso.toml dac
+--corner C --schematic`), with 11 fF of MIM on each top for the lost gate capacitance. The droop
+at ff went from -0.681 to -0.572 LSB (tt -0.102 to -0.095, ss -0.028 to -0.037), dac_node_max
+rose at every corner (ff 0.361 to 0.374 V), and k stayed within 0.3 %. The pair's share of the
+untrimmed sigma at ss grows from 1.3 to about 1.6 mV (estimate).
+Fix: dropped, 16 % for a change of the drawn core and less trim margin. The design keeps attempt
+1: -0.647 LSB at ff_0v85_70c.
