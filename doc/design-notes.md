@@ -428,8 +428,7 @@ and its gate current doubles for about every 50 mV of the high top: 17, 38, 77 a
 0.85, 0.90 and 0.95 V (steer and bias alone, DC sweep, ff 70 C). Its gate capacitance, large in
 triode, also compresses the high top's excursion, so a smaller gate or more linear capacitance on
 TOP lets the high top rise and the current partly grows back.
-Fix: none found (the three attempts are this note, the one above and the two below). Estimates
-made before the runs: within 1/4 LSB (0.415 mV at ff) over 8.33 us on the 0.77 pF top the leak
+Fix: none found in three attempts (the notes above and below). Estimates by hand: within 1/4 LSB (0.415 mV at ff) over 8.33 us on the 0.77 pF top the leak
 must stay below about 38 pA, which asks for the gate area over 2.4 (pair sigma 1.3 to 2.0 mV,
 untrimmed sigma about 2.7 mV, beyond the 2.5 mV that the trim's +-10 mV covers at +-4 sigma) or
 the top capacitance times 2.4 at an unchanged high-top level. The kit's hv NMOS (its model has no
