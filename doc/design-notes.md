@@ -428,14 +428,15 @@ and its gate current doubles for about every 50 mV of the high top: 17, 38, 77 a
 0.85, 0.90 and 0.95 V (steer and bias alone, DC sweep, ff 70 C). Its gate capacitance, large in
 triode, also compresses the high top's excursion, so a smaller gate or more linear capacitance on
 TOP lets the high top rise and the current partly grows back.
-Fix: none found in three attempts (the notes above and below). Estimates by hand: within 1/4 LSB (0.415 mV at ff) over 8.33 us on the 0.77 pF top the leak
-must stay below about 38 pA, which asks for the gate area over 2.4 (pair sigma 1.3 to 2.0 mV,
-untrimmed sigma about 2.7 mV, beyond the 2.5 mV that the trim's +-10 mV covers at +-4 sigma) or
-the top capacitance times 2.4 at an unchanged high-top level. The kit's hv NMOS (its model has no
-gate current) needs some 0.4 V more gate-source voltage than the lv pair at the tail's 0.26 uA a
-side (0.6 V at W/L 22 against 0.21 V, ss 0 C), and the tail has 0.13 V of headroom at ss, so the
-thick oxide does not fit. An lv PMOS draws 34 pA against the NMOS's 91 pA at the same 0.35 V
-across an inverted channel (ff 70 C), too little gain for a new steering stage and replica.
+Fix: none found in three attempts (the notes above and below). Estimates by hand: within 1/4 LSB
+(0.415 mV at ff) over 8.33 us on the 0.77 pF top the leak must stay below about 38 pA, which asks
+for the gate area over 2.4 (pair sigma 1.3 to 2.0 mV, untrimmed sigma about 2.7 mV, beyond the 2.5
+mV that the trim's +-10 mV covers at +-4 sigma) or the top capacitance times 2.4 at an unchanged
+high-top level. The kit's hv NMOS (its model has no gate current) needs some 0.4 V more gate-source
+voltage than the lv pair at the tail's 0.26 uA a side (0.6 V at W/L 22 against 0.21 V, ss 0 C), and
+the tail has 0.13 V of headroom at ss, so the thick oxide does not fit. An lv PMOS draws 34 pA
+against the NMOS's 91 pA at the same 0.35 V across an inverted channel (ff 70 C), too little gain
+for a new steering stage and replica.
 
 ### dac: top-node droop, attempt 2, three times the top capacitance (dropped)
 Cause: attempt 2 of R18. Cu went from 3.7 to 6.41 um (62.5 fF), every device of dac_sw times 3,
