@@ -81,7 +81,7 @@ XLI3 valx validh vddd 0 sg13g2_inv_1
 * current that no powered die holds.
 .ic v(xa.pm)=0 v(xa.xc.pmb)={vdd*sa} v(xa.pap)=0 v(xa.xc.papb)={vdd*sa} v(xa.pan)=0 v(xa.xc.panb)={vdd*sa}
 
-.options method=gear reltol=1e-4
+.options method=gear reltol=1e-4 noinit
 .control
 set num_threads=1
 save i(va) i(vdac) i(vls) i(vd) i(vip) i(vin) v(vdda) v(xa.xdp.vmax) v(xa.xdn.vmax)
