@@ -382,7 +382,8 @@ sample 1; the fault's trial ran with `--samples 2`.
 ### dac_sw: VDDA joined to the input pins with the drivers' rail down (review R12)
 Cause: with VDDDAC at 0 V the decode outputs SB and GP sat at 0 V, so the sampling PMOS and the
 rail PMOS of every MSB switch were on together: 190-210 uA a pin at tt, 282-295 uA at ff 70 C,
-both halves 0.38-0.59 mA from VDDA (the supply bench before the change, extracted core).
+both halves 0.38-0.59 mA from VDDA (benches/supply.sp on the cells before the change, run by
+hand with the sign-off's corner header and extracted core).
 Fix: each dac_half makes VMAX, the larger of VDDA and VDDDAC (a PMOS from each rail, wells on
 VMAX, the VDDDAC PMOS gated by VDDDAC's complement), and the SB inverter and the GP NAND of every
 switch run from it. With VDDDAC down their outputs sit at VDDA, so the rail PMOS is off, and SB
