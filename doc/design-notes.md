@@ -381,15 +381,15 @@ sample 1; the fault's trial ran with `--samples 2`.
 
 ### dac_sw: VDDA joined to the input pins with the drivers' rail down (review R12)
 Cause: with VDDDAC at 0 V the decode outputs SB and GP sat at 0 V, so the sampling PMOS and the
-rail PMOS of every MSB switch were on together: 190-210 uA a pin at tt, 282-295 uA at ff 70 C,
-both halves 0.38-0.59 mA from VDDA (benches/supply.sp on the cells before the change, run by
+rail PMOS of every MSB switch were on together: 189-213 uA a pin at tt, 36-87 uA at ss and
+281-296 uA at ff 70 C, both halves 0.08-0.59 mA from VDDA (benches/supply.sp on the cells before the change, run by
 hand with the sign-off's corner header and extracted core).
 Fix: each dac_half makes VMAX, the larger of VDDA and VDDDAC (a PMOS from each rail, wells on
 VMAX, the VDDDAC PMOS gated by VDDDAC's complement), and the SB inverter and the GP NAND of every
 switch run from it. With VDDDAC down their outputs sit at VDDA, so the rail PMOS is off, and SB
 and GP come from one inverter, so the sampling and rail PMOS are never on together. The NMOS
 rails keep their decode on VDDDAC and are off with it. The largest pin current over the supply
-states is now 0.89 nA at tt, 0.043 nA at ss and 34.6 nA at ff, the last with VDDA down while a
+states is now 0.89 nA at tt, 0.040 nA at ss and 34.6 nA at ff, the last with VDDA down while a
 front end still drives the pins at vdd/2 (`signoff sim signoff/mikaso.toml supply --corner C`).
 
 ### dac_half: VMAX sagged 170 mV as SAMP fell
