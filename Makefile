@@ -8,7 +8,7 @@ BLOCK ?= pd
 SAMPLE ?= 17
 CONFIG := signoff/mikaso.toml
 
-.PHONY: sim mc trim test pytest plots plots-model logic flow cosim layout model-sndr model-long model-band band shifter-skew dac-fs clean
+.PHONY: sim mc trim test pytest rules crossings plots plots-model logic flow cosim layout model-sndr model-long model-band band shifter-skew dac-fs clean
 
 # The whole converter on transistors with the logic co-simulated: eight DC inputs after trim.
 sim: layout
@@ -40,7 +40,7 @@ shifter-skew:
 
 # The tests: the Python and RTL tests, the drawn core's GDS (both configurations read it), then the
 # sign-off, whole, on each configuration.
-test: pytest layout
+test: pytest layout rules
 	@for cfg in signoff/*.toml; do \
 	  case $$cfg in *.limits.toml) continue;; esac; \
 	  start=$$(date +%s); \
@@ -76,6 +76,10 @@ build/cosim/sar_cosim.so: rtl/sar_pkg.sv rtl/sar_ctrl.sv rtl/sar_cosim.sv
 layout:
 	mkdir -p build/layout
 	$${PYTHON_EXE:-python3} layout/mikaso_core.py build/layout/mikaso_core.gds
+
+# The kit's latch-up tie distance (LU.b) and wide-line spacing, on every drawn cell of the core.
+rules: layout
+	$${PYTHON_EXE:-python3} layout/rules.py build/layout/mikaso_core.gds
 
 # The model on the 1024-point sine at bin 137 (rows sndr and comparisons): eight mismatch samples,
 # each calibrated by its own transistor runs (benches/calibrate.py), as the sign-off runs it.
