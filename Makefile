@@ -150,5 +150,42 @@ band: layout
 	  $(BAND_OUT)/corners $(BAND_OUT)/ss_0v75_70c $(BAND_OUT)/ff_0v85_0c \
 	  --drift $(BAND_OUT)/drift --drift-samples $(DRIFT_SAMPLES)
 
+# The crossings of MOS and passive corners (design review R15), recorded outside CI: vcdl, dac,
+# mc_shift and the core at the three crossings of benches/crossings.toml (ff_0v75_70c again at
+# VDDD 1.08 V), the top-node gain k there (the adc bench, one input), and the band bench at the
+# band's two extremes. benches/band_fit.py writes doc/band_crossings.md and benches/crossings.py
+# doc/crossings.md; both record every run's command and exit status and fail on a failed run.
+CROSSINGS := ss_bcs_0v75_0c,ff_wcs_0v85_70c,ff_0v75_70c
+CROSS_SHIFT_SAMPLES ?= 40
+CROSS_BAND_SAMPLES ?= 8
+CROSS_JOBS ?= 3
+CROSS_OUT := build/crossings
+crossings: layout
+	rm -rf $(CROSS_OUT) && mkdir -p $(CROSS_OUT)
+	@run() { out=$(CROSS_OUT)/$$1; shift; \
+	  cmd="$$* --out $$out"; \
+	  echo "$$cmd" | tee $$out.cmd; start=$$(date +%s); \
+	  $$cmd > $$out.log 2>&1; echo $$? > $$out.status; \
+	  echo "  exit $$(cat $$out.status), $$(( $$(date +%s) - start )) s" | tee $$out.time; }; \
+	sim="signoff sim benches/crossings.toml"; core="signoff sim benches/crossings_core.toml"; \
+	run vcdl $$sim vcdl --corner $(CROSSINGS) -j $(CROSS_JOBS); \
+	run vcdl_vddd $$sim vcdl --corner ff_0v75_70c --at vddd=1.08 -j $(CROSS_JOBS); \
+	run dac $$sim dac --corner $(CROSSINGS) -j $(CROSS_JOBS); \
+	run dac_vddd $$sim dac --corner ff_0v75_70c --at vddd=1.08 -j $(CROSS_JOBS); \
+	run core $$core core --corner $(CROSSINGS) -j $(CROSS_JOBS); \
+	run core_vddd $$core core --corner ff_0v75_70c --at vddd=1.08 -j $(CROSS_JOBS); \
+	run k env MIKASO_ADC_INPUTS=0 MIKASO_ADC_WORKERS=1 $$sim adc --corner $(CROSSINGS) -j $(CROSS_JOBS); \
+	run mc_shift $$sim mc_shift --corner $(CROSSINGS) --samples $(CROSS_SHIFT_SAMPLES) -j $(CROSS_JOBS); \
+	run band_ss_bcs_0v75_70c $$sim band --corner ss_bcs_0v75_0c --at temp=70 --at vddd=1.08,1.32 \
+	  --samples $(CROSS_BAND_SAMPLES) -j $(CROSS_JOBS); \
+	run band_ff_wcs_0v85_0c $$sim band --corner ff_wcs_0v85_70c --at temp=0 --at vddd=1.08,1.32 \
+	  --samples $(CROSS_BAND_SAMPLES) -j $(CROSS_JOBS)
+	python3 benches/band_fit.py --samples $(CROSS_BAND_SAMPLES) --doc doc/band_crossings.md \
+	  --work $(CROSS_OUT)/count --title "auxiliary band at the crossings (\`make crossings\`)" \
+	  --conditions ss_bcs_0v75_0c@70:1.08,ss_bcs_0v75_0c@70:1.32,ff_wcs_0v85_70c@0:1.08,ff_wcs_0v85_70c@0:1.32 \
+	  $(CROSS_OUT)/band_ss_bcs_0v75_70c $(CROSS_OUT)/band_ff_wcs_0v85_0c; \
+	  status=$$?; python3 benches/crossings.py $(CROSS_OUT) --shift-samples $(CROSS_SHIFT_SAMPLES) \
+	  --band-samples $(CROSS_BAND_SAMPLES) --doc doc/crossings.md && exit $$status
+
 clean:
 	rm -rf build

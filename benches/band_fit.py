@@ -41,6 +41,11 @@ DETECTORS = ("pos", "neg")
 SIGMAS = 4
 CORNER_TEMP = {"tt": 27.0, "ss_0v75_0c": 0.0, "ff_0v85_70c": 70.0}
 CORNER_VDDD = {"tt": 1.20, "ss_0v75_0c": 1.08, "ff_0v85_70c": 1.32}   # signoff/mikaso.limits.toml
+# the MOS/passive crossings of benches/crossings.toml (make crossings), outside the sweep
+CROSSING_TEMP = {"ss_bcs_0v75_0c": 0.0, "ff_wcs_0v85_70c": 70.0, "ff_0v75_70c": 70.0}
+CROSSING_VDDD = {"ss_bcs_0v75_0c": 1.08, "ff_wcs_0v85_70c": 1.32, "ff_0v75_70c": 1.32}
+TEMPS = {**CORNER_TEMP, **CROSSING_TEMP}
+VDDDS = {**CORNER_VDDD, **CROSSING_VDDD}
 VDDD = (1.08, 1.32)
 CONDITIONS = ([(corner, temp, v) for corner, temp in CORNER_TEMP.items() for v in VDDD]
               + [("ss_0v75_0c", 70.0, v) for v in VDDD] + [("ff_0v85_70c", 0.0, v) for v in VDDD])
@@ -103,10 +108,10 @@ def condition_of(folder_name, bench):
     if not m:
         raise FitError(f"{bench}: run folder {folder_name!r} is not named as signoff names them")
     corner = m["corner"]
-    if corner not in CORNER_TEMP:
+    if corner not in TEMPS:
         raise FitError(f"{bench}: run folder {folder_name!r}: unknown corner {corner}")
-    temp = float(m["temp"]) if m["temp"] else CORNER_TEMP[corner]
-    vddd = float(m["vddd"]) if m["vddd"] else CORNER_VDDD[corner]
+    temp = float(m["temp"]) if m["temp"] else TEMPS[corner]
+    vddd = float(m["vddd"]) if m["vddd"] else VDDDS[corner]
     return corner, temp, vddd, int(m["sample"])
 
 
@@ -194,7 +199,7 @@ def collect(folders, bench, required, expected, samples):
 
 def label(cond):
     corner, temp, vddd = cond
-    at = "" if temp == CORNER_TEMP.get(corner) else f" at {temp:g} C"
+    at = "" if temp == TEMPS.get(corner) else f" at {temp:g} C"
     return f"{corner}{at}, VDDD {vddd:g} V"
 
 
@@ -364,6 +369,7 @@ def main(argv=None):
     p.add_argument("--drift")
     p.add_argument("--drift-samples", type=int, default=0)
     p.add_argument("--note", default="", help="a paragraph for the record: how this run was made")
+    p.add_argument("--title", default="auxiliary band over the whole range (`make band`) and trim drift")
     p.add_argument("--conditions", default="all",
                    help="'all' (the sweep), or CORNER[@TEMP]:VDDD,... for a trial on fewer")
     args = p.parse_args(argv)
@@ -425,9 +431,9 @@ def parse_condition(text):
     """CORNER[@TEMP]:VDDD -> (corner, temp, vddd)."""
     head, _, vddd = text.partition(":")
     corner, _, temp = head.partition("@")
-    if corner not in CORNER_TEMP or not vddd:
+    if corner not in TEMPS or not vddd:
         raise SystemExit(f"band_fit: bad condition {text!r}")
-    return corner, float(temp) if temp else CORNER_TEMP[corner], float(vddd)
+    return corner, float(temp) if temp else TEMPS[corner], float(vddd)
 
 
 def print_table(fits, usable, counts, chosen, current, stats):
@@ -453,7 +459,11 @@ def record(args, expected, runs, stats, fits, usable, counts, chosen, rows_fit, 
     kind = {(): "unknown (no good run)", (0,): "the hand-written schematic (wire loads estimated, "
             "no layout extracted)", (1,): "the extracted core"}.get(tuple(kinds), "MIXED: schematic and extracted runs")
     netlist = sorted({line for r in good for line in r.netlist})
-    L = ["# Mikaso: auxiliary band over the whole range (`make band`) and trim drift",
+    crossings = args.conditions != "all" and all(c[0] in CROSSING_TEMP for c in expected)
+    scope = ("" if args.conditions == "all" else
+             f" (the crossings of MOS and passives: {args.conditions})" if crossings else
+             f" (a trial on fewer conditions than the sweep: {args.conditions})")
+    L = [f"# Mikaso: {args.title}",
          "",
          "Written by `benches/band_fit.py` from the logs of the runs below; design review F5, R10 "
          "(band) and R11 (drift). Every figure is from transistor simulation in ngspice (no model): "
@@ -461,9 +471,9 @@ def record(args, expected, runs, stats, fits, usable, counts, chosen, rows_fit, 
          + ", ".join(f"`{n}`" for n in netlist) + ".",
          "",
          f"Samples a condition: {args.samples}"
-         + ("" if args.conditions == "all" else f" (a trial on fewer conditions than the sweep: {args.conditions})")
+         + scope
          + f". Band: mean -/+ {SIGMAS} sigma (sample sigma, n - 1) of each flip in LSB of the converter "
-         "(k.LSB, k of the locked corner from mikaso.converter; under --at the corner's name and k stay).",
+         "(k.LSB, k of the run's corner from mikaso.converter; under --at the corner's name and k stay).",
          ""] + ([args.note, ""] if args.note else []) + [
          "## Runs", ""]
     for folder, command, status in commands + drift_commands:
@@ -548,7 +558,8 @@ def record(args, expected, runs, stats, fits, usable, counts, chosen, rows_fit, 
         a, b = fits[chosen][:2]
         L += [f"Chosen TAP = {chosen:02b}: the usable tap with the fewest comparisons at the band's middle "
               f"({counts[chosen]:.3f} on the sine). Proposed sar_pkg (from this run"
-              + (", a trial" if args.conditions != "all" or args.samples < 8 else "") + "):", "",
+              + (", these conditions only" if crossings else
+                 ", a trial" if args.conditions != "all" or args.samples < 8 else "") + "):", "",
               "| TAP | band_a | band_b |", "|---|---|---|"]
         L += [f"| {t:02b} | {fits[t][0]} | {fits[t][1]} |" for t in TAPS if t in fits]
     else:

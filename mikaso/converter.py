@@ -11,6 +11,10 @@ the DAC or of the line input shows there.
 
 K_TOP = {"tt": 0.8767, "ss_0v75_0c": 0.8857, "ff_0v85_70c": 0.8653}
 
+# The crossings of benches/crossings.toml (recorded runs outside the sign-off, doc/crossings.md),
+# measured the same way by the adc bench at each crossing; make crossings checks them again.
+K_TOP.update({"ss_bcs_0v75_0c": 0.8694, "ff_wcs_0v85_70c": 0.8822, "ff_0v75_70c": 0.8651})
+
 
 def k(corner):
     """k at a locked corner; an unknown corner is an error, not a default."""

@@ -197,3 +197,13 @@ def test_main_passes_a_complete_trial(tmp_path):
     # tap 2: pos 16, 17 (sigma 0.707: 13.67 .. 19.33) and neg 17, 18 (14.67 .. 20.33): A = 13, B = 8
     assert "| 10 | 13 | 8 |" in text
     assert "Chosen TAP" in text
+
+
+def test_crossing_run_folders_take_their_own_condition():
+    assert F.condition_of("ss_bcs_0v75_0c_temp_70_vddd_1.32_sample_3", "band") == ("ss_bcs_0v75_0c", 70.0, 1.32, 3)
+    assert F.condition_of("ff_wcs_0v85_70c_sample_2", "band") == ("ff_wcs_0v85_70c", 70.0, 1.32, 2)
+    assert F.parse_condition("ff_wcs_0v85_70c@0:1.08") == ("ff_wcs_0v85_70c", 0.0, 1.08)
+    # the crossings stay out of make band's sweep
+    assert all(c[0] not in F.CROSSING_TEMP for c in F.CONDITIONS)
+    with pytest.raises(F.FitError):
+        F.condition_of("ss_bcs_0v80_0c_sample_1", "band")
