@@ -153,13 +153,16 @@ band: layout
 # The crossings of MOS and passive corners (design review R15), recorded outside CI: vcdl, dac,
 # mc_shift and the core at the three crossings of benches/crossings.toml (ff_0v75_70c again at
 # VDDD 1.08 V), the top-node gain k there (the adc bench, one input), and the band bench at the
-# band's two extremes. benches/band_fit.py writes doc/band_crossings.md and benches/crossings.py
+# band's two extremes and at ff_0v75_70c, whose flips in LSB the core run put highest.
+# benches/band_fit.py writes doc/band_crossings.md and benches/crossings.py
 # doc/crossings.md; both record every run's command and exit status and fail on a failed run.
 CROSSINGS := ss_bcs_0v75_0c,ff_wcs_0v85_70c,ff_0v75_70c
 CROSS_SHIFT_SAMPLES ?= 40
 CROSS_BAND_SAMPLES ?= 8
 CROSS_JOBS ?= 3
 CROSS_OUT := build/crossings
+CROSS_BAND_CONDITIONS := ss_bcs_0v75_0c@70:1.08,ss_bcs_0v75_0c@70:1.32,ff_wcs_0v85_70c@0:1.08
+CROSS_BAND_CONDITIONS := $(CROSS_BAND_CONDITIONS),ff_wcs_0v85_70c@0:1.32,ff_0v75_70c:1.08,ff_0v75_70c:1.32
 crossings: layout
 	rm -rf $(CROSS_OUT) && mkdir -p $(CROSS_OUT)
 	@run() { out=$(CROSS_OUT)/$$1; shift; \
@@ -179,11 +182,13 @@ crossings: layout
 	run band_ss_bcs_0v75_70c $$sim band --corner ss_bcs_0v75_0c --at temp=70 --at vddd=1.08,1.32 \
 	  --samples $(CROSS_BAND_SAMPLES) -j $(CROSS_JOBS); \
 	run band_ff_wcs_0v85_0c $$sim band --corner ff_wcs_0v85_70c --at temp=0 --at vddd=1.08,1.32 \
+	  --samples $(CROSS_BAND_SAMPLES) -j $(CROSS_JOBS); \
+	run band_ff_0v75_70c $$sim band --corner ff_0v75_70c --at vddd=1.08,1.32 \
 	  --samples $(CROSS_BAND_SAMPLES) -j $(CROSS_JOBS)
 	python3 benches/band_fit.py --samples $(CROSS_BAND_SAMPLES) --doc doc/band_crossings.md \
 	  --work $(CROSS_OUT)/count --title "auxiliary band at the crossings (\`make crossings\`)" \
-	  --conditions ss_bcs_0v75_0c@70:1.08,ss_bcs_0v75_0c@70:1.32,ff_wcs_0v85_70c@0:1.08,ff_wcs_0v85_70c@0:1.32 \
-	  $(CROSS_OUT)/band_ss_bcs_0v75_70c $(CROSS_OUT)/band_ff_wcs_0v85_0c; \
+	  --conditions $(CROSS_BAND_CONDITIONS) \
+	  $(CROSS_OUT)/band_ss_bcs_0v75_70c $(CROSS_OUT)/band_ff_wcs_0v85_0c $(CROSS_OUT)/band_ff_0v75_70c; \
 	  status=$$?; python3 benches/crossings.py $(CROSS_OUT) --shift-samples $(CROSS_SHIFT_SAMPLES) \
 	  --band-samples $(CROSS_BAND_SAMPLES) --doc doc/crossings.md && exit $$status
 

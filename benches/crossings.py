@@ -28,9 +28,10 @@ RUNS = [("vcdl",      "vcdl",     "crossings", "the three crossings"),
         ("core_vddd", "core",     "core",      "ff_0v75_70c at VDDD 1.08 V"),
         ("k",         "adc",      "crossings", "k at the three crossings, one input"),
         ("mc_shift",  "mc_shift", "crossings", "the three crossings, mismatch samples")]
-BAND_RUNS = ["band_ss_bcs_0v75_70c", "band_ff_wcs_0v85_0c"]
+BAND_RUNS = ["band_ss_bcs_0v75_70c", "band_ff_wcs_0v85_0c", "band_ff_0v75_70c"]
 BAND_CONDITIONS = [("ss_bcs_0v75_0c", 70.0, 1.08), ("ss_bcs_0v75_0c", 70.0, 1.32),
-                   ("ff_wcs_0v85_70c", 0.0, 1.08), ("ff_wcs_0v85_70c", 0.0, 1.32)]
+                   ("ff_wcs_0v85_70c", 0.0, 1.08), ("ff_wcs_0v85_70c", 0.0, 1.32),
+                   ("ff_0v75_70c", 70.0, 1.08), ("ff_0v75_70c", 70.0, 1.32)]
 BAND_TAP = 2
 
 # Figures printed beside the rows' own
@@ -314,7 +315,9 @@ def record(args, corners, crossings, commands, results, stats, pkg, failures):
 
     a, b = pkg
     L += ["", "## 5. Band", "",
-          f"The band bench ran at the band's two extremes with {args.band_samples} mismatch samples at "
+          "The band bench ran at the band's two extremes (slow MOS with best-case passives at 0.75 V and "
+          "70 C, fast MOS with worst-case ones at 0.85 V and 0 C) and at ff_0v75_70c, with "
+          f"{args.band_samples} mismatch samples at "
           f"each VDDD end. The flips of TAP {BAND_TAP:02b} in LSB of the converter are compared below with "
           f"the band [A, A + B] = [{a}, {a + b}] that rtl/sar_pkg.sv holds. doc/band_crossings.md holds "
           "every tap, written by benches/band_fit.py from the same runs.", "",
