@@ -378,3 +378,32 @@ Cause: the first cut of the target passed `--samples $(SAMPLE)` to draw one samp
 takes `--samples 0` or two or more, and exited 2 (SIGNOFF ERROR) before any run (seen on the DAC
 fault's first trial run in a copy of the tree). Fix: make model-long runs samples 1 and 2 and plots
 sample 1; the fault's trial ran with `--samples 2`.
+
+### rules.py: two wide lines at 0.2 um passed the Metal1 check
+Cause: the spacing beside a wide line is KLayout's separation check between a metal layer and its
+own wide part. Shielded, as the check runs by default, each wide line's edge in the one layer hid
+the same edge in the other, so two 0.4 um Metal1 lines 0.2 um apart over 2 um gave no pair.
+Fix: the check runs unshielded and takes the smallest distance it finds; tests/test_rules.py draws
+that case and fails the script on it.
+
+### dac bench: ngspice stops at the ff_0v75_70c crossing
+Cause: of the deck's seven transients, the fourth (codes 512, 1023 and 0 at a +0.47 input) stopped
+with "timestep too small" at node vbn, 1.69 us in, just after code 1023 is applied (`signoff sim
+benches/crossings.toml dac --corner ff_0v75_70c`, ff MOS, bcs passives, 0.75 V, 70 C, VDDD 1.32 V).
+The same transient run alone completes, and so does the whole deck with a 1 ns largest step
+(`tran 5n tstop 0 1n`, run by hand on the run's own deck): sign_f1_ok 1, settle_err_300ns_lsb
+0.150, node_min_search_v -0.066, node_max_search_minus_vdda_v 0.254, droop_diff_lsb -1.207,
+k_transfer 0.8741. The stop is numerical, not the circuit.
+Fix: not made here, because benches/dac.sp is being changed with the DAC switches. A largest step
+of 1 ns in the deck's `tran` lets every run finish.
+
+### trim: steps of 1.41-1.46 mV at ff
+Cause: the sweep (`MIKASO_TRIM_SWEEP=1 signoff sim signoff/mikaso.toml mc_pd --corner ff_0v85_70c
+--samples 2`, extracted core) gives monotonic flips, but code 1 to 2 steps 1.46 and 1.41 mV and
+codes 3 to 4 and 5 to 6 up to 1.30 mV, against 1.2 mV at ff. The steps alternate (0.91, 1.46, 0.80,
+1.30 from code 0), so the field is not binary there. Bit 0 is one unit on NODE1, and bits 4..1 put
+half their units on each node. At ff a unit on NODE2 moves the flip 1.5 to 1.6 times as far as one
+on NODE1 (1.46 against 0.91 mV), where at ss the two nodes weigh about the same (0.92 against 0.83
+mV), and the steps stay within 0.48-0.92 mV.
+Fix: open. Weighing the two nodes alike at every corner (for example bit 0 and one unit of each
+other bit on the same node, or units sized per node) is left to the trim's owner.
