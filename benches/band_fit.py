@@ -304,7 +304,7 @@ def sine_inputs():
 def count(bands, cases, work, inputs=None):
     """Run the product's sar_ctrl in Icarus with a sar_pkg holding `bands` ({tap: (A, B)}) on each
     case (tap, fpos, fneg). Returns [{tap, fpos, fneg, conversions, mean, max, errors, invalid}]."""
-    work = Path(work)
+    work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     pkg = work / "sar_pkg.sv"
     pkg.write_text(sar_pkg_with((ROOT / "rtl/sar_pkg.sv").read_text(), bands))
@@ -342,10 +342,10 @@ def placements(a, b):
 
 # ---- the fit and the record ----
 
-def band_fit(runs, samples):
-    """{(cond, tap, det): Stat} over the good runs, and per tap the fit."""
+def band_fit(runs, samples, conditions=CONDITIONS):
+    """{(cond, tap, det): Stat} over the good runs of the conditions."""
     stats = {}
-    for cond in CONDITIONS:
+    for cond in conditions:
         good = [runs[(cond, s)] for s in range(1, samples + 1)
                 if (cond, s) in runs and not runs[(cond, s)].error]
         if len(good) < 2:
@@ -376,7 +376,7 @@ def main(argv=None):
     expected = CONDITIONS if args.conditions == "all" else [parse_condition(s) for s in args.conditions.split(",")]
 
     runs, failures, commands = collect(args.folders, "band", BAND_FIGURES, expected, args.samples)
-    stats = band_fit(runs, args.samples)
+    stats = band_fit(runs, args.samples, expected)
     for cond in expected:
         if (cond, 0, "pos") not in stats:
             failures.append(f"{label(cond)}: fewer than two good samples, no sigma")

@@ -183,7 +183,8 @@ def main(argv=None):
             failures.append(f"{folder}: no command recorded")
         # The adc rows take no dev_ figures, so signoff sim exits 1 on the k run by design.
         if status != 0 and not (folder == "k" and status == 1):
-            failures.append(f"{folder}: `signoff sim` exited {status}")
+            failures.append(f"{folder}: `signoff sim` exited {status}"
+                            + (" (a row missed or not measured)" if status == 1 else ""))
         if not runs:
             failures.append(f"{folder}: no runs of {bench}")
         for run, (found, error) in runs.items():
@@ -253,12 +254,12 @@ def record(args, corners, crossings, commands, results, stats, pkg, failures):
           "The band and the trimmed offset are converted to LSB with the top-node gain k of each "
           f"crossing from mikaso.converter. The adc bench measures k_top at each crossing on one input "
           f"(a development run), and an entry more than {K_TOLERANCE} from it counts as a failure. "
-          "signoff sim exits 1 on that run because its figures carry the prefix dev_, which no row takes.", "",
+          "`signoff sim` exits 1 on that run because its figures carry the prefix dev_, which no row takes.", "",
           "| crossing | k_top (adc) | k in mikaso.converter | k_transfer (dac) |", "|---|---|---|---|"]
     for name in crossings:
-        k_top = [v for (folder, run), r in results.items() if folder == "k" and r[2] == name
+        k_top = [v for (folder, run), r in results.items() if folder == "k" and r[2] == name and not r[6]
                  for v in r[5].get("dev_k_top", [])]
-        k_dac = [v for (folder, run), r in results.items() if folder == "dac" and r[2] == name
+        k_dac = [v for (folder, run), r in results.items() if folder == "dac" and r[2] == name and not r[6]
                  for v in r[5].get("k_transfer", [])]
         entry = converter.K_TOP.get(name)
         L.append(f"| {name} | {fmt(k_top) if k_top else 'not measured'} | {entry} | "

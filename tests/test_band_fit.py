@@ -207,3 +207,16 @@ def test_crossing_run_folders_take_their_own_condition():
     assert all(c[0] not in F.CROSSING_TEMP for c in F.CONDITIONS)
     with pytest.raises(F.FitError):
         F.condition_of("ss_bcs_0v80_0c_sample_1", "band")
+
+
+def test_main_fits_a_crossing(tmp_path):
+    run = "ss_bcs_0v75_0c_temp_70.0_vddd_1.08_sample_{}"
+    logs = {run.format(1): band_log(16.0, 17.0, temp_c=70.0), run.format(2): band_log(17.0, 18.0, temp_c=70.0)}
+    out = out_folder(tmp_path, logs)
+    doc = tmp_path / "band.md"
+    code = F.main([str(out), "--samples", "2", "--doc", str(doc), "--work", str(tmp_path / "w"),
+                   "--conditions", "ss_bcs_0v75_0c@70:1.08", "--title", "auxiliary band at the crossings"])
+    assert code == 0, doc.read_text()
+    text = doc.read_text()
+    assert text.startswith("# Mikaso: auxiliary band at the crossings")
+    assert "the crossings of MOS and passives" in text and "| 10 | 13 | 8 |" in text
