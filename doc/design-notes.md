@@ -407,3 +407,15 @@ on NODE1 (1.46 against 0.91 mV), where at ss the two nodes weigh about the same 
 mV), and the steps stay within 0.48-0.92 mV.
 Fix: open. Weighing the two nodes alike at every corner (for example bit 0 and one unit of each
 other bit on the same node, or units sized per node) is left to the trim's owner.
+
+### band: TAP 10's flips leave [10, 23] at fast MOS, 0.75 V and 70 C
+Cause: `make crossings` ran the band bench (8 samples, extracted core) at the crossings. Fast MOS at
+0.75 V and 70 C puts the flips highest in LSB, because the flips in mV match those of slow MOS at
+0.75 V and 70 C (24.3 against 24.2 mV for the upper one at VDDD 1.32 V) while k is lower there
+(0.8651 against 0.8857) and the spread is wider. TAP 10's upper flip reaches a mean + 4 sigma of
+23.96 LSB (19.21 +- 1.19) and the lower one 23.57. Slow MOS with best-case passives at 0.75 V and
+70 C reaches 23.01, and fast MOS with worst-case passives at 0.85 V and 0 C keeps the low edge at
+10.10. doc/crossings.md and doc/band_crossings.md hold the runs.
+Fix: the band is widened in rtl/sar_pkg.sv on the merged design. A = 10 and B = 14 hold these
+flips and those of `make band`'s sweep (10.15 to 22.64), at 9.312 comparisons on the sine against
+9.340 for B = 13 (benches/band_count.sv, the ideal comparator's flips at the band's middle).
