@@ -26,6 +26,9 @@ With --drift FOLDER it also reads the drift bench's logs (benches/drift.py, tt, 
 samples) and records the drift of the trimmed offset at 0 C and 70 C per sample, with its spread.
 
     python3 benches/band_fit.py --samples N --doc doc/band.md FOLDER... [--drift FOLDER --drift-samples M]
+
+`make crossings` runs it with --conditions on the crossings of benches/crossings.toml, whose corners
+are outside the sweep (doc/band_crossings.md).
 """
 import argparse
 import math
