@@ -445,7 +445,7 @@ def model_agreement(c, params, cases, analysed, fig):
     if len(keys) != 8:
         raise ValueError(f"{8 - len(keys)} transistor conversions missing: no model comparison")
     for k in keys:
-        code, ncomp, _ = results[k]
+        code, ncomp = results[k][:2]
         print(f"model input {k}: code {code} (transistors {analysed[k]['code']}), comparisons {ncomp} "
               f"(transistors {analysed[k]['ncomp']})")
         fig(f"model_code_{k}", code)

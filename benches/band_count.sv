@@ -15,9 +15,9 @@
 module band_count;
   import sar_pkg::*;
   logic clk = 0, rst_n = 0;
-  logic pm = 0, pap = 0, pan = 0, valid = 0;
+  logic pm = 0, pap = 0, pan = 0, valid = 0, validm = 0;
   logic [1:0] tap = 0;
-  logic samp, sampt, fire, done;
+  logic samp, sampt, fire, done, flag;
   logic [9:0] dac, code;
   logic [3:0] ncomp, ninv;
   logic [7:0] inv_total;
@@ -36,8 +36,9 @@ module band_count;
     pap = (x >= dac + fpos);
     pan = (x >= dac - fneg);
     valid = 1;
+    validm = 1;
   end
-  always @(negedge fire) begin pm = 0; pap = 0; pan = 0; valid = 0; end
+  always @(negedge fire) begin pm = 0; pap = 0; pan = 0; valid = 0; validm = 0; end
 
   initial begin : main
     int fd, r, n, i, t, ci, sum, mx, errors, invalid;

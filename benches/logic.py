@@ -1,17 +1,6 @@
-"""logic bench (a signoff command bench, no corners): the conversion logic in the model's loop.
-
-1. benches/logic_tb.sv in Verilator (--binary --timing, one thread), built in $SIGNOFF_DIR: the
-   model with the ideal parameters of tests/cases/model_ideal_tap2.params at TAP = 10 (2), the
-   conversions of tests/cases/logic_cases.txt, every check self-made by the bench (its header).
-   Each FAIL line is printed; those listed in tests/cases/logic_known_misses.txt are printed as
-   known misses and still count.
-2. benches/reset_tb.sv in Icarus: sar_ctrl (in the model) from power-up with everything unknown,
-   reset with the clock running, every output bit looked at after the release.
-
-Prints "failures = N" (the Verilator bench's failed checks) and "unknown_outputs = N" (output bits
-of sar_ctrl seen unknown after reset), each only from a run that built, ran, exited 0 and printed
-its result line; exits non-zero when a build or run fails or a result line is missing.
-"""
+# ---------------------------------------------------------------------------
+# logic.py  logic bench: Verilator testbench and Icarus reset test
+# ---------------------------------------------------------------------------
 import os
 import re
 import subprocess
@@ -83,6 +72,7 @@ def verilator_bench(folder):
 
 
 def icarus_reset(folder):
+    """(unknown output bits, reset releases, releases whose first frame failed), or None."""
     vvp = folder / "reset_tb.vvp"
     built = step("reset_build", ["iverilog", "-g2012", "-o", str(vvp), *map(str, RTL),
                                  str(ROOT / "benches" / "reset_tb.sv")], folder)
@@ -92,9 +82,17 @@ def icarus_reset(folder):
     if output is None:
         return None
     for line in output.splitlines():
-        if line.startswith(("unknown:", "reset_tb:")):
+        if line.startswith(("unknown:", "reset_tb:", "FAIL")):
             print(line)
-    return result_line("reset_tb", output, "unknown_outputs")
+    figures = [result_line("reset_tb", output, name)
+               for name in ("unknown_outputs", "reset_releases", "reset_frame_failures")]
+    if None in figures:
+        return None
+    fails = sum(line.startswith("FAIL") for line in output.splitlines())
+    if fails != figures[2]:
+        print(f"logic bench error: {fails} FAIL lines for reset_frame_failures = {figures[2]}", file=sys.stderr)
+        return None
+    return figures
 
 
 def main():
@@ -103,12 +101,15 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"]).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     failures = verilator_bench(folder)
-    unknown = icarus_reset(folder)
+    reset = icarus_reset(folder)
     if failures is not None:
         print(f"failures = {failures}")
-    if unknown is not None:
+    if reset is not None:
+        unknown, releases, frame_failures = reset
         print(f"unknown_outputs = {unknown}")
-    sys.exit(0 if failures is not None and unknown is not None else 1)
+        print(f"reset_releases = {releases}")
+        print(f"reset_frame_failures = {frame_failures}")
+    sys.exit(0 if failures is not None and reset is not None else 1)
 
 
 if __name__ == "__main__":

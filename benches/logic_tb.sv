@@ -1,25 +1,6 @@
-// The logic bench (Verilator --binary --timing): the model (model/mikaso_model.sv), with the
-// conversion logic rtl/sar_ctrl.sv in its loop, on a 1.2 MHz clock, one conversion a 12-cycle frame,
-// self-checking. Plusargs: +params=PATH and +seed=N (the model's), +tap=N, +cases=PATH.
-//
-// Case lines (tests/cases/logic_cases.txt; '#' starts a comment):
-//   mid FROM TO STEP       the mid-bin input of each code FROM, FROM+STEP, .. TO
-//   frac F                 a differential input F * 2 VDDA (common mode VDDA/2)
-//   f1 CODE CASE LB UB D   design-review F1: CODE's mid-bin input, whose first comparison (D = 512)
-//                          must fall in CASE (1..4) of Table 3.1 ("Analog to Digital Converter
-//                          Design", section 3.2) and leave the bounds LB, UB and the next code D
-//   f4 CODE KIND AT        design-review F4: CODE's mid-bin input, with comparison AT forced by this
-//                          bench on the model's outputs: KIND 1 VALID low, 2 PAP = 1 where PM = 0,
-//                          3 PAN = 0 where PM = 1 (a case whose PM has the other value fails); the
-//                          code must end within +-1 LSB and the capture be counted in NINV
-// Checks of every conversion: the code against floor(512 + 1024 (vinp - vinn) / (2 vdda)) clamped
-// to 0..1023 (exact, but +-1 LSB for an f4 case); the bounds after each capture against this bench's
-// own Table 3.1 (with the plain binary step from PM on an invalid capture) and DAC against its next
-// code (section 3.4); DONE exactly once a frame, one clock cycle wide, in the cycle after the
-// capture that made LB = UB, with CODE = LB and stable while DONE is high, and no FIRE after it in
-// the frame; NCOMP equal to the frame's FIRE pulses and at most 10; NINV equal to the invalid
-// captures seen; INV_TOTAL grown by them. Each failed check prints a line starting "FAIL"; the last
-// line is "failures = N".
+// ---------------------------------------------------------------------------
+// logic_tb.sv  self-checking logic testbench around the model
+// ---------------------------------------------------------------------------
 `timescale 1ns / 1ps
 module logic_tb;
   import sar_pkg::*;
@@ -28,8 +9,8 @@ module logic_tb;
   logic clk = 1'b0, rst_n = 1'b0;
   logic [1:0] tap;
   real  vinp = 0.4, vinn = 0.4;
-  logic samp, sampt, fire, done;
-  wire  pm, pap, pan, valid;
+  logic samp, sampt, fire, done, flag;
+  wire  pm, pap, pan, valid, validm;
   logic [9:0] dac, code;
   logic [3:0] ncomp, ninv;
   logic [7:0] inv_total;
@@ -38,26 +19,29 @@ module logic_tb;
 
   always #(PERIOD / 2) clk = ~clk;
 
-  // ---- the case in hand ----
-  string what;                                  // the case, as FAIL lines name it
+  // ---- case in hand ----
+  string what;
   int    f1_case, f1_lb, f1_ub, f1_d, f4_kind, f4_at;
   int    failures = 0, frame = 0;
   bit    running = 1'b0;
 
-  // ---- what this frame showed ----
-  int    nfire, ncapt, ninv_seen, ndone, inv_start;
-  int    ref_lb, ref_ub, ref_d, exp_code, got_code, got_ncomp, got_ninv;
-  bit    exp_done, check_after, ended, not_applicable, f1_checked;
-  int    code_mid;
+  // ---- this frame ----
+  int    nfire, ncapt, ninv_seen, nmiss_seen, nforced, ndone, inv_start;
+  int    ref_lb, ref_ub, ref_d;
+  bit    check_after, ended, not_applicable, f1_checked;
   real   t_pos, t_done;
+
+  // ---- due with the next DONE, set by the capture that ends a frame ----
+  bit    exp_done;
+  int    due_code, due_ncomp, due_ninv, due_inv_total, code_mid;
+  bit    due_flag;
 
   task automatic fail(input string msg);
     failures++;
     $display("FAIL frame %0d (%s): %s", frame, what, msg);
   endtask
 
-  // the code-update cell of section 3.4, written again: LB's and UB's common leading bits, a one
-  // at the first bit where they differ, zeros below
+  // the code-update cell of section 3.4, written again
   function automatic int next_code(int lb, int ub);
     int d = 0;
     for (int i = 9; i >= 0; i--) begin
@@ -67,20 +51,28 @@ module logic_tb;
     return d;
   endfunction
 
-  // ---- each capture (the rising edge at which FIRE falls): this bench's own Table 3.1 ----
+  // ---- capture: this bench's own Table 3.1 ----
+  // A capture without VALIDM is a miss: the bounds and D stay and the comparison is repeated.
+  // Any other capture without VALID, or with a contradictory state, takes the plain binary step.
   always @(posedge clk) begin : capture
     int a, b;
-    bit inval;
+    bit miss, inval, boundary;
     t_pos = $realtime;
     if (running && done === 1'b1 && code !== 10'(code_mid)) fail("CODE moved while DONE was high");
     exp_done = 1'b0;
     if (running && fire === 1'b1) begin
       ncapt++;
-      a = int'(band_a(tap));  b = int'(band_b(tap));
+      boundary = int'(dut.u_ctrl.cyc) == FRAME - 1;
+      a = int'(band_a(tap));
+      b = int'(band_b(tap));
+      miss  = validm !== 1'b1;
       inval = valid !== 1'b1 || (pap === 1'b1 && pm !== 1'b1) || (pm === 1'b1 && pan !== 1'b1);
-      if (inval) begin
-        ninv_seen++;
-        if (pm === 1'b1) ref_lb = ref_d; else ref_ub = ref_d - 1;
+      if (miss || inval) ninv_seen++;
+      if (miss) nmiss_seen++;
+      if (miss) begin
+      end else if (inval) begin
+        if (pm === 1'b1) ref_lb = ref_d;
+        else ref_ub = ref_d - 1;
       end else if (pap === 1'b1) begin                         // case 1: code >= D + A
         ref_lb = (ref_d + a <= ref_ub) ? ref_d + a : ref_d;
       end else if (pan !== 1'b1) begin                         // case 2: code < D - A
@@ -94,7 +86,7 @@ module logic_tb;
       end
       if (f1_case != 0 && ncapt == 1) begin
         int seen;
-        seen = inval ? 0 : (pap === 1'b1 ? 1 : (pan !== 1'b1 ? 2 : (pm === 1'b1 ? 3 : 4)));
+        seen = (miss || inval) ? 0 : (pap === 1'b1 ? 1 : (pan !== 1'b1 ? 2 : (pm === 1'b1 ? 3 : 4)));
         if (seen != f1_case) fail($sformatf("first comparison fell in case %0d (0: invalid), not %0d", seen, f1_case));
         if (ref_lb != f1_lb || ref_ub != f1_ub)
           fail($sformatf("Table 3.1 gives LB %0d UB %0d, the case file %0d %0d", ref_lb, ref_ub, f1_lb, f1_ub));
@@ -103,15 +95,22 @@ module logic_tb;
       ref_d = next_code(ref_lb, ref_ub);
       if (f1_case != 0 && ncapt == 1 && ref_d != f1_d)
         fail($sformatf("the next code is %0d, the case file %0d", ref_d, f1_d));
-      check_after = 1'b1;
-      if (ref_lb == ref_ub || ncapt == 10) begin
-        exp_done = 1'b1;  exp_code = ref_lb;  ended = 1'b1;
-        if (ref_lb != ref_ub) fail($sformatf("10 comparisons left LB %0d UB %0d", ref_lb, ref_ub));
+      // a capture on the frame's last edge is followed by the next frame's reset of the bounds
+      check_after = !boundary;
+      if (ref_lb == ref_ub || ncapt == LAST_CMP) begin
+        exp_done = 1'b1;
+        ended = 1'b1;
+        due_code = (ref_lb == ref_ub) ? ref_lb : ref_d;
+        due_flag = ref_lb != ref_ub;
+        due_ncomp = nfire;
+        due_ninv = ninv_seen;
+        due_inv_total = (inv_start + ninv_seen > 255) ? 255 : inv_start + ninv_seen;
+        if (!boundary && ncapt == LAST_CMP) fail("the last slot's capture came before the frame's end");
       end
     end
   end
 
-  // ---- mid-cycle: DONE where it is due, the bounds and DAC after a capture, the counts ----
+  // ---- mid-cycle: DONE where due, the bounds and DAC after a capture ----
   always @(negedge clk) if (running) begin
     if (done !== exp_done) fail($sformatf("DONE is %b, due %b (capture %0d)", done, exp_done, ncapt));
     if (check_after) begin
@@ -122,40 +121,65 @@ module logic_tb;
       if (int'(dac) != ref_d) fail($sformatf("after capture %0d DAC %0d, the next code is %0d", ncapt, dac, ref_d));
     end
     if (done === 1'b1) begin
-      code_mid = int'(code);  got_code = int'(code);  got_ncomp = int'(ncomp);  got_ninv = int'(ninv);
-      if (got_code != exp_code) fail($sformatf("CODE %0d with DONE, LB = UB = %0d", got_code, exp_code));
-      if (got_ncomp != nfire || nfire > 10) fail($sformatf("NCOMP %0d, FIRE pulses %0d", got_ncomp, nfire));
-      if (got_ninv != ninv_seen) fail($sformatf("NINV %0d, invalid captures %0d", got_ninv, ninv_seen));
-      if (int'(inv_total) != ((inv_start + ninv_seen > 255) ? 255 : inv_start + ninv_seen))
-        fail($sformatf("INV_TOTAL %0d, from %0d with %0d invalid captures", inv_total, inv_start, ninv_seen));
+      code_mid = int'(code);
+      if (int'(code) != due_code) fail($sformatf("CODE %0d with DONE, the search ended at %0d", code, due_code));
+      if (flag !== due_flag) fail($sformatf("FLAG %b with DONE, due %b", flag, due_flag));
+      if (int'(ncomp) != due_ncomp || due_ncomp > LAST_CMP) fail($sformatf("NCOMP %0d, FIRE pulses %0d", ncomp, due_ncomp));
+      if (int'(ninv) != due_ninv) fail($sformatf("NINV %0d, invalid captures and misses %0d", ninv, due_ninv));
+      if (int'(inv_total) != due_inv_total) fail($sformatf("INV_TOTAL %0d, due %0d", inv_total, due_inv_total));
     end
   end
 
   always @(code) if (running && done === 1'b1 && $realtime != t_pos) fail("CODE moved within a DONE cycle");
 
-  always @(posedge done) if (running) begin ndone++;  t_done = $realtime; end
+  always @(posedge done) if (running) begin
+    ndone++;
+    t_done = $realtime;
+  end
   always @(negedge done) if (running) begin
     real width;
     width = $realtime - t_done;
     if (width < PERIOD - 0.01 || width > PERIOD + 0.01) fail($sformatf("DONE %.3f ns wide", width));
   end
 
-  // ---- each comparison; an f4 case forces the model's outputs at comparison AT ----
-  always @(posedge fire) if (running) begin
+  // ---- comparisons; an f4 case forces the model's outputs ----
+  always @(posedge fire) if (running) begin : forcing
+    logic stale_pm, stale_pap, stale_pan;
     nfire++;
     if (ended || ndone != 0) fail("FIRE after DONE");
     if (nfire == 1 && int'(dac) != 512) fail($sformatf("first comparison at DAC %0d", dac));
-    if (f4_kind != 0 && nfire == f4_at) begin
-      #1;                                       // the model has answered
+    if (f4_kind >= 4 && (nfire == f4_at || (f4_kind == 5 && nfire == f4_at + 1))) begin
+      // a missed race: the latches show the last race's answers through the whole window
+      stale_pm = pm;
+      stale_pap = pap;
+      stale_pan = pan;
+      force dut.pm = stale_pm;
+      force dut.pap = stale_pap;
+      force dut.pan = stale_pan;
+      force dut.valid = 1'b0;
+      force dut.validm = 1'b0;
+      nforced++;
+      @(posedge clk);
+      #1;
+      release dut.pm;
+      release dut.pap;
+      release dut.pan;
+      release dut.valid;
+      release dut.validm;
+    end else if (f4_kind != 0 && f4_kind < 4 && nfire == f4_at) begin
+      #(PERIOD / 2 - 5.0);                      // the model has answered
       case (f4_kind)
         1: force dut.valid = 1'b0;
         2: if (pm === 1'b0) force dut.pap = 1'b1; else not_applicable = 1'b1;
         3: if (pm === 1'b1) force dut.pan = 1'b0; else not_applicable = 1'b1;
         default: ;
       endcase
-      @(posedge clk);                           // the capture
+      nforced++;
+      @(posedge clk);
       #1;
-      release dut.valid;  release dut.pap;  release dut.pan;
+      release dut.valid;
+      release dut.pap;
+      release dut.pan;
     end
   end
 
@@ -184,29 +208,51 @@ module logic_tb;
     return i == s.len();
   endfunction
 
-  // one conversion: apply the input at this frame's start, look at the frame, judge it at its end
+  // ---- one conversion ----
+  // The input is applied 1 ns after its frame's first edge and held for the frame. A DONE of the
+  // last slot rises with the next frame's SAMP, so the frame is judged 1 ns into the next.
   task automatic convert(input real diff, input int tolerance);
-    int ideal;
+    int ideal, got_code, got_ncomp, got_ninv;
+    bit got_flag;
     real x;
-    vinp = dut.vdda / 2 + diff / 2;  vinn = dut.vdda / 2 - diff / 2;
+    vinp = dut.vdda / 2 + diff / 2;
+    vinn = dut.vdda / 2 - diff / 2;
     x = $floor(512.0 + 1024.0 * (vinp - vinn) / (2.0 * dut.vdda));
     ideal = (x < 0.0) ? 0 : ((x > 1023.0) ? 1023 : int'(x));
     frame++;
-    nfire = 0;  ncapt = 0;  ninv_seen = 0;  ndone = 0;  inv_start = int'(inv_total);
-    ref_lb = 0;  ref_ub = 1023;  ref_d = 512;  exp_code = -1;  got_code = -1;
-    ended = 1'b0;  not_applicable = 1'b0;  f1_checked = 1'b0;
+    nfire = 0;
+    ncapt = 0;
+    ninv_seen = 0;
+    nmiss_seen = 0;
+    nforced = 0;
+    ndone = 0;
+    inv_start = int'(inv_total);
+    ref_lb = 0;
+    ref_ub = 1023;
+    ref_d = 512;
+    ended = 1'b0;
+    not_applicable = 1'b0;
+    f1_checked = 1'b0;
     running = 1'b1;
-    @(posedge samp);                            // the next frame starts: this one is over
+    @(posedge samp);
+    #1;
+    got_code = int'(code);
+    got_ncomp = int'(ncomp);
+    got_ninv = int'(ninv);
+    got_flag = flag;
     if (ndone != 1) fail($sformatf("%0d DONE pulses in the frame", ndone));
-    if (got_code < ideal - tolerance || got_code > ideal + tolerance)
-      fail($sformatf("code %0d, ideal %0d", got_code, ideal));
+    if (!got_flag && (got_code < ideal - tolerance || got_code > ideal + tolerance))
+      fail($sformatf("code %0d, ideal %0d, not flagged", got_code, ideal));
+    if (got_flag && f4_kind < 4) fail($sformatf("code %0d flagged with no missed race", got_code));
     if (f1_case != 0 && !f1_checked) fail("no first comparison");
     if (f4_kind != 0) begin
       if (not_applicable) fail($sformatf("PM has the other value at comparison %0d: the case does not apply", f4_at));
-      if (got_ninv != 1) fail($sformatf("NINV %0d, one invalid capture forced", got_ninv));
+      if (nforced != (f4_kind == 5 ? 2 : 1)) fail($sformatf("%0d comparisons forced, the conversion ended first", nforced));
+      if (got_ninv != nforced) fail($sformatf("NINV %0d, %0d captures forced", got_ninv, nforced));
     end
     if (f1_case != 0 || f4_kind != 0)
-      $display("case %s: code %0d (ideal %0d), %0d comparisons, %0d invalid", what, got_code, ideal, got_ncomp, got_ninv);
+      $display("case %s: code %0d (ideal %0d), %0d comparisons, %0d invalid (%0d missed), flag %0d",
+               what, got_code, ideal, got_ncomp, got_ninv, nmiss_seen, got_flag);
   endtask
 
   initial begin : main
@@ -262,7 +308,7 @@ module logic_tb;
         nconv++;
       end else if (tok[0] == "f4" && n == 4 && is_int(tok[1]) && is_int(tok[2]) && is_int(tok[3])) begin
         f4_kind = tok[2].atoi();  f4_at = tok[3].atoi();
-        if (f4_kind < 1 || f4_kind > 3 || f4_at < 1 || f4_at > 10) $fatal(1, "logic_tb: %s: no such fault", what);
+        if (f4_kind < 1 || f4_kind > 5 || f4_at < 1 || f4_at > 10) $fatal(1, "logic_tb: %s: no such fault", what);
         convert((tok[1].atoi() + 0.5 - 512.0) * lsb, 1);
         nconv++;
       end else $fatal(1, "logic_tb: %s: unparsed", what);

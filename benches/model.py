@@ -48,7 +48,7 @@ def seed_of(c):
 
 
 def write_results(path, results):
-    path.write_text("".join(f"{code} {ncomp} {ninv}\n" for code, ncomp, ninv in results))
+    path.write_text("".join(f"{code} {ncomp} {ninv}\n" for code, ncomp, ninv, _ in results))
 
 
 def main():
@@ -68,6 +68,7 @@ def main():
     print(f"sndr_noiseless_db = {measure.sndr_db(codes_quiet, BIN, N):.3f}")
     print(f"comparisons_mean = {measure.comparisons_mean([r[1] for r in results]):.4f}")
     print(f"invalid_total = {sum(r[2] for r in results)}")
+    print(f"flagged_total = {sum(r[3] for r in results)}")
 
 
 if __name__ == "__main__":

@@ -17,7 +17,7 @@ outside 1..n/2 - 1, lists of unequal length. Nothing is clipped, skipped or defa
   T_k = -cos(pi * C_k / N) up to offset and gain, from the cumulative histogram; DNL of the inner
   codes; INL at each transition against the end-point line (first and last transition), the
   cumulative sum of the DNL.
-- comparisons_mean, count_differences: comparisons per conversion (each 1..10).
+- comparisons_mean, count_differences: comparisons per conversion (each 1..11).
 - worst_difference: the largest |a_i - b_i| of two code lists and where it is (row model_agreement).
 - read_conversions: a run's file of one line "code ncomp ninv" per conversion.
 - sine_inputs: a sine stimulus, coherent when cycles and n share no factor.
@@ -30,7 +30,7 @@ from pathlib import Path
 import numpy as np
 
 NBITS = 10
-MAX_COMPARISONS = 10          # a conversion takes 1..10 comparisons (rtl/sar_ctrl.sv)
+MAX_COMPARISONS = 11          # a conversion takes 1..11 comparisons, the 11th a repeat (rtl/sar_ctrl.sv)
 
 Difference = namedtuple("Difference", "size signed index")       # |a_i - b_i|, a_i - b_i, i
 CountDifferences = namedtuple("CountDifferences", "diffs mean")  # a_i - b_i for each i, their mean
@@ -160,7 +160,7 @@ def spectrum_dbfs(codes, nbits=NBITS):
 # ---------------------------------------------------------------- comparisons and agreement
 
 def comparisons_mean(counts):
-    """Mean comparisons per conversion; each count an integer 1..10."""
+    """Mean comparisons per conversion; each count an integer 1..11."""
     return float(_counts(counts).mean())
 
 
@@ -245,7 +245,7 @@ def sine_inputs(n, amplitude, offset, cycles, phase=0.0):
 def read_conversions(path, nbits=NBITS):
     """A run's conversions from a file of lines "code ncomp ninv" (one a conversion).
 
-    Blank lines and text after '#' are ignored. code is 0..2^nbits - 1, ncomp 1..10, ninv
+    Blank lines and text after '#' are ignored. code is 0..2^nbits - 1, ncomp 1..11, ninv
     0..ncomp. A missing or empty file, or any other line, raises ValueError.
     """
     path = Path(path)
@@ -264,7 +264,7 @@ def read_conversions(path, nbits=NBITS):
         except ValueError:
             raise ValueError(f"{path}:{number}: not 'code ncomp ninv': {line!r}") from None
         if not (0 <= code <= top and 1 <= nc <= MAX_COMPARISONS and 0 <= ni <= nc):
-            raise ValueError(f"{path}:{number}: out of range (code 0..{top}, ncomp 1..10, "
+            raise ValueError(f"{path}:{number}: out of range (code 0..{top}, ncomp 1..{MAX_COMPARISONS}, "
                              f"ninv 0..ncomp): {line!r}")
         codes.append(code)
         ncomp.append(nc)

@@ -1,11 +1,6 @@
-"""The real-number model of the analog macro (model/mikaso_model.sv) run in Icarus.
-
-run() converts a list of DC inputs, one 12-cycle frame each, through benches/model_tb.sv and
-returns each conversion's (code, ncomp, ninv). ideal_params() gives the ideal parameter set: an
-exactly binary DAC of top-node gain k, no offset, noise, kT/C or droop, and the auxiliary flips at
-the middle of the band [A, A+B] of rtl/sar_pkg.sv for the tap, so that a mid-bin input converts to
-floor(512 + 1024 (vinp - vinn) / (2 vdda)) exactly.
-"""
+# ---------------------------------------------------------------------------
+# model.py  runner of the real-number model in Icarus
+# ---------------------------------------------------------------------------
 import re
 import subprocess
 from pathlib import Path
@@ -16,7 +11,8 @@ SOURCES = [ROOT / "rtl" / "sar_pkg.sv", ROOT / "rtl" / "sar_ctrl.sv",
 N = 10
 KEYS = (["vdda", "g_p", "g_n"] + [f"s_p{i}" for i in range(N)] + [f"s_n{i}" for i in range(N)]
         + ["off_trim_mv", "aux_pos_mv", "aux_neg_mv", "gain_ns_per_mv", "noise_mv", "ktc_mv",
-           "droop_mv_per_us"])
+           "droop_mv_per_us", "valid_ns"])
+IDEAL_VALID_NS = 150.0    # the detectors' answer after FIRE, well inside the 417 ns window
 
 
 class ModelError(RuntimeError):
@@ -45,7 +41,9 @@ def band(tap, pkg=ROOT / "rtl" / "sar_pkg.sv"):
 
 
 def ideal_params(vdda, k, tap):
-    """The ideal parameter set at this VDDA, top-node gain k and tap (see the module's text)."""
+    """The ideal set: an exactly binary DAC of top-node gain k, no offset, noise, kT/C or droop,
+    the auxiliary flips in the middle of the tap's band, answers well before the capture. A
+    mid-bin input then converts to floor(512 + 1024 (vinp - vinn) / (2 vdda)) exactly."""
     if tap not in (0, 1, 2, 3):
         raise ValueError(f"tap {tap} is not 0..3")
     a, b = band(tap)
@@ -56,7 +54,7 @@ def ideal_params(vdda, k, tap):
         params[f"s_n{i}"] = k * vdda * 2 ** i / 1024
     aux = (a + b / 2) * k * lsb_mv
     params.update(off_trim_mv=0.0, aux_pos_mv=aux, aux_neg_mv=-aux, gain_ns_per_mv=1.0,
-                  noise_mv=0.0, ktc_mv=0.0, droop_mv_per_us=0.0)
+                  noise_mv=0.0, ktc_mv=0.0, droop_mv_per_us=0.0, valid_ns=IDEAL_VALID_NS)
     return params
 
 
@@ -103,7 +101,8 @@ def build(folder):
 
 
 def run(params, inputs, seed, tap, folder, params_file=None):
-    """Convert inputs [(vinp, vinn), ...] (V) with the model; returns [(code, ncomp, ninv), ...].
+    """Convert inputs [(vinp, vinn), ...] (V) with the model, one 12-cycle frame each; returns
+    [(code, ncomp, ninv, flag), ...].
 
     params is written to folder/model.params unless params_file names a file to use as it is.
     """
@@ -130,7 +129,7 @@ def run(params, inputs, seed, tap, folder, params_file=None):
     codes = []
     for number, line in enumerate(out.read_text().splitlines(), 1):
         words = line.split()
-        if len(words) != 3 or not all(w.isdigit() for w in words):
+        if len(words) != 4 or not all(w.isdigit() for w in words) or words[3] not in ("0", "1"):
             raise ModelError(f"{out} line {number} garbled: {line!r}")
         codes.append(tuple(int(w) for w in words))
     if len(codes) != len(inputs):

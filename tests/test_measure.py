@@ -111,6 +111,7 @@ def test_spectrum_dbfs_of_full_and_half_scale_sines():
 def test_comparisons_mean_known_list():
     assert M.comparisons_mean([9, 8, 10, 7]) == pytest.approx(8.5)
     assert M.comparisons_mean(np.array([1, 10, 10])) == pytest.approx(7.0)
+    assert M.comparisons_mean([11, 9]) == pytest.approx(10.0)
 
 
 def test_count_differences_known_lists():
@@ -232,7 +233,7 @@ def test_a_constant_input_fails():
         M.sndr_db([512] * N, BIN)
 
 
-@pytest.mark.parametrize("bad", [[], None, [9, 0], [9, 11], [9, 8.5], [9, float("nan")], ["9"], [True]])
+@pytest.mark.parametrize("bad", [[], None, [9, 0], [9, 12], [9, 8.5], [9, float("nan")], ["9"], [True]])
 def test_garbled_counts_fail(bad):
     with pytest.raises(ValueError):
         M.comparisons_mean(bad)
@@ -265,7 +266,7 @@ def test_read_conversions(tmp_path):
 
 
 @pytest.mark.parametrize("text", ["", "# nothing\n", "511 9\n", "511 9 0 4\n", "511 nine 0\n",
-                                  "511.5 9 0\n", "1024 9 0\n", "511 11 0\n", "511 0 0\n", "511 3 4\n",
+                                  "511.5 9 0\n", "1024 9 0\n", "511 12 0\n", "511 0 0\n", "511 3 4\n",
                                   "511 9 0\nnan 9 0\n"])
 def test_garbled_run_file_fails(tmp_path, text):
     f = tmp_path / "run.txt"

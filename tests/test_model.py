@@ -30,13 +30,13 @@ def test_committed_ideal_file_is_ideal_params():
 
 
 def test_ideal_parameters_convert_exactly(tmp_path):
-    codes = [c for c, _, _ in M.run(M.ideal_params(VDDA, K, TAP), INPUTS, 1, TAP, tmp_path)]
+    codes = [c for c, _, _, _ in M.run(M.ideal_params(VDDA, K, TAP), INPUTS, 1, TAP, tmp_path)]
     assert codes == CODES
 
 
 def test_over_range_input_clamps(tmp_path):
     inputs = [(VDDA / 2 + 0.45, VDDA / 2 - 0.45), (VDDA / 2 - 0.45, VDDA / 2 + 0.45)]
-    assert [c for c, _, _ in M.run(M.ideal_params(VDDA, K, TAP), inputs, 1, TAP, tmp_path)] == [1023, 0]
+    assert [c for c, _, _, _ in M.run(M.ideal_params(VDDA, K, TAP), inputs, 1, TAP, tmp_path)] == [1023, 0]
 
 
 @pytest.mark.parametrize("flip", ["g", "s"])
@@ -45,7 +45,7 @@ def test_swapped_sign_is_caught(tmp_path, flip):
     for key in p:
         if (flip == "g" and key in ("g_p", "g_n")) or (flip == "s" and key[:3] in ("s_p", "s_n")):
             p[key] = -p[key]
-    codes = [c for c, _, _ in M.run(p, INPUTS, 1, TAP, tmp_path)]
+    codes = [c for c, _, _, _ in M.run(p, INPUTS, 1, TAP, tmp_path)]
     assert sum(c != ideal for c, ideal in zip(codes, CODES)) > len(CODES) // 2
 
 
@@ -82,7 +82,7 @@ def test_missing_parameter_file_fails_the_run(tmp_path):
 
 def test_comments_and_blank_lines_are_read(tmp_path):
     path = _ideal_file(tmp_path, lambda lines: ["", "  # a comment", ""] + [l + "  # why" for l in lines])
-    codes = [c for c, _, _ in M.run(None, INPUTS[:4], 1, TAP, tmp_path, params_file=path)]
+    codes = [c for c, _, _, _ in M.run(None, INPUTS[:4], 1, TAP, tmp_path, params_file=path)]
     assert codes == CODES[:4]
 
 
@@ -93,20 +93,20 @@ def test_noise_follows_the_seed(tmp_path):
     again = M.run(p, INPUTS, 11, TAP, tmp_path)
     other = M.run(p, INPUTS, 12, TAP, tmp_path)
     assert first == again
-    assert [c for c, _, _ in first] != [c for c, _, _ in other]
+    assert [c for c, _, _, _ in first] != [c for c, _, _, _ in other]
 
 
 def test_trim_residue_shifts_codes_by_its_size(tmp_path):
     p = M.ideal_params(VDDA, K, TAP)
     p["off_trim_mv"] = 3 * K * 1.5625                  # the main flip three LSB high
-    codes = [c for c, _, _ in M.run(p, INPUTS, 1, TAP, tmp_path)]
+    codes = [c for c, _, _, _ in M.run(p, INPUTS, 1, TAP, tmp_path)]
     assert codes == [max(c - 3, 0) for c in CODES]
 
 
 def test_ktc_spreads_codes_by_its_rms(tmp_path):
     p = M.ideal_params(VDDA, K, TAP)
     p["ktc_mv"] = 4 * K * 1.5625                        # 4 LSB rms at the converter input
-    codes = [c for c, _, _ in M.run(p, [mid_bin(600)] * 400, 5, TAP, tmp_path)]
+    codes = [c for c, _, _, _ in M.run(p, [mid_bin(600)] * 400, 5, TAP, tmp_path)]
     mean = sum(codes) / len(codes)
     rms = (sum((c - mean) ** 2 for c in codes) / (len(codes) - 1)) ** 0.5
     assert abs(mean - 600) < 0.8 and 3.5 < rms < 4.5    # sqrt(16 + 1/12) = 4.01 LSB
@@ -116,7 +116,27 @@ def test_ktc_spreads_codes_by_its_rms(tmp_path):
 def test_droop_moves_codes_its_way(tmp_path, sign):
     p = M.ideal_params(VDDA, K, TAP)
     p["droop_mv_per_us"] = sign * K * 1.5625            # 1 LSB a microsecond: 5-8 LSB by the last comparisons
-    codes = [c for c, _, _ in M.run(p, INPUTS[4:-4], 1, TAP, tmp_path)]
+    codes = [c for c, _, _, _ in M.run(p, INPUTS[4:-4], 1, TAP, tmp_path)]
     shifts = [sign * (c - ideal) for c, ideal in zip(codes, CODES[4:-4])]
     # a bound fixed early holds the code against a later drift (513 at -1 LSB/us ends at 512)
     assert min(shifts) >= 1 and 3.5 < sum(shifts) / len(shifts) < 6.5
+
+
+def test_prompt_detectors_never_miss(tmp_path):
+    results = M.run(M.ideal_params(VDDA, K, TAP), INPUTS, 1, TAP, tmp_path)
+    assert all(ninv == 0 and flag == 0 and ncomp <= 10 for _, ncomp, ninv, flag in results)
+
+
+@pytest.mark.parametrize("valid_ns", [420.0, 600.0])
+def test_late_detectors_miss_and_flag(tmp_path, valid_ns):
+    # 420 ns: races within about 5 LSB of the flip end after the 417 ns window, so a search's last
+    # comparisons miss again and again; 600 ns: every race within about 270 LSB misses
+    p = dict(M.ideal_params(VDDA, K, TAP), valid_ns=valid_ns)
+    results = M.run(p, INPUTS, 1, TAP, tmp_path)
+    flagged = [flag for _, _, _, flag in results]
+    assert sum(flagged) >= len(CODES) // 2
+    for (code, ncomp, ninv, flag), ideal in zip(results, CODES):
+        if flag:
+            assert ncomp == 11 and ninv >= 1
+        else:
+            assert code == ideal

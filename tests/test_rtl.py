@@ -1,5 +1,6 @@
-"""The RTL's own small test: sar_ctrl against an ideal three-detector comparator in Icarus, with
-every code at each tap and the design-review F4 cases (tests/cases/rtl_invalid.txt)."""
+# ---------------------------------------------------------------------------
+# test_rtl.py  sar_ctrl's own bench in Icarus, and its lint
+# ---------------------------------------------------------------------------
 import re
 import subprocess
 from pathlib import Path
@@ -17,7 +18,7 @@ def test_sar_ctrl_bench(tmp_path):
     result = re.search(r"^rtl: (\d+) passed, (\d+) failed", out, re.M)
     assert result, "the bench printed no result line"
     passed, failed = map(int, result.groups())
-    assert passed > 12000
+    assert passed > 22000
     known = {line.strip() for line in (ROOT / "tests/cases/rtl_known_misses.txt").read_text().splitlines()
              if line.strip() and not line.startswith("#")}
     misses = [line.strip() for line in out.splitlines() if line.startswith("FAIL")]
