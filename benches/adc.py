@@ -1,53 +1,20 @@
-"""adc bench (a signoff command bench): trim, then the whole converter on the eight DC inputs.
-
-1. The production trim (mikaso.trim, votes=1: ngspice's devices are silent, a repeat gives the
-   same answer) at this corner: shorted input, D = 512, one ngspice session with TRIM altered
-   between comparisons.
-2. Beside the conversions, in the same session: the top-node gain k (design review R4), the step
-   of v(xa.topn) - v(xa.topp) at the instant FIRE rises for a +16 mV input step at D = 512, at
-   the trim code found; then the trim range and step at the converter's input (F8), the skew of
-   the two lines at TRIM = 0 and 31 over the line gain, which a 4 mV input step at TRIM = 16
-   measures (a linear estimate, and printed as such; it reads the core's own nets
-   v(xa.xc.outp) and outn, which the core's layout must label).
-3. The eight DC inputs of tests/cases/dc_inputs.txt, each as one frame of the whole converter
-   started from its settled state (adc_deck: the analog's operating point at the tracking state
-   with this input, as the .ic of the co-simulated run), the SAR logic co-simulated through
-   d_cosim and Verilator, transistors everywhere else. At HISTORY_CORNER one more run converts
-   input 0 after input 7 (two frames, the largest step of the list: the previous-input check),
-   and its code counts in max_error_lsb like the others.
-VDDA reaches the macro through a regulator, board and bond-wire path (adc_deck.SUPPLY_NETWORK,
-design review R7).
-
-Prints, as "name = number": max_error_lsb, power_uw (VDDA + shifters' VDDD + DAC drivers' VDDD
-over the whole converting frame, mean of the eight runs) and its parts, each code with its ideal
-code and comparison count, trim_code, trim_step_mv, trim_range_mv, line_gain_ns_per_mv, k_top,
-dac_node_min_v and dac_node_max_v over the converting frame from its sampling instant (SAMPT's
-fall) on, where the nodes hold the sampled charge (F3, R6), dac_node_min_tracking_v (the same
-while tracking, where the top resets erase any dip before SAMPT falls), capture_margin_ns (F4: the
-least time from the shifted VALID's rise to the capturing clock edge), vdda_droop_mv (the largest
-fall of VDDA at the macro's pin below the corner's VDDA during a race: FIRE's rise to the shifted
-VALID's rise), vdda_droop_error_lsb (the code error that VDDA's mean deviation over a race makes
-at that comparison's D, |dV| * |2D - 1023| / (2 VDDA); the worst comparison) and
-vdda_droop_bound_lsb (the same from the race's largest excursion, as if the race saw it all the
-time: a bound), history_code and history_shift_lsb (at HISTORY_CORNER); from the model (model/mikaso_model.sv),
-calibrated at this corner by benches/calibrate.py (run as its own process beside the conversions)
-and run on the same eight inputs: model_code_K and model_comparisons_K, model_error_lsb (the
-largest |model code - transistor code|, row model_agreement) and comparisons_diff_K with
-comparisons_diff_mean (transistor minus model comparison counts: the second review's check); and a profile of
-the CPU time of each phase (and the Newton iterations of each co-simulated run, which do not
-depend on the machine's load). Exits non-zero when any simulation fails or any figure is missing.
-
-Environment (none of these is set in sign-off):
-  MIKASO_ADC_WORKERS  parallel runs, default 3, so that the three corners that sign-off may run
-                      at once use about the 8 cores; k and the trim range take one of them, and
-                      the trim search runs alone before them.
-  MIKASO_ADC_INPUTS   development: a comma-separated subset of the eight inputs (e.g. "0,7").
-  MIKASO_ADC_SUPPLY   development: "ideal" puts an ideal source at the VDDA pin (R7 comparison).
-  MIKASO_ADC_HISTORY  development: "1" runs the history case at any corner, "0" at none.
-A development run prints its figures with the prefix dev_, so no row can take them.
-"""
+# ---------------------------------------------------------------------------
+# adc.py  adc bench: trim, then the converter on eight DC inputs
+# ---------------------------------------------------------------------------
+# Development settings, never set in sign-off; a run with any of them prints its figures with the
+# prefix dev_, so no row takes them:
+#   MIKASO_ADC_WORKERS  parallel runs, default 3 (three corners at once then fill the 8 cores)
+#   MIKASO_ADC_INPUTS   a subset of the eight inputs, e.g. "0,7"
+#   MIKASO_ADC_CASES    another file of eight inputs under tests/cases
+#   MIKASO_ADC_SUPPLY   "ideal": an ideal source at the VDDA pin (review R7)
+#   MIKASO_ADC_HISTORY  "1" runs the previous-input case at any corner, "0" at none
+#   MIKASO_ADC_IBIAS    the conversions' IBIAS, e.g. "30n" (review R13); the trim keeps 100 nA
+#   MIKASO_ADC_TRIM     "conversions": after the direct trim, the tester's route (review R18), the
+#                       same search with each answer bit 9 of a whole conversion of the shorted
+#                       input, then stop
 import concurrent.futures
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -75,6 +42,7 @@ K_STEP_MV = 16.0                  # the known input step of the k measurement
 CPU = {}                          # CPU seconds of each phase, printed as the bench's profile
 ITER = {}                         # Newton iterations of each co-simulated run (a load-free measure)
 CPU_LOCK = threading.Lock()
+IBIAS_RUN = [A.IBIAS]             # the conversions' IBIAS (MIKASO_ADC_IBIAS); the trim keeps 100 nA
 
 
 def fail(text):
@@ -247,7 +215,7 @@ let dvdda = v(vdda) - {vdd}
 wrdata waves.txt {waves}
 .endc
 """
-WAVES = (["clk", "fire", "validh", "done"] + [f"cb{i}" for i in range(9, -1, -1)]
+WAVES = (["clk", "fire", "validh", "validmh", "done", "flag"] + [f"cb{i}" for i in range(9, -1, -1)]
          + ["n3", "n2", "n1", "n0", "i2", "i1", "i0"] + [f"d{i}" for i in range(9, -1, -1)])
 MEASURES = ["p_vdda", "p_dac", "p_ls"] + [f"{a}_{n}" for a in ("min", "max", "trk") for n in ("tp", "tn", "sp", "sn")]
 
@@ -267,7 +235,7 @@ def run_ngspice(folder, deck_name, label):
 
 def settle(c, folder, f, trim, ideal_vdda, label):
     """The .ic lines of the settled tracking state at input f (adc_deck.settle_deck)."""
-    (folder / "settle.sp").write_text(A.settle_deck(c, f, trim, TAP, ideal_vdda))
+    (folder / "settle.sp").write_text(A.settle_deck(c, f, trim, TAP, ideal_vdda, ibias=IBIAS_RUN[0]))
     run_ngspice(folder, "settle.sp", label)
     raw = folder / "settle.raw"
     if not raw.is_file():
@@ -286,7 +254,8 @@ def conversion(c, so, name, f_prev, f_now, trim, frames, ideal_vdda):
     folder.mkdir(exist_ok=True)
     label = f"{name} ({frames} frame{'s' if frames > 1 else ''}, with its settling point)"
     ic = settle(c, folder, f_prev, trim, ideal_vdda, label)
-    deck = A.conversion_deck(c, so, f_prev, f_now, trim, TAP, ic, frames=frames, ideal_vdda=ideal_vdda)
+    deck = A.conversion_deck(c, so, f_prev, f_now, trim, TAP, ic, frames=frames, ideal_vdda=ideal_vdda,
+                             ibias=IBIAS_RUN[0])
     t_conv = A.T_FRAME1 if frames == 1 else A.T_FRAME2
     t_end = (A.T_END1 if frames == 1 else A.T_END) - 0.06 * A.T_CLK
     waves = " ".join("dvdda" if n == "dvdda" else f"v({n})" for n in WAVES + ["dvdda"])
@@ -384,22 +353,29 @@ def droop_errors(t, dvdda, fires, valids, clks, codes, vdda):
 
 
 def analyse(c, folder, meas, t_conv, t_end):
+    """The frame that converts runs from t_conv; its figures of power and DAC nodes are read up to
+    t_end, and its DONE may come up to the next frame's first edge (a comparison in the last cycle)."""
     t, w, dvdda = read_waves(c, folder)
-    idx = np.searchsorted(t, t_end - 0.02 * A.T_CLK)
+    t_frame_end = t_conv + A.FRAME
+    dones_all = edges(t, w["done"])
+    dones = dones_all[(dones_all > t_conv + A.T_CLK / 2) & (dones_all <= t_frame_end + A.T_AFTER)]
+    if not len(dones):
+        raise RuntimeError(f"{folder.name}: no DONE in the frame that converts")
+    idx = np.searchsorted(t, dones[0] + 0.5 * A.T_AFTER)
     code = bits(w, [f"cb{i}" for i in range(9, -1, -1)], idx)
     ncomp = bits(w, ["n3", "n2", "n1", "n0"], idx)
     ninv = bits(w, ["i2", "i1", "i0"], idx)
-    sel = (t >= t_conv) & (t <= t_end)
-    ts = t[sel]
-    ws = {n: x[sel] for n, x in w.items()}
-    dones = edges(ts, ws["done"])
-    fires = edges(ts, ws["fire"])
-    valids = edges(ts, ws["validh"])
-    clks = edges(ts, ws["clk"])
+    flag = int(w["flag"][idx])
+    fires_all = edges(t, w["fire"])
+    fires = fires_all[(fires_all >= t_conv) & (fires_all < t_frame_end)]
+    valids = edges(t, w["validh"])
+    validms = edges(t, w["validmh"])
+    clks = edges(t, w["clk"])
     margins, missed = capture_margins(fires, valids, clks)
+    margins_m, missed_m = capture_margins(fires, validms, clks)
     dnames = [f"d{i}" for i in range(9, -1, -1)]
-    d_at_fire = [bits(ws, dnames, np.searchsorted(ts, tf)) for tf in fires]
-    droops, dmeans, dpeaks = droop_errors(ts, dvdda[sel], fires, valids, clks, d_at_fire, c.vdd)
+    d_at_fire = [bits(w, dnames, np.searchsorted(t, tf)) for tf in fires]
+    droops, dmeans, dpeaks = droop_errors(t, dvdda, fires, valids, clks, d_at_fire, c.vdd)
     power = {n: meas[f"p_{n}"] * v * 1e6 for n, v in (("vdda", c.vdd), ("dac", -c.vddd), ("ls", -c.vddd))}
     lo = min(meas[f"min_{n}"] for n in ("tp", "tn", "sp", "sn"))
     low_node = min(("tp", "tn", "sp", "sn"), key=lambda n: meas[f"min_{n}"])
@@ -409,9 +385,41 @@ def analyse(c, folder, meas, t_conv, t_end):
     low_at = {"tp": "TOPP", "tn": "TOPN", "sp": "SPLITP", "sn": "SPLITN"}[low_node] + where
     hi = max(meas[f"max_{n}"] for n in ("tp", "tn", "sp", "sn"))
     lo_track = min(meas[f"trk_{n}"] for n in ("tp", "tn", "sp", "sn"))
-    return dict(code=code, ncomp=ncomp, ninv=ninv, done=len(dones), fires=len(fires), margins=margins,
-                missed=missed, power=power, lo=lo, low_at=low_at, hi=hi, lo_track=lo_track, droop=max(droops, default=0.0),
+    return dict(code=code, ncomp=ncomp, ninv=ninv, flag=flag, done=len(dones), fires=len(fires),
+                margins=margins, missed=missed, margins_m=margins_m, missed_m=missed_m, power=power, lo=lo,
+                low_at=low_at, hi=hi, lo_track=lo_track, droop=max(droops, default=0.0),
                 droop_err=max(dmeans, default=0.0), droop_peak=max(dpeaks, default=0.0))
+
+
+class ConversionComparator:
+    """The tester's route to the trim: an ordinary conversion of the shorted input with the logic
+    co-simulated, whose code's bit 9 is PM of the first comparison at D = 512. A TRIM code asked
+    again takes its first answer (a noiseless simulator repeats itself)."""
+
+    def __init__(self, c, so):
+        self.c, self.so, self.runs = c, so, {}
+
+    def answer(self, trim):
+        if trim not in self.runs:
+            r = analyse(self.c, *conversion(self.c, self.so, f"trim_conversion_{trim}", 0.0, 0.0, trim, 1, False))
+            if r["done"] != 1:
+                raise RuntimeError(f"TRIM {trim}: {r['done']} DONE pulses in the conversion")
+            self.runs[trim] = r
+            print(f"trim conversion: TRIM = {trim}, code {r['code']}, bit 9 = {r['code'] >> 9 & 1}, "
+                  f"comparisons {r['ncomp']}, invalid {r['ninv']}, flag {r['flag']}", flush=True)
+        return self.runs[trim]["code"] >> 9 & 1
+
+
+def ibias_setting(text):
+    """The conversions' IBIAS from MIKASO_ADC_IBIAS, as a SPICE value: "32n" or "3.2e-8", between
+    1 nA and 1 uA. Anything else fails."""
+    match = re.fullmatch(r"(\d+(?:\.\d*)?(?:[eE]-?\d+)?)([pnu]?)", text.strip())
+    if not match:
+        fail(f"MIKASO_ADC_IBIAS must be a current such as 32n, not {text!r}")
+    amps = float(match.group(1)) * {"": 1.0, "p": 1e-12, "n": 1e-9, "u": 1e-6}[match.group(2)]
+    if not 1e-9 <= amps <= 1e-6:
+        fail(f"MIKASO_ADC_IBIAS {text!r} lies outside 1 nA .. 1 uA")
+    return text.strip()
 
 
 # ---------------------------------------------------------------- the model on the same inputs
@@ -471,11 +479,18 @@ def main():
     workers = int(os.environ.get("MIKASO_ADC_WORKERS", "3"))
     if workers < 1:
         fail("MIKASO_ADC_WORKERS must be at least 1")
-    dev = len(subset) < 8 or ideal_vdda or "MIKASO_ADC_HISTORY" in os.environ or bool(cases_file)
+    if "MIKASO_ADC_IBIAS" in os.environ:
+        IBIAS_RUN[0] = ibias_setting(os.environ["MIKASO_ADC_IBIAS"])
+    trim_route = os.environ.get("MIKASO_ADC_TRIM", "direct")
+    if trim_route not in ("direct", "conversions"):
+        fail("MIKASO_ADC_TRIM must be direct or conversions")
+    dev = (len(subset) < 8 or ideal_vdda or "MIKASO_ADC_HISTORY" in os.environ or bool(cases_file)
+           or IBIAS_RUN[0] != A.IBIAS or trim_route != "direct")
     pre = "dev_" if dev else ""
     if dev:
         print(f"development run: inputs {subset} of {cases_file or CASES.name}, VDDA {'ideal' if ideal_vdda else 'real'}, history "
-              f"{'on' if history else 'off'}; figures carry the prefix dev_ and no row takes them")
+              f"{'on' if history else 'off'}, IBIAS {IBIAS_RUN[0]}A in the conversions (100nA in the trim), "
+              f"trim {trim_route}; figures carry the prefix dev_ and no row takes them")
 
     def fig(name, value):
         print(f"{pre}{name} = {value}", flush=True)
@@ -495,6 +510,23 @@ def main():
     for step, tried, pm in steps:
         print(f"trim step {step}: TRIM = {tried}, PM = {pm}")
     fig("trim_code", code)
+
+    # the tester's route: the same search through whole conversions of the shorted input
+    if trim_route == "conversions":
+        t0 = time.monotonic()
+        route = ConversionComparator(c, so)
+        try:
+            code_conv = T.search(route.answer, votes=1, report=lambda *s: print(f"trim step {s[0]} by conversion: "
+                                                                                 f"TRIM = {s[1]}, bit 9 = {s[2]}"))
+        except (T.TrimError, RuntimeError, NgspiceError, ValueError) as err:
+            fail(f"trim through conversions: {err}")
+        print(f"trim through conversions: {len(route.runs)} conversions, {time.monotonic() - t0:.0f} s")
+        fig("trim_code_conversions", code_conv)
+        fig("trim_code_difference", code_conv - code)
+        for name, sec in CPU.items():
+            its = f", {ITER[name]} Newton iterations" if name in ITER else ""
+            print(f"profile: {name}: {sec / 60:.2f} CPU-minutes{its}")
+        return
 
     # 2. the conversions, the history case, and beside them k and the trim range
     jobs, results, problems = {}, {}, []
@@ -546,7 +578,8 @@ def main():
         analysed[key] = r
         label = "history" if key == "history" else f"input {key}"
         print(f"{label}: {f:+.4f} of 2*VDDA  code {r['code']}  ideal {r['ideal']}  error {r['error']:+d} LSB  "
-              f"comparisons {r['ncomp']}  invalid {r['ninv']}  power {r['total_power']:.3f} uW  "
+              f"comparisons {r['ncomp']}  invalid {r['ninv']}  missed {r['missed_m']}  flag {r['flag']}  "
+              f"power {r['total_power']:.3f} uW  "
               f"VDDA droop {r['droop'] * 1e3:.1f} uV ({r['droop_err']:.4f} LSB, bound {r['droop_peak']:.3f})  "
               f"lowest node {r['lo']:.4f} V, {r['low_at']}; while tracking {r['lo_track']:.4f} V")
         if key == "history":
@@ -555,6 +588,8 @@ def main():
         fig(f"ideal_{key}", r["ideal"])
         fig(f"comparisons_{key}", r["ncomp"])
         fig(f"invalid_{key}", r["ninv"])
+        fig(f"missed_{key}", r["missed_m"])
+        fig(f"flag_{key}", r["flag"])
         for n, pw in r["power"].items():
             fig(f"power_{n}_{key}_uw", f"{pw:.4f}")
     if "history" in analysed:
@@ -576,11 +611,17 @@ def main():
         fig("dac_node_min_v", f"{min(r['lo'] for r in runs):.4f}")
         fig("dac_node_max_v", f"{max(r['hi'] for r in runs):.4f}")
         fig("dac_node_min_tracking_v", f"{min(r['lo_track'] for r in runs):.4f}")
+        margins_m = [m for r in runs for m in r["margins_m"]]
+        if margins_m:
+            fig("capture_margin_validm_ns", f"{min(margins_m):.1f}")
         if margins:
             fig("capture_margin_ns", f"{min(margins):.1f}")
         else:
             problems.append("no capture with VALID in any frame that converts")
         fig("captures_without_valid", sum(r["missed"] for r in runs))
+        fig("captures_missed", sum(r["missed_m"] for r in runs))
+        fig("flagged_total", sum(r["flag"] for r in runs))
+        fig("unflagged_error_lsb", max((abs(r["error"]) for r in runs if not r["flag"]), default=0))
         fig("vdda_droop_mv", f"{max(r['droop'] for r in runs):.5f}")
         fig("vdda_droop_error_lsb", f"{max(r['droop_err'] for r in runs):.5f}")
         fig("vdda_droop_bound_lsb", f"{max(r['droop_peak'] for r in runs):.4f}")

@@ -21,6 +21,10 @@ T_FRAME1 = T_CLK / 2
 T_FRAME2 = T_FRAME1 + FRAME
 T_END = T_FRAME2 + FRAME    # end of a two-frame (history) run
 T_END1 = T_FRAME2           # end of a one-frame run: the frame that converts is frame 1
+# A comparison in the frame's last cycle is captured at the next frame's first edge, where its
+# DONE rises: every run goes on a quarter cycle past its frame.
+T_AFTER = 0.25 * T_CLK
+IBIAS = "100n"              # the bias pin's current; the adc bench may lower it (a development run)
 T_SWITCH = T_FRAME2 - 0.4 * T_CLK   # history run: the input steps to "this" input in cycle 11 of frame 1
 OPTIONS = ".options method=gear reltol=1e-4"
 # Time-step control of the co-simulated runs (design review R8, each checked against the codes):
@@ -70,7 +74,7 @@ VMA vpin vdda 0
 """
 
 
-def supplies(c, ideal_vdda=False):
+def supplies(c, ideal_vdda=False, ibias=IBIAS):
     """The four supplies and the IBIAS source. VDDA through SUPPLY_NETWORK (the real path);
     ideal_vdda=True puts an ideal source at the pin instead, through 1 mOhm (a development
     comparison only)."""
@@ -79,9 +83,9 @@ def supplies(c, ideal_vdda=False):
     return f"""{vdda}VDDDAC vdddac 0 {c.vddd}
 VDDLS vddls 0 {c.vddd}
 VDDD vddd 0 {c.vddd}
-* IBIAS: 100 nA from the bench's current source, with 100 MOhm output resistance and 1 pF output
+* IBIAS: {ibias}A from the bench's current source, with 100 MOhm output resistance and 1 pF output
 * and pin capacitance, drawn from VDDA
-IB vdda ibias 100n
+IB vdda ibias {ibias}
 RB vdda ibias 100meg
 CB ibias 0 1p
 """
@@ -107,11 +111,12 @@ def static_pins(c, trim, tap, as_params=False):
 def dut():
     d = " ".join(f"d{i}" for i in range(9, -1, -1))
     trim = " ".join(f"trim{i}" for i in range(4, -1, -1))
-    return (f"XA vinp vinn {d} samp sampt fire {trim} tap1 tap0 ibias pmh paph panh validh "
+    return (f"XA vinp vinn {d} samp sampt fire {trim} tap1 tap0 ibias pmh paph panh validh validmh "
             f"vdda vdddac vddls vddd 0 mikaso_analog\n"
             "* the logic's inputs: each up-shifter drives an sg13g2 inverter on VDDD\n"
             "XLI0 pmx pmh vddd 0 sg13g2_inv_1\nXLI1 papx paph vddd 0 sg13g2_inv_1\n"
-            "XLI2 panx panh vddd 0 sg13g2_inv_1\nXLI3 valx validh vddd 0 sg13g2_inv_1\n")
+            "XLI2 panx panh vddd 0 sg13g2_inv_1\nXLI3 valx validh vddd 0 sg13g2_inv_1\n"
+            "XLI4 valmx validmh vddd 0 sg13g2_inv_1\n")
 
 
 def inputs(c, f_prev, f_now, t_switch=None):
@@ -147,7 +152,7 @@ def logic_buffers():
             + "\n".join(f"XBD{i} d{i} dl{i} vddd 0 sg13g2_buf_2" for i in range(10)) + "\n")
 
 
-def settle_deck(c, f, trim, tap, ideal_vdda=False):
+def settle_deck(c, f, trim, tap, ideal_vdda=False, ibias=IBIAS):
     """The analog alone at the tracking state, input f: its operating point, written to settle.raw
     (ASCII) for the .ic of a co-simulated run. The logic's outputs are DC sources at the tracking
     state (SAMP = SAMPT = 1, FIRE = 0, D = 512) on the same buffers; clock and reset sources as in
@@ -158,7 +163,7 @@ def settle_deck(c, f, trim, tap, ideal_vdda=False):
     return f"""* Mikaso adc bench: settled tracking state, input {f} of 2*VDDA, TRIM {trim}, TAP {tap}, corner {c.name}
 {includes(c)}
 {OPTIONS} noopiter
-{supplies(c, ideal_vdda)}
+{supplies(c, ideal_vdda, ibias)}
 {inputs(c, f, f)}
 {static_pins(c, trim, tap)}
 {clock_and_reset(c)}
@@ -215,7 +220,8 @@ def ic_lines(op):
     return "\n".join(".ic " + " ".join(items[i:i + 8]) for i in range(0, len(items), 8))
 
 
-def conversion_deck(c, so_path, f_prev, f_now, trim, tap, ic, frames=1, ideal_vdda=False, tmax=TMAX):
+def conversion_deck(c, so_path, f_prev, f_now, trim, tap, ic, frames=1, ideal_vdda=False, tmax=TMAX,
+                    ibias=IBIAS):
     """The whole converter with the logic co-simulated through d_cosim, from the settled state ic
     (ic_lines of settle_deck at f_prev): one frame of input f_now (f_prev = f_now), or two frames,
     f_prev then f_now (the history case)."""
@@ -225,16 +231,16 @@ def conversion_deck(c, so_path, f_prev, f_now, trim, tap, ic, frames=1, ideal_vd
     c_out = " ".join(f"dc{i}" for i in range(9, -1, -1))
     c_ana = " ".join(f"cb{i}" for i in range(9, -1, -1))
     if frames == 1:
-        vin, t_stop = inputs(c, f_now, f_now), T_END1 - 0.05 * T_CLK
+        vin, t_stop = inputs(c, f_now, f_now), T_END1 + T_AFTER
     elif frames == 2:
-        vin, t_stop = inputs(c, f_prev, f_now, T_SWITCH), T_END - 0.05 * T_CLK
+        vin, t_stop = inputs(c, f_prev, f_now, T_SWITCH), T_END + T_AFTER
     else:
         raise ValueError(f"a conversion run has one or two frames, not {frames}")
     step = f"1n {t_stop}" + (f" 0 {tmax}" if tmax else "")
     return f"""* Mikaso adc bench: {frames} frame(s), input {f_prev} then {f_now} of 2*VDDA, TRIM {trim}, TAP {tap}, corner {c.name}
 {includes(c)}
 {OPTIONS}
-{supplies(c, ideal_vdda)}
+{supplies(c, ideal_vdda, ibias)}
 {vin}
 {static_pins(c, trim, tap)}
 {clock_and_reset(c)}
@@ -242,16 +248,16 @@ def conversion_deck(c, so_path, f_prev, f_now, trim, tap, ic, frames=1, ideal_vd
 .model a2d adc_bridge(in_low={0.3 * vd} in_high={0.7 * vd} rise_delay=50p fall_delay=50p)
 .model d2a dac_bridge(out_low=0 out_high={vd} out_undef={vd / 2} t_rise=100p t_fall=100p)
 .model sar d_cosim simulation="{so_path}"
-ABI [clk rst pmx papx panx valx tap1 tap0] [dclk drst npm npap npan nval dt1 dt0] a2d
-ADUT [dclk drst ~npm ~npap ~npan ~nval dt1 dt0] [dsamp dsampt dfire {d_out} ddone {c_out} dn3 dn2 dn1 dn0 di2 di1 di0] sar
+ABI [clk rst pmx papx panx valx valmx tap1 tap0] [dclk drst npm npap npan nval nvalm dt1 dt0] a2d
+ADUT [dclk drst ~npm ~npap ~npan ~nval ~nvalm dt1 dt0] [dsamp dsampt dfire {d_out} ddone dflag {c_out} dn3 dn2 dn1 dn0 di2 di1 di0] sar
 ABO [dsamp dsampt dfire {d_out}] [samp_l sampt_l fire_l {d_ana}] d2a
 {logic_buffers()}
 * probes of the logic's results (read by the bench only)
-ABP [ddone {c_out} dn3 dn2 dn1 dn0 di2 di1 di0] [done {c_ana} n3 n2 n1 n0 i2 i1 i0] d2a
+ABP [ddone dflag {c_out} dn3 dn2 dn1 dn0 di2 di1 di0] [done flag {c_ana} n3 n2 n1 n0 i2 i1 i0] d2a
 {dut()}
 * the settled state (the analog's operating point at the tracking state)
 {ic}
-.save v(clk) v(fire) v(validh) v(done) v({') v('.join(c_ana.split())}) v(n3) v(n2) v(n1) v(n0) v(i2) v(i1) v(i0)
+.save v(clk) v(fire) v(validh) v(validmh) v(done) v(flag) v({') v('.join(c_ana.split())}) v(n3) v(n2) v(n1) v(n0) v(i2) v(i1) v(i0)
 .save v(xa.topp) v(xa.topn) v(xa.splitp) v(xa.splitn) v(vdda) i(vma) i(vdddac) i(vddls)
 .save {" ".join(f"v(d{i})" for i in range(9, -1, -1))}
 .tran {step} uic

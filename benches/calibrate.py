@@ -9,7 +9,8 @@ cells: mikaso_core extracted, bias, ls_up, the DAC switches, eqsw).
 1. The lines (mc_pd's comparison bench, one ngspice session): the production trim at the product's
    trim condition and the trimmed main flip (its residue, off_trim_mv), both auxiliary flips from
    the trimmed main flip, the skew per mV at the flip (gain_ns_per_mv, from two comparisons 2 mV
-   apart) and the common-mode delay of the line pair (FIRE to line P's arrival at the flip).
+   apart), the common-mode delay of the line pair (FIRE to line P's arrival at the flip) and
+   the main detector's answer time (FIRE to its shifted VALID, 1 mV from the flip: valid_ns).
 2. The DAC (one transient of mikaso_analog, FIRE low, the logic's outputs as PWL sources through
    the sg13g2 buffers that the logic drives it with): the input shorted at VDDA/2 is sampled, then
    for each bit i the code steps from 512 + 2^i - 1 to 512 + 2^i (bit 9: 511 to 512) and back,
@@ -306,7 +307,7 @@ def noise(c, t_cm_ns):
 
 def lines(c):
     """The mc_pd comparison bench on the extracted core: the trim and the flips. Returns
-    (off_trim_mv, aux_pos_mv, aux_neg_mv, gain_ns_per_mv, t_cm_ns, trim_code)."""
+    (off_trim_mv, aux_pos_mv, aux_neg_mv, gain_ns_per_mv, t_cm_ns, valid_ns, trim_code)."""
     b = mc_pd.Bench(c, log="cal_lines.log")
     k = converter.k(c.name)
     ideal = -k * converter.lsb_mv(c.vdd) / 2       # the product's trim condition (R3)
@@ -320,7 +321,13 @@ def lines(c):
     b.compare(code, flip + 0.013)                  # a fresh run at the flip: its common-mode delay
     t_cm = 1e9 * (b.session.measure(f"meas tran tcm when v(xc.outp)={c.vdd / 2} rise=1 td={mc_pd.T_FIRE}")
                   - mc_pd.T_FIRE)
-    return flip - ideal, pos, neg, gain, t_cm, code
+    # the main detector's own VALID at the logic, 1 mV from the flip: the model's answer time
+    b.compare(code, flip + 1.013)
+    valid_ns = 1e9 * (b.session.measure(f"meas tran tvm when v(validmh)={c.vddd / 2} rise=1 td={mc_pd.T_FIRE}")
+                      - mc_pd.T_FIRE)
+    if not 0 < valid_ns < 1e9 * (mc_pd.T_CAPTURE - mc_pd.T_FIRE):
+        raise CalibrationError(f"the main detector's VALID rose {valid_ns:.4g} ns after FIRE, outside the window")
+    return flip - ideal, pos, neg, gain, t_cm, valid_ns, code
 
 
 def calibrate(c, out=None):
@@ -329,7 +336,7 @@ def calibrate(c, out=None):
     start = time.monotonic()
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         dac_job = pool.submit(dac, c)               # its own ngspice process, beside the session
-        off, pos, neg, gain, t_cm, code = lines(c)
+        off, pos, neg, gain, t_cm, valid_ns, code = lines(c)
         g_p, g_n, s_p, s_n, droop = dac_job.result()
     rms, cu = noise(c, t_cm)
     g = (g_p + g_n) / 2
@@ -339,7 +346,7 @@ def calibrate(c, out=None):
     params.update({f"s_p{i}": s for i, s in enumerate(s_p)})
     params.update({f"s_n{i}": s for i, s in enumerate(s_n)})
     params.update(off_trim_mv=off, aux_pos_mv=pos, aux_neg_mv=neg, gain_ns_per_mv=gain,
-                  noise_mv=rms, ktc_mv=ktc, droop_mv_per_us=droop)
+                  noise_mv=rms, ktc_mv=ktc, droop_mv_per_us=droop, valid_ns=valid_ns)
     path = Path(out or c.dir / "params.txt")
     model.write_params(params, path, header="\n".join([
         f"Mikaso model parameters: corner {c.name}, seed {c.seed or 'none (no mismatch)'}, from the",

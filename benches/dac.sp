@@ -90,7 +90,7 @@ RT3 trim_lo trim3 1k
 VP1 tap1_s 0 {vddd}
 RP1 tap1_s tap1 1k
 RP0 trim_lo tap0 1k
-XC fire topn topp tap1 tap0 trim4 trim3 trim2 trim1 trim0 vbn pm pap pan valid vddc vddl 0 mikaso_core
+XC fire topn topp tap1 tap0 trim4 trim3 trim2 trim1 trim0 vbn pm pap pan valid validm vddc vddl 0 mikaso_core
 Cw_ctl_p topp 0 5f
 Cw_ctl_n topn 0 5f
 .options method=gear reltol=1e-4 rshunt=1e14

@@ -6,8 +6,8 @@ with mismatch and the sample's seed) and SIGNOFF_NETLIST (the leaf cells: mikaso
 once it is drawn, bias and ls_up). Every search of the sample runs in one ngspice session
 (alterparam and reset, no relaunch: design-review F9).
 
-DUT: mikaso_core, bias fed by 100 nA with 100 MOhm output resistance from VDDA, and four ls_up
-(PM, PAP, PAN, VALID) each loaded by an sg13g2_inv_1 on VDDD. One comparison: the control nodes
+DUT: mikaso_core, bias fed by 100 nA with 100 MOhm output resistance from VDDA, and five ls_up
+(PM, PAP, PAN, VALID, VALIDM) each loaded by an sg13g2_inv_1 on VDDD. One comparison: the control nodes
 start settled (operating point), FIRE rises through an sg13g2_buf_2, the shifted outputs are read
 417 ns later (the capture of the logic), FIRE falls. A comparison whose VALID is low at the
 capture, or whose read output sits between 30 % and 70 % of VDDD, is undecided, and a search that
@@ -114,17 +114,19 @@ RTP0 tap0_s tap0 1k
 * FIRE: a PWL with 2 ns edges through an sg13g2 buffer on VDDD, as the logic drives it
 VF fire_s 0 PWL(0 0 {T_FIRE} 0 {T_FIRE + e} {{vddd}} {t_fall} {{vddd}} {t_fall + e} 0)
 XBF fire fire_s vddd 0 sg13g2_buf_2
-XC fire ctlp ctln tap1 tap0 trim4 trim3 trim2 trim1 trim0 vbn pm pap pan valid vdda vddd 0 mikaso_core
+XC fire ctlp ctln tap1 tap0 trim4 trim3 trim2 trim1 trim0 vbn pm pap pan valid validm vdda vddd 0 mikaso_core
 XLM pm pmh pmhb vdda vddd 0 ls_up
 XLP pap paph paphb vdda vddd 0 ls_up
 XLN pan panh panhb vdda vddd 0 ls_up
 XLV valid validh validhb vdda vddd 0 ls_up
+XLVM validm validmh validmhb vdda vddd 0 ls_up
 * each shifted output drives the logic's input: an sg13g2 inverter on VDDD
 XIM pmx pmh vddd 0 sg13g2_inv_1
 XIP papx paph vddd 0 sg13g2_inv_1
 XIN panx panh vddd 0 sg13g2_inv_1
 XIV valx validh vddd 0 sg13g2_inv_1
-.save v(pmh) v(paph) v(panh) v(validh) v(xc.outp) v(xc.outn) v(xc.tapp) v(xc.tapn)
+XIVM valmx validmh vddd 0 sg13g2_inv_1
+.save v(pmh) v(paph) v(panh) v(validh) v(validmh) v(xc.outp) v(xc.outn) v(xc.tapp) v(xc.tapn)
 """
 
 

@@ -1,6 +1,6 @@
 * signoff supplies models and cells
 * vcdl bench: the delay-line pair inside the drawn core (mikaso_core: vcdl and the three detectors
-* it drives), with its bias; the core's four outputs load with their up-shifters (ls_up).
+* it drives), with its bias; the core's five outputs load with their up-shifters (ls_up).
 * Prints: delay_cm_ns (FIRE at VDDD/2 to OUTP/OUTN at VDDA/2, both control nodes at VCMR, the
 * mean of the two lines), gain_ns_per_mv (-d(tP - tN)/d(CTLP - CTLN) at +-1 mV around VCMR),
 * reset_ns (after FIRE falls through VDDD/2, the time until every line node, both outputs, both
@@ -39,18 +39,19 @@ VR3 tr3 0 {vddd*t3}
 VR2 tr2 0 {vddd*t2}
 VR1 tr1 0 {vddd*t1}
 VR0 tr0 0 {vddd*t0}
-XC fire ctlp ctln tap1 tap0 tr4 tr3 tr2 tr1 tr0 vbn pm pap pan valid vdda vddd 0 mikaso_core
-* next stage: the four up-shifters on their own 1.2 V rail
+XC fire ctlp ctln tap1 tap0 tr4 tr3 tr2 tr1 tr0 vbn pm pap pan valid validm vdda vddd 0 mikaso_core
+* next stage: the five up-shifters on their own 1.2 V rail
 XLM pm pmh pmhb vdda vddl 0 ls_up
 XLP pap paph paphb vdda vddl 0 ls_up
 XLN pan panh panhb vdda vddl 0 ls_up
 XLV valid validh validhb vdda vddl 0 ls_up
+XLVM validm validmh validmhb vdda vddl 0 ls_up
 * the detectors' SR latches start from a defined state (0), not from a metastable operating point
 .ic v(pm)=0 v(xc.pmb)={vdd} v(pap)=0 v(xc.papb)={vdd} v(pan)=0 v(xc.panb)={vdd}
 .options method=gear reltol=1e-4
 .control
 set num_threads=1
-save v(fire) v(vdda) v(xc.outp) v(xc.outn) v(xc.tapp) v(xc.tapn) v(xc.vm) v(xc.vu) v(xc.vl) v(xc.xl.p1) v(xc.xl.p2) v(xc.xl.p3) v(xc.xl.p4) v(xc.xl.p5) v(xc.xl.n1) v(xc.xl.n2) v(xc.xl.n3) v(xc.xl.n4) v(xc.xl.n5)
+save v(fire) v(vdda) v(xc.outp) v(xc.outn) v(xc.tapp) v(xc.tapn) v(validm) v(xc.vu) v(xc.vl) v(xc.xl.p1) v(xc.xl.p2) v(xc.xl.p3) v(xc.xl.p4) v(xc.xl.p5) v(xc.xl.n1) v(xc.xl.n2) v(xc.xl.n3) v(xc.xl.n4) v(xc.xl.n5)
 * common-mode delay
 alterparam vdiff = 0
 reset
@@ -86,7 +87,7 @@ foreach vd 0.8 -0.8
   meas tran tff when v(fire)=0.6 fall=1
   let thr = 0.1*vecmax(v(vdda))
   let last = 0
-  foreach nd xc.outp xc.outn xc.tapp xc.tapn xc.vm xc.vu xc.vl xc.xl.p1 xc.xl.p2 xc.xl.p3 xc.xl.p4 xc.xl.p5 xc.xl.n1 xc.xl.n2 xc.xl.n3 xc.xl.n4 xc.xl.n5
+  foreach nd xc.outp xc.outn xc.tapp xc.tapn validm xc.vu xc.vl xc.xl.p1 xc.xl.p2 xc.xl.p3 xc.xl.p4 xc.xl.p5 xc.xl.n1 xc.xl.n2 xc.xl.n3 xc.xl.n4 xc.xl.n5
     let tl = vecmax((v($nd) gt thr) * time)
     if tl gt last
       let last = tl

@@ -8,6 +8,7 @@
 *   TRIM4..TRIM0     production trim (static pins, VDDD level); TAP1 TAP0: band select (static pins)
 *   IBIAS            bias current in (100 nA nominal)
 *   PMH PAPH PANH VALIDH   the detectors' decisions and their combined VALID, shifted to VDDLS
+*   VALIDMH          the main detector's own VALID, shifted to VDDLS
 *   VDDA             analog rail (0.75..0.85 V): DAC reference, lines, detectors, bias
 *   VDDDAC           the DAC drivers' 1.2 V rail (switch decode, half-N inverters, eqsw)
 *   VDDLS            the up-shifters' 1.2 V rail
@@ -29,7 +30,7 @@
 * scale are those of an ideal source at the pin (tt, ff). 60 pF of cap_cmim is about
 * 200 um x 200 um of MIM, drawn over the macro's devices.
 .subckt mikaso_analog VINP VINN D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 SAMP SAMPT FIRE
-+ TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TAP1 TAP0 IBIAS PMH PAPH PANH VALIDH VDDA VDDDAC VDDLS VDDD VSS
++ TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TAP1 TAP0 IBIAS PMH PAPH PANH VALIDH VALIDMH VDDA VDDDAC VDDLS VDDD VSS
 XDP TOPP SPLITP VINP D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 SAMP SAMPT VCMR VDDA VDDDAC VSS dac_half
 XI9 DN9 D9 VDDDAC VSS sg13g2_inv_1
 XI8 DN8 D8 VDDDAC VSS sg13g2_inv_1
@@ -44,11 +45,12 @@ XI0 DN0 D0 VDDDAC VSS sg13g2_inv_1
 XDN TOPN SPLITN VINN DN9 DN8 DN7 DN6 DN5 DN4 DN3 DN2 DN1 DN0 SAMP SAMPT VCMR VDDA VDDDAC VSS dac_half
 XEQ TOPP TOPN SAMPT VDDDAC VSS eqsw
 XB IBIAS VCMR VDDA VSS bias
-XC FIRE TOPN TOPP TAP1 TAP0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IBIAS PM PAP PAN VALID VDDA VDDD VSS mikaso_core
+XC FIRE TOPN TOPP TAP1 TAP0 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 IBIAS PM PAP PAN VALID VALIDM VDDA VDDD VSS mikaso_core
 XLM PM PMH PMHB VDDA VDDLS VSS ls_up
 XLP PAP PAPH PAPHB VDDA VDDLS VSS ls_up
 XLN PAN PANH PANHB VDDA VDDLS VSS ls_up
 XLV VALID VALIDH VALIDHB VDDA VDDLS VSS ls_up
+XLVM VALIDM VALIDMH VALIDMHB VDDA VDDLS VSS ls_up  $ the main detector's own VALID: the logic repeats a race it missed
 XCD VDDA VSS cap_cmim w=40u l=40u m=25  $ VDDA decoupling, 25 x 2.4 pF = 60 pF: the reference's cost in a race about 0.01 LSB at D near 1000 (see above)
 Cw_ctl_p TOPP VSS 5f  $ wire estimate: DAC array to the line pair input, about 150 um of M3
 Cw_ctl_n TOPN VSS 5f  $ wire estimate, the same run on the other side

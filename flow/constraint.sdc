@@ -21,11 +21,11 @@ set_timing_derate -early 0.95 -net_delay
 set_timing_derate -late 1.05 -net_delay
 
 set clk_port [get_ports clk]
-set det_inputs [get_ports {pm pap pan valid}]
+set det_inputs [get_ports {pm pap pan valid validm}]
 set pin_inputs [get_ports {rst_n tap[*]}]
 set dac_outputs [get_ports {dac[*] samp}]
 set edge_outputs [get_ports {fire sampt}]
-set result_outputs [get_ports {code[*] done ncomp[*] ninv[*] inv_total[*]}]
+set result_outputs [get_ports {code[*] done flag ncomp[*] ninv[*] inv_total[*]}]
 
 # Drivers: the chip's clock buffer on clk; every other input comes from an sg13g2 inverter (the
 # detectors' up-shifters drive one each, architecture section 3).
@@ -43,9 +43,9 @@ set_load 0.010 [all_outputs]
 # taken as 0, so the flow repairs hold against the tree's latency.
 set_input_delay -clock clk -max [expr 0.70 * $clk_period] $det_inputs
 set_input_delay -clock clk -min 0 $det_inputs
-# rst_n (taken as released on a rising edge of clk by the chip) and tap (a pin fixed at test):
-# a quarter cycle, so a reset release also reaches the falling-edge flip-flops a quarter cycle
-# before their edge (their recovery check is half a cycle after the rising edge).
+# rst_n and tap (a pin fixed at test): a quarter cycle. rst_n reaches only the two flip-flops of
+# its synchroniser, whose release is timed from a rising edge; a release inside their recovery
+# window is the synchroniser's to resolve.
 set_input_delay -clock clk -max [expr 0.25 * $clk_period] $pin_inputs
 set_input_delay -clock clk -min 0 $pin_inputs
 

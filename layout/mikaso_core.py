@@ -935,6 +935,12 @@ def main(path):
     via(top, 2, xv + vcol, yq)
     hwire(top, 3, yq, xv + vcol, xr)
     label(top, "m3", "VALID", xr, yq)
+    # XDM's own VALID also leaves for its up-shifter, one track above VALID
+    ym, xm = yq + 0.5, xs["M"] + PD_COL["VALID"]
+    vwire(top, 2, xm, PD_OUT_Y + 1.5, ym)
+    via(top, 2, xm, ym)
+    hwire(top, 3, ym, xm, xr)
+    label(top, "m3", "VALIDM", xr, ym)
     # supplies: line N's rows run on under valid3, both lines' joined at the right edge
     for y in (-VSS_Y, -VDDA_Y):
         hwire(top, 3, y, xv, xr)

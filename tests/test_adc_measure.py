@@ -250,3 +250,13 @@ def test_subset_known_answers():
 def test_garbled_subset_fails(text):
     with pytest.raises(SystemExit):
         adc.parse_subset(text)
+
+
+def test_ibias_setting_known_answers():
+    assert adc.ibias_setting("30n") == "30n" and adc.ibias_setting(" 3.2e-8 ") == "3.2e-8"
+
+
+@pytest.mark.parametrize("text", ["", "30", "30 nA", "-30n", "0.5n", "2u", "30m", "n"])
+def test_garbled_or_out_of_range_ibias_fails(text):
+    with pytest.raises(SystemExit):
+        adc.ibias_setting(text)
