@@ -16,7 +16,8 @@ PARENTS = ["dac_half", "mikaso_analog"]   # cells above the leaf cells that sign
 
 T_CLK = 1 / 1.2e6           # 833.3 ns
 FRAME = 12 * T_CLK
-T_RST = 300e-9              # reset released; the first rising edge (T_CLK/2) starts frame 1
+T_RST = 50e-9               # reset released; two start-up clock pulses pass the synchroniser
+T_WAKE = (100e-9, 250e-9)   # those pulses' rising edges; the first regular edge (T_CLK/2) starts frame 1
 T_FRAME1 = T_CLK / 2
 T_FRAME2 = T_FRAME1 + FRAME
 T_END = T_FRAME2 + FRAME    # end of a two-frame (history) run
@@ -136,9 +137,13 @@ def clock_and_reset(c):
     high), each through an sg13g2 buffer on VDDD. Verilator starts every register at 0, so the
     reset needs its falling edge; it comes at once, so that the logic's outputs before it (all 0:
     D = 0 with SAMP low, which would take a top node 0.3 V below VSS at a full-scale input) last
-    only some 0.2 ns, too short for the DAC's rail decode to act."""
+    only some 0.2 ns, too short for the DAC's rail decode to act. The reset synchroniser then needs
+    two rising edges before a frame can start: two 50 ns start-up pulses (T_WAKE) come before the
+    regular clock, in series with it, so that frame 1 still starts at the first regular edge."""
     vd = c.vddd
-    return f"""VCLK clk_s 0 PULSE(0 {vd} {T_CLK / 2 - 1e-9} 2n 2n {T_CLK / 2 - 2e-9} {T_CLK})
+    wake = " ".join(f"{t - 1e-9:.4g} 0 {t + 1e-9:.4g} {vd} {t + 49e-9:.4g} {vd} {t + 51e-9:.4g} 0" for t in T_WAKE)
+    return f"""VCLK clk_s clk_w PULSE(0 {vd} {T_CLK / 2 - 1e-9} 2n 2n {T_CLK / 2 - 2e-9} {T_CLK})
+VCLKW clk_w 0 PWL(0 0 {wake})
 XBC clk clk_s vddd 0 sg13g2_buf_2
 VRST rst_s 0 PWL(0 {vd} 10p {vd} 20p 0 {T_RST} 0 {T_RST + 2e-9} {vd})
 XBR rst rst_s vddd 0 sg13g2_buf_2

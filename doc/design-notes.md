@@ -378,3 +378,43 @@ Cause: the first cut of the target passed `--samples $(SAMPLE)` to draw one samp
 takes `--samples 0` or two or more, and exited 2 (SIGNOFF ERROR) before any run (seen on the DAC
 fault's first trial run in a copy of the tree). Fix: make model-long runs samples 1 and 2 and plots
 sample 1; the fault's trial ran with `--samples 2`.
+
+### sar_ctrl: a missed race stepped the search on the last comparison's answer (review R13)
+Cause: the detectors' NAND SR latches hold OUT through the precharge, so when the lines miss the
+capture edge PM is still the previous comparison's answer. The logic took the plain binary step
+from that PM on any capture without VALID: with a detector that holds its last answer (flips at
+16 LSB, TAP = 10) code 389 with comparison 2 missed read 255, and 696 read 768 (the second
+release's RTL in Icarus). The RTL bench, the logic bench and the model cleared or refreshed PM at
+FIRE's fall, so their "VALID low" cases always carried this comparison's own PM and passed.
+Fix: the main detector's own VALID (VALIDM) leaves the drawn core on a fifth up-shifter. A
+capture without it holds the bounds and D, and the comparison is repeated in the next cycle;
+cycle 11 now holds a comparison too (its capture is the next frame's first edge), so one repeat
+fits a ten-comparison search, and a search that runs out of slots raises FLAG with DONE. The
+benches and the model hold PM, PAP and PAN through the precharge, and the model misses a race
+whose answer comes after FIRE falls.
+
+### sar_ctrl: rst_n's release was not synchronised (review R14)
+Cause: rst_n reached flip-flops on both clock edges directly, so a release inside a recovery
+window could leave part of the state in reset for one more edge and cut the first frame's tracking.
+Fix: a two-flop synchroniser on the rising edge (asserts at once); every other flip-flop leaves
+reset on its output, a half cycle before the falling-edge flip-flops' edge. The reset test releases
+rst_n at 52 phases of the clock, at each edge and 1 ps either side of it, and checks that the first
+frame starts at the third rising edge (the second for a release on that edge), tracks a whole
+cycle and ends with its DONE in its cycle and the right code.
+
+### model: Icarus refused an automatic variable in the race's block
+Cause: the model answers each race after its own delay from a forked process, and the first cut
+declared the race's values `automatic` in the always block; Icarus 13 stops with "Overriding the
+default variable lifetime is not yet supported". Fix: the delayed answer is an automatic task,
+forked with the race's values as its arguments.
+
+### benches: the last slot's DONE rises with the next frame's SAMP
+Cause: a comparison in cycle 11 is captured at the next frame's first edge, and the benches that
+judged a frame at SAMP's rise raced that DONE. Fix: the model and logic benches judge a frame 1 ns
+into the next one, and the adc bench's runs go on a quarter cycle past their frame.
+
+### dac_msb_unit_missing: the planted DAC fault took most of the faults' CI time
+Cause: the fault failed row sndr, so signoff reran the model bench's eight calibrated samples for
+it (a fault reruns its row at every corner and sample of that row), some 300 s a sample.
+Fix: a short bench, dac_weights, runs the model calibration's DAC weight transient alone and
+prints the calibrated step from code 511 to 512 less one LSB, and the fault is aimed at its row.
