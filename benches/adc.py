@@ -254,16 +254,26 @@ def conversion(c, so, name, f_prev, f_now, trim, frames, ideal_vdda):
     folder.mkdir(exist_ok=True)
     label = f"{name} ({frames} frame{'s' if frames > 1 else ''}, with its settling point)"
     ic = settle(c, folder, f_prev, trim, ideal_vdda, label)
-    deck = A.conversion_deck(c, so, f_prev, f_now, trim, TAP, ic, frames=frames, ideal_vdda=ideal_vdda,
-                             ibias=IBIAS_RUN[0])
     t_conv = A.T_FRAME1 if frames == 1 else A.T_FRAME2
     t_end = (A.T_END1 if frames == 1 else A.T_END) - 0.06 * A.T_CLK
     waves = " ".join("dvdda" if n == "dvdda" else f"v({n})" for n in WAVES + ["dvdda"])
     control = CONTROL.format(t0=t_conv, ts=t_conv + A.T_CLK / 2, t1=t_end, vdd=c.vdd, waves=waves,
                              xtrtol=A.XTRTOL)
-    deck = deck.replace("\n.end\n", "\n") + control + ".end\n"
-    (folder / "run.sp").write_text(deck)
-    text = run_ngspice(folder, "run.sp", label)
+
+    # A run that stops with 'timestep too small' is run once more with a fifth of the largest step.
+    for tmax in (A.TMAX, A.TMAX / 5):
+        deck = A.conversion_deck(c, so, f_prev, f_now, trim, TAP, ic, frames=frames, ideal_vdda=ideal_vdda,
+                                 ibias=IBIAS_RUN[0], tmax=tmax)
+        deck = deck.replace("\n.end\n", "\n") + control + ".end\n"
+        (folder / "run.sp").write_text(deck)
+        try:
+            text = run_ngspice(folder, "run.sp", label)
+            break
+        except NgspiceError as err:
+            if tmax != A.TMAX or "timestep too small" not in str(err).lower():
+                raise
+            print(f"note: {name} stopped with 'timestep too small' at steps of {tmax * 1e9:g} ns; "
+                  f"run again at {tmax * 0.2e9:g} ns", flush=True)
     meas = {}
     for line in text.splitlines():
         parts = line.split("=")
