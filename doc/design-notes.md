@@ -418,3 +418,9 @@ Cause: the fault failed row sndr, so signoff reran the model bench's eight calib
 it (a fault reruns its row at every corner and sample of that row), some 300 s a sample.
 Fix: a short bench, dac_weights, runs the model calibration's DAC weight transient alone and
 prints the calibrated step from code 511 to 512 less one LSB, and the fault is aimed at its row.
+
+### adc bench: 'timestep too small' in conversions at low IBIAS
+Cause: with IBIAS at 22 and 30 nA (ss_0v75_0c, the R13 runs) four of the co-simulated conversions
+stopped mid-frame with 'timestep too small' at the 10 ns largest step; ngspice recorded no cause.
+Fix: a conversion that stops so is run once more at a 2 ns largest step; the three of 22 nA then
+ran through.
