@@ -424,3 +424,16 @@ Cause: with IBIAS at 22 and 30 nA (ss_0v75_0c, the R13 runs) four of the co-simu
 stopped mid-frame with 'timestep too small' at the 10 ns largest step; ngspice recorded no cause.
 Fix: a conversion that stops so is run once more at a 2 ns largest step; the three of 22 nA then
 ran through.
+
+### adc, model: model_agreement on its bar at ff after the VALIDM route (open)
+Cause: at ff_0v85_70c the adc bench's trim, which compares on the whole analog top, now stops at
+TRIM 11 where it stopped at 12, and the converter reads one code high on seven of the eight
+inputs; the model's calibration trims on the mc_pd bench and still finds 12, so the two differ by
+2 LSB at +0.0013 (514 against 512). The drawn core alone moved by less than the flip search's
+0.1 mV bracket: its trimmed offset at ff reads -0.253 mV against -0.353 mV on the second
+release's layout, -0.254 mV with VALIDM's up-shifter taken off (the route's wire alone), and the
+untrimmed offset 0.685 against 0.695 mV. So the adc bench's flip at TRIM 12 lay within a few tens
+of microvolts of the trim condition, and VALIDM's new route tipped it.
+Fix: not made. dc_error stays 1 LSB at ff and model_agreement 2 LSB (bar 2). A calibration that
+trims on the same comparator as the adc bench, or a trim step at ff smaller than the two
+benches' disagreement, would restore the margin.
