@@ -500,3 +500,62 @@ Cause: `make crossings` ran the band bench (8 samples, extracted core) at the cr
 Fix: the band is widened in rtl/sar_pkg.sv on the merged design. A = 10 and B = 14 hold these
 flips and those of `make band`'s sweep (10.15 to 22.64), at 9.312 comparisons on the sine against
 9.340 for B = 13 (benches/band_count.sv, the ideal comparator's flips at the band's middle).
+
+### sar_ctrl: a missed race stepped the search on the last comparison's answer (review R13)
+Cause: the detectors' NAND SR latches hold OUT through the precharge, so when the lines miss the
+capture edge PM is still the previous comparison's answer. The logic took the plain binary step
+from that PM on any capture without VALID: with a detector that holds its last answer (flips at
+16 LSB, TAP = 10) code 389 with comparison 2 missed read 255, and 696 read 768 (the second
+release's RTL in Icarus). The RTL bench, the logic bench and the model cleared or refreshed PM at
+FIRE's fall, so their "VALID low" cases always carried this comparison's own PM and passed.
+Fix: the main detector's own VALID (VALIDM) leaves the drawn core on a fifth up-shifter. A
+capture without it holds the bounds and D, and the comparison is repeated in the next cycle;
+cycle 11 now holds a comparison too (its capture is the next frame's first edge), so one repeat
+fits a ten-comparison search, and a search that runs out of slots raises FLAG with DONE. The
+benches and the model hold PM, PAP and PAN through the precharge, and the model misses a race
+whose answer comes after FIRE falls.
+
+### sar_ctrl: rst_n's release was not synchronised (review R14)
+Cause: rst_n reached flip-flops on both clock edges directly, so a release inside a recovery
+window could leave part of the state in reset for one more edge and cut the first frame's tracking.
+Fix: a two-flop synchroniser on the rising edge (asserts at once); every other flip-flop leaves
+reset on its output, a half cycle before the falling-edge flip-flops' edge. The reset test releases
+rst_n at 52 phases of the clock, at each edge and 1 ps either side of it, and checks that the first
+frame starts at the third rising edge (the second for a release on that edge), tracks a whole
+cycle and ends with its DONE in its cycle and the right code.
+
+### model: Icarus refused an automatic variable in the race's block
+Cause: the model answers each race after its own delay from a forked process, and the first cut
+declared the race's values `automatic` in the always block; Icarus 13 stops with "Overriding the
+default variable lifetime is not yet supported". Fix: the delayed answer is an automatic task,
+forked with the race's values as its arguments.
+
+### benches: the last slot's DONE rises with the next frame's SAMP
+Cause: a comparison in cycle 11 is captured at the next frame's first edge, and the benches that
+judged a frame at SAMP's rise raced that DONE. Fix: the model and logic benches judge a frame 1 ns
+into the next one, and the adc bench's runs go on a quarter cycle past their frame.
+
+### dac_msb_unit_missing: the planted DAC fault took most of the faults' CI time
+Cause: the fault failed row sndr, so signoff reran the model bench's eight calibrated samples for
+it (a fault reruns its row at every corner and sample of that row), some 300 s a sample.
+Fix: a short bench, dac_weights, runs the model calibration's DAC weight transient alone and
+prints the calibrated step from code 511 to 512 less one LSB, and the fault is aimed at its row.
+
+### adc bench: 'timestep too small' in conversions at low IBIAS
+Cause: with IBIAS at 22 and 30 nA (ss_0v75_0c, the R13 runs) four of the co-simulated conversions
+stopped mid-frame with 'timestep too small' at the 10 ns largest step; ngspice recorded no cause.
+Fix: a conversion that stops so is run once more at a 2 ns largest step; the three of 22 nA then
+ran through.
+
+### adc, model: model_agreement on its bar at ff after the VALIDM route (open)
+Cause: at ff_0v85_70c the adc bench's trim, which compares on the whole analog top, now stops at
+TRIM 11 where it stopped at 12, and the converter reads one code high on seven of the eight
+inputs; the model's calibration trims on the mc_pd bench and still finds 12, so the two differ by
+2 LSB at +0.0013 (514 against 512). The drawn core alone moved by less than the flip search's
+0.1 mV bracket: its trimmed offset at ff reads -0.253 mV against -0.353 mV on the second
+release's layout, -0.254 mV with VALIDM's up-shifter taken off (the route's wire alone), and the
+untrimmed offset 0.685 against 0.695 mV. So the adc bench's flip at TRIM 12 lay within a few tens
+of microvolts of the trim condition, and VALIDM's new route tipped it.
+Fix: not made. dc_error stays 1 LSB at ff and model_agreement 2 LSB (bar 2). A calibration that
+trims on the same comparator as the adc bench, or a trim step at ff smaller than the two
+benches' disagreement, would restore the margin.
