@@ -434,14 +434,14 @@ def ibias_setting(text):
 
 # ---------------------------------------------------------------- the model on the same inputs
 
-def calibration(c):
+def calibration(c, code):
     """benches/calibrate.py at this corner as its own process (it holds its own ngspice session),
-    in its own folder; returns the model's parameters that it wrote."""
+    in its own folder, for the trim code that this bench found; returns the model's parameters."""
     folder = c.dir / "calibration"
     folder.mkdir(exist_ok=True)
     t0 = time.monotonic()
     with open(folder / "calibrate.log", "w") as log:
-        proc = subprocess.Popen([sys.executable, str(A.ROOT / "benches" / "calibrate.py")], cwd=A.ROOT,
+        proc = subprocess.Popen([sys.executable, str(A.ROOT / "benches" / "calibrate.py"), str(code)], cwd=A.ROOT,
                                 stdout=log, stderr=subprocess.STDOUT, env={**os.environ, "SIGNOFF_DIR": str(folder)})
         _, wstatus, usage = os.wait4(proc.pid, 0)
     with CPU_LOCK:
@@ -548,7 +548,7 @@ def main():
             jobs[k] = pool.submit(conversion, c, so, f"input_{k}", cases[k], cases[k], code, 1, ideal_vdda)
         jobs["range"] = pool.submit(range_and_k, comparator, code)
         if not dev:
-            jobs["calibration"] = pool.submit(calibration, c)
+            jobs["calibration"] = pool.submit(calibration, c, code)
         for key, job in jobs.items():
             try:
                 results[key] = job.result()

@@ -305,13 +305,16 @@ def noise(c, t_cm_ns):
     return 1e3 * math.sqrt(var), cu
 
 
-def lines(c):
+def lines(c, code=None):
     """The mc_pd comparison bench on the extracted core: the trim and the flips. Returns
     (off_trim_mv, aux_pos_mv, aux_neg_mv, gain_ns_per_mv, t_cm_ns, valid_ns, trim_code)."""
     b = mc_pd.Bench(c, log="cal_lines.log")
     k = converter.k(c.name)
     ideal = -k * converter.lsb_mv(c.vdd) / 2       # the product's trim condition (R3)
-    code, flip = mc_pd.trim(b, ideal, name="cal_offset_trimmed_mv")
+    if code is None:
+        code, flip = mc_pd.trim(b, ideal, name="cal_offset_trimmed_mv")
+    else:
+        flip = b.flip_mv("pmh", code, ideal, ideal - 1.0)
     pos = b.flip_mv("paph", code, ideal, flip + 20.0) - flip
     neg = b.flip_mv("panh", code, ideal, flip - 20.0) - flip
     lo, hi = flip - 1.0, flip + 1.0
@@ -330,13 +333,13 @@ def lines(c):
     return flip - ideal, pos, neg, gain, t_cm, valid_ns, code
 
 
-def calibrate(c, out=None):
+def calibrate(c, out=None, code=None):
     """All runs of one corner and sample; writes the parameter file and returns the parameters."""
     spiceinit(c)
     start = time.monotonic()
     with concurrent.futures.ThreadPoolExecutor(max_workers=1) as pool:
         dac_job = pool.submit(dac, c)               # its own ngspice process, beside the session
-        off, pos, neg, gain, t_cm, valid_ns, code = lines(c)
+        off, pos, neg, gain, t_cm, valid_ns, code = lines(c, code)
         g_p, g_n, s_p, s_n, droop = dac_job.result()
     rms, cu = noise(c, t_cm)
     g = (g_p + g_n) / 2
@@ -365,8 +368,13 @@ ERRORS = (CalibrationError, NgspiceError, T.TrimError, mc_pd.Undecided)
 
 
 def main():
+    # A die already trimmed (the adc bench's own search) passes its code, so the model and the
+    # transistors it is compared with carry the same trim.
+    args = sys.argv[1:]
+    if len(args) > 1 or (args and not (args[0].isdigit() and 0 <= int(args[0]) <= T.TOP)):
+        sys.exit(f"usage: calibrate.py [TRIM_CODE 0..{T.TOP}], not {' '.join(args)}")
     try:
-        calibrate(Corner())
+        calibrate(Corner(), code=int(args[0]) if args else None)
     except ERRORS as err:
         print(f"calibration error: {err}", file=sys.stderr, flush=True)
         sys.exit(1)

@@ -71,11 +71,12 @@ RP0 trim_lo tap0 1k
 
 * ---- analog top and the logic's input inverters
 XA vinp vinn d9 d8 d7 d6 d5 d4 d3 d2 d1 d0 samp sampt fire trim4 trim3 trim2 trim1 trim0 tap1 tap0
-+ ibias pmh paph panh validh vdda vdddac vddls vddd 0 mikaso_analog
++ ibias pmh paph panh validh validmh vdda vdddac vddls vddd 0 mikaso_analog
 XLI0 pmx pmh vddd 0 sg13g2_inv_1
 XLI1 papx paph vddd 0 sg13g2_inv_1
 XLI2 panx panh vddd 0 sg13g2_inv_1
 XLI3 valx validh vddd 0 sg13g2_inv_1
+XLI4 valmx validmh vddd 0 sg13g2_inv_1
 
 * The detectors' latches start resolved: at a mid-rail operating point they would draw crowbar
 * current that no powered die holds.

@@ -10,7 +10,9 @@ package sar_pkg;
   // ---- auxiliary band, LSB ----
   // A is the lower edge and B the width for each TAP[1:0] (00: tap after stage 2 .. 11: stage 8),
   // fitted by `make band` (doc/band.md) over the trimmed flips of every condition, mean -/+ 4 sigma.
-  // TAP = 10 is the pin setting in use: its flips lie at 10.15 .. 22.64 LSB, so [10, 23].
+  // TAP = 10 is the pin setting in use: its flips lie at 10.10 .. 23.96 LSB over the locked corners,
+  // both supply/temperature extremes and the MOS/passive crossings (doc/band_crossings.md), so
+  // [10, 24]. The highest flips are at fast MOS, 0.75 V, 70 C.
   // TAP = 11 reaches -0.44 LSB: its entry is the fit with A clipped to 1, and the tap is not usable.
   function automatic logic [N-1:0] band_a(input logic [1:0] tap);
     case (tap)
@@ -24,7 +26,7 @@ package sar_pkg;
     case (tap)
       2'b00:   return 10'd61;
       2'b01:   return 10'd20;
-      2'b10:   return 10'd13;
+      2'b10:   return 10'd14;
       default: return 10'd5;
     endcase
   endfunction
