@@ -1,1 +1,3 @@
-"""Mikaso product code: the production trim and the ngspice session it can drive."""
+# ---------------------------------------------------------------------------
+# __init__.py  Mikaso product code
+# ---------------------------------------------------------------------------

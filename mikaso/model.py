@@ -12,7 +12,7 @@ N = 10
 KEYS = (["vdda", "g_p", "g_n"] + [f"s_p{i}" for i in range(N)] + [f"s_n{i}" for i in range(N)]
         + ["off_trim_mv", "aux_pos_mv", "aux_neg_mv", "gain_ns_per_mv", "noise_mv", "ktc_mv",
            "droop_mv_per_us", "valid_ns"])
-IDEAL_VALID_NS = 150.0    # the detectors' answer after FIRE, well inside the 417 ns window
+IDEAL_VALID_NS = 150.0    # well inside the 417 ns window
 
 
 class ModelError(RuntimeError):
@@ -20,7 +20,7 @@ class ModelError(RuntimeError):
 
 
 def band(tap, pkg=ROOT / "rtl" / "sar_pkg.sv"):
-    """(A, B) in LSB for TAP = tap, read from the band_a and band_b functions of sar_pkg."""
+    """(A, B) in LSB for a tap, read from sar_pkg's band_a and band_b."""
     text = Path(pkg).read_text()
     edges = []
     for name in ("band_a", "band_b"):
@@ -41,9 +41,11 @@ def band(tap, pkg=ROOT / "rtl" / "sar_pkg.sv"):
 
 
 def ideal_params(vdda, k, tap):
-    """The ideal set: an exactly binary DAC of top-node gain k, no offset, noise, kT/C or droop,
-    the auxiliary flips in the middle of the tap's band, answers well before the capture. A
-    mid-bin input then converts to floor(512 + 1024 (vinp - vinn) / (2 vdda)) exactly."""
+    """Parameters of an ideal converter, under which a mid-bin input converts exactly.
+
+    The DAC is exactly binary, there is no offset, noise, kT/C or droop, and the auxiliary flips
+    sit in the middle of the tap's band.
+    """
     if tap not in (0, 1, 2, 3):
         raise ValueError(f"tap {tap} is not 0..3")
     a, b = band(tap)
@@ -59,7 +61,7 @@ def ideal_params(vdda, k, tap):
 
 
 def write_params(params, path, header=""):
-    """Write a parameter file: every key of KEYS, no other, one "name value" line each."""
+    """One "name value" line for every key of KEYS, and no other key."""
     missing = [key for key in KEYS if key not in params]
     unknown = [key for key in params if key not in KEYS]
     if missing or unknown:
@@ -70,7 +72,7 @@ def write_params(params, path, header=""):
 
 
 def read_params(path):
-    """Read a parameter file as the model does (a dict); raises on any line the model refuses."""
+    """A parameter file read as the model reads it, raising on any line the model refuses."""
     params = {}
     for number, line in enumerate(Path(path).read_text().splitlines(), 1):
         words = line.split("#", 1)[0].split()
@@ -86,7 +88,7 @@ def read_params(path):
 
 
 def build(folder):
-    """Compile the model's bench with Icarus into folder, once (again when a source is newer)."""
+    """Compile the model's bench with Icarus, again only when a source is newer."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     vvp = folder / "model_tb.vvp"
@@ -101,8 +103,7 @@ def build(folder):
 
 
 def run(params, inputs, seed, tap, folder, params_file=None):
-    """Convert inputs [(vinp, vinn), ...] (V) with the model, one 12-cycle frame each; returns
-    [(code, ncomp, ninv, flag), ...].
+    """Convert [(vinp, vinn), ...] in volts to [(code, ncomp, ninv, flag), ...].
 
     params is written to folder/model.params unless params_file names a file to use as it is.
     """
