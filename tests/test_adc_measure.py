@@ -1,4 +1,6 @@
-"""Tests of the adc bench's own measurements: known answers, both orders, garbled inputs."""
+# ---------------------------------------------------------------------------
+# test_adc_measure.py  the adc bench's own measurements
+# ---------------------------------------------------------------------------
 import sys
 from pathlib import Path
 
@@ -11,7 +13,7 @@ import adc_deck  # noqa: E402
 
 
 def test_ideal_code_known_answers():
-    # architecture section 1: floor(512 + 1024 * frac), clamped
+    # floor(512 + 1024 frac), clamped
     assert [adc_deck.ideal_code(f) for f in (-0.47, -0.31, -0.12, -0.0007, 0.0013, 0.18, 0.33, 0.47)] == \
         [30, 194, 389, 511, 513, 696, 849, 993]
     assert adc_deck.ideal_code(-0.6) == 0 and adc_deck.ideal_code(0.6) == 1023
@@ -72,7 +74,7 @@ def test_missing_cases_file_fails(tmp_path):
         adc.read_cases(tmp_path / "none.txt")
 
 
-# ---- the top-node gain k (design review R4)
+# ---- top-node gain k (design review R4) ----
 
 def test_top_gain_known_answer():
     # TOPN - TOPP rises by 0.9 * 16 mV for a +16 mV input step
@@ -96,7 +98,7 @@ def test_top_gain_needs_a_positive_step(step):
         adc.top_gain(0.0, 0.0144, step)
 
 
-# ---- the trim range and step at the converter's input (F8, a linear estimate)
+# ---- trim range and step, a linear estimate (F8) ----
 
 def test_range_from_skews_known_answer():
     # 1.5 ns/mV gain; TRIM 0 and 31 skews 18 ns and -18 ns apart: range 24 mV, step 24/31 mV
@@ -118,12 +120,13 @@ def test_range_from_skews_rejects_a_gain_that_is_not_positive(g0, g1):
         adc.range_from_skews(18.0, -18.0, g0, g1, 4.0)
 
 
-# ---- the VDDA droop during a comparison and the code error it makes (design review R7)
+# ---- VDDA droop and its code error (design review R7) ----
 
 def _droop_case(dips):
-    """Two comparisons: FIRE at 100 and 1000 ns, VALID at 400 and 1300 ns, captures at 517 and
-    1417 ns; VDDA dips by the given volts at 300 and 1200 ns (inside each race), by 5 mV at 700 ns
-    (between the comparisons) and by 4 mV at 450 and 1350 ns (decided, before the capture)."""
+    """Two comparisons with VDDA dips of the given volts inside the races.
+
+    The 5 mV dip between the comparisons and the 4 mV dips after each decision must not count.
+    """
     t = np.arange(0, 1500e-9, 1e-9)
     dv = np.zeros_like(t)
     dv[300] = -dips[0]
@@ -190,7 +193,7 @@ def test_droop_errors_fail_on_missing_inputs():
         adc.droop_errors(t[:50], dv[:50], fires, valids, clks, [993, 993], 0.8)   # no sample in a race
 
 
-# ---- the settled state: operating point to .ic
+# ---- operating point to .ic ----
 
 RAW = """Title: * test
 Date: today
@@ -238,7 +241,7 @@ def test_ic_lines_hold_every_node_eight_a_line():
     assert sum(l.count("=") for l in lines) == 20
 
 
-# ---- the development subset
+# ---- development subset and bias ----
 
 def test_subset_known_answers():
     assert adc.parse_subset(None) == list(range(8))

@@ -1,5 +1,6 @@
-"""The band fit's own arithmetic (benches/band_fit.py): statistics, band edges, the tap choice, the
-comparison count on the product's RTL, and the logs it must refuse."""
+# ---------------------------------------------------------------------------
+# test_band_fit.py  arithmetic and log reading of the band fit
+# ---------------------------------------------------------------------------
 import math
 import sys
 from pathlib import Path
@@ -12,11 +13,13 @@ sys.path.insert(0, str(ROOT / "benches"))
 import band_fit as F  # noqa: E402
 
 
+# ---- statistics and band edges ----
+
 def test_stat_known_mean_and_sample_sigma():
     s = F.stat([14.0, 15.0, 16.0])
     assert (s.n, s.mean, s.sigma, s.lo_value, s.hi_value) == (3, 15.0, 1.0, 14.0, 16.0)
     assert (s.lo, s.hi) == (11.0, 19.0)              # mean -/+ 4 sigma
-    # n - 1, not n: two values 2 apart have sigma sqrt(2), not 1
+    # sample sigma, n - 1
     assert F.stat([16.0, 14.0]).sigma == pytest.approx(math.sqrt(2))
     assert F.stat([1, 2, 3, 4, 5]).sigma == pytest.approx(math.sqrt(2.5))
 
@@ -60,6 +63,8 @@ def test_choose_tap_both_orders_and_usable():
         F.choose_tap({0: 8.0}, {0: False})
 
 
+# ---- figures, sar_pkg and the count ----
+
 def test_parse_figures_refuses_garbled_lines():
     assert F.parse_figures("a = 1.5\ntrim step 1: TRIM = 16, PM = 0\nb = -2e-3\n") == {"a": 1.5, "b": -0.002}
     for text in ("tap2_pos_lsb = 17.1x\n", "tap2_pos_lsb = nan\n", "a = 1\na = 2\n"):
@@ -89,12 +94,11 @@ def test_sine_inputs():
 
 def test_count_known_answers(tmp_path):
     bands = {t: (10, 12) for t in F.TAPS}
-    # traced by hand through the four cases of architecture section 3: D = 512, 768, 640, 704, 688,
-    # 696, 700, 702, 701, then LB = UB = 700: nine comparisons
+    # traced by hand through the four bound-update cases: D = 512, 768, 640, 704, 688, 696, 700,
+    # 702, 701, then LB = UB = 700, so nine comparisons
     rows = F.count(bands, [(2, 16.0, 16.0)], tmp_path / "a", inputs=[(700.5, 700)])
     assert rows[0]["mean"] == 9 and rows[0]["errors"] == 0 and rows[0]["invalid"] == 0
-    # a band wider than the whole range never moves a second bound: the plain binary search, ten
-    # comparisons for every code
+    # a band wider than the range never moves a second bound: ten comparisons for every code
     wide = {t: (500, 500) for t in F.TAPS}
     inputs = [(c + 0.5, c) for c in (0, 1, 300, 511, 512, 1000, 1023)]
     rows = F.count(wide, [(1, 800.0, 800.0)], tmp_path / "b", inputs=inputs)
@@ -103,6 +107,8 @@ def test_count_known_answers(tmp_path):
     rows = F.count(bands, [(2, 30.0, 30.0)], tmp_path / "c", inputs=[(c + 0.5, c) for c in range(600, 700)])
     assert rows[0]["errors"] > 0
 
+
+# ---- logs of the runs ----
 
 GOOD = {"vdda_v": 0.75, "vddd_v": 1.08, "temp_c": 0.0, "k": 0.905, "lsb_mv": 1.4648,
         "netlist_extracted": 0, "trim_code": 15, "offset_trimmed_mv": -0.1, "comparisons": 40, "retries": 0}

@@ -1,6 +1,8 @@
-"""Tests of the flow bench's readers of the tools' reports: known answers, both orders, garbled
-inputs. The cases in tests/cases/flow_* are excerpts of one run's reports (the router's log, the
-timer's report and write_sdc), and flow_route_drc.rpt is written by hand in the router's format."""
+# ---------------------------------------------------------------------------
+# test_flow.py  the flow bench's readers of the tools' reports
+# ---------------------------------------------------------------------------
+# The cases in tests/cases/flow_* are excerpts of one run's router log, timing report and
+# write_sdc output. Only flow_route_drc.rpt is hand-written, in the router's format.
 import os
 import re
 import subprocess

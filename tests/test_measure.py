@@ -1,9 +1,6 @@
-"""Tests of mikaso.measure: known answers from ideal quantisers, the worst in both orders, garbled inputs.
-
-The quantiser here is ideal in units of LSB: the transition into code k lies at k (k = 1..1023),
-so code = floor(x) clipped to 0..1023; a test moves one transition to make a known DNL.
-Seeds are fixed in the tests.
-"""
+# ---------------------------------------------------------------------------
+# test_measure.py  known answers and garbled inputs of mikaso.measure
+# ---------------------------------------------------------------------------
 import math
 
 import numpy as np
@@ -13,22 +10,22 @@ from mikaso import measure as M
 
 N = 1024
 BIN = 137
-IDEAL_SNDR = 6.02 * 10 + 1.76          # 61.96 dB, a full-scale sine on an ideal 10-bit quantiser
+IDEAL_SNDR = 6.02 * 10 + 1.76          # 61.96 dB
 
 
 def quantise(x, transitions=None):
-    """Codes of x (in LSB) for transitions T_1..T_1023 (ideal: T_k = k)."""
+    """Codes of x in LSB, the transition into code k at T_k (ideal: k)."""
     t = np.arange(1, 1024, dtype=float) if transitions is None else transitions
     return np.searchsorted(t, np.asarray(x), side="right")
 
 
 def sine(amplitude=511.5, bin_=BIN, n=N, offset=512.25, phase=0.3):
-    # a generic phase and offset: with phase 0 and the offset on a transition the samples pair
-    # up symmetrically and an ideal quantiser reads up to 0.4 dB away from 6.02 N + 1.76
+    # A generic phase and offset are used because with phase 0 and the offset on a transition the
+    # samples pair up, and an ideal quantiser then reads up to 0.4 dB away from 6.02 N + 1.76.
     return M.sine_inputs(n, amplitude, offset, bin_, phase)
 
 
-# ---------------------------------------------------------------- SNDR, SFDR, ENOB, spectrum
+# ---- SNDR, SFDR, ENOB, spectrum ----
 
 def test_ideal_quantiser_full_scale_sndr():
     assert M.sndr_db(quantise(sine()), BIN) == pytest.approx(IDEAL_SNDR, abs=0.3)
@@ -72,15 +69,15 @@ def test_swapped_arguments_fail():
 
 
 def test_sfdr_of_a_known_third_harmonic():
-    # a third harmonic 40 dB below the signal (amplitude 4.8 LSB at bin 411) stands far above the
-    # quantiser's own spurs, so SFDR = 40 dB; a wrong power/amplitude scale would read 20 or 80
+    # A third harmonic 40 dB down (4.8 LSB at bin 411) stands far above the quantiser's own spurs.
+    # A wrong power or amplitude scale would read 20 or 80 dB.
     x = sine(480.0) + 4.8 * np.sin(2 * np.pi * 3 * BIN * np.arange(N) / N + 0.9)
     assert M.sfdr_db(quantise(x), BIN) == pytest.approx(40.0, abs=0.5)
 
 
 def test_sfdr_takes_the_largest_spur_not_the_sum_of_the_others():
-    # a third harmonic 60 dB down (0.48 LSB) under 1 LSB rms of noise: the spur, not the noise
-    # summed over every bin (which would read about 50 dB), sets SFDR
+    # A third harmonic 60 dB down (0.48 LSB) under 1 LSB rms of noise. The noise summed over every
+    # bin would read about 50 dB.
     rng = np.random.default_rng(7)
     x = sine(480.0) + 0.48 * np.sin(2 * np.pi * 3 * BIN * np.arange(N) / N) + rng.normal(0.0, 1.0, N)
     codes = quantise(x)
@@ -90,8 +87,8 @@ def test_sfdr_takes_the_largest_spur_not_the_sum_of_the_others():
 
 
 def test_sfdr_counts_the_nyquist_bin():
-    # an alternating +-3 LSB pattern is a spur at bin n/2 of power 9 LSB^2 (sampled at its peaks,
-    # so twice that of a 3 LSB sine): 10 log10((480^2 / 2) / 9) = 41.1 dB
+    # An alternating +-3 LSB pattern is sampled at its peaks, so its power at bin n/2 is 9 LSB^2,
+    # twice that of a 3 LSB sine, and SFDR is 10 log10((480^2 / 2) / 9) = 41.1 dB.
     x = sine(480.0) + 3.0 * (-1.0) ** np.arange(N)
     assert M.sfdr_db(quantise(x), BIN) == pytest.approx(10 * math.log10(480 ** 2 / 2 / 9), abs=0.5)
 
@@ -106,7 +103,7 @@ def test_spectrum_dbfs_of_full_and_half_scale_sines():
     assert M.spectrum_dbfs([767] * N)[0] == pytest.approx(20 * math.log10(255.5 / 512), abs=1e-6)
 
 
-# ---------------------------------------------------------------- comparisons and agreement
+# ---- comparisons and agreement ----
 
 def test_comparisons_mean_known_list():
     assert M.comparisons_mean([9, 8, 10, 7]) == pytest.approx(8.5)
@@ -138,10 +135,10 @@ def test_worst_difference_positive_largest_either_list_first(swap):
     assert w.signed == (-5 if swap else 5)
 
 
-# ---------------------------------------------------------------- DNL and INL
+# ---- DNL and INL ----
 
-HIST_N = 1 << 17        # 131072 samples, ~80 hits at mid-scale codes: the histogram error is ~0.01 LSB
-HIST_CYCLES = 4099      # prime: every phase once
+HIST_N = 1 << 17        # about 80 hits a mid-scale code, 0.01 LSB of error
+HIST_CYCLES = 4099      # prime, every phase once
 HIST_AMP = 520.0        # overdrives both ends by about 8 LSB
 
 
@@ -191,7 +188,7 @@ def test_a_sine_that_misses_an_end_fails(amp):
         M.dnl_inl_histogram(quantise(x))
 
 
-# ---------------------------------------------------------------- missing and garbled inputs
+# ---- missing and garbled inputs ----
 
 GOOD = quantise(sine()).tolist()
 BAD_CODE_LISTS = {
@@ -256,7 +253,7 @@ def test_garbled_codes_fail_worst_difference_and_histogram(bad):
         M.dnl_inl_histogram(bad)
 
 
-# ---------------------------------------------------------------- a run's file and the stimulus
+# ---- a run's file and the stimulus ----
 
 def test_read_conversions(tmp_path):
     f = tmp_path / "run.txt"

@@ -1,11 +1,13 @@
-"""The real-number model (model/mikaso_model.sv) through its Icarus runner, mikaso.model."""
+# ---------------------------------------------------------------------------
+# test_model.py  the real-number model through its Icarus runner
+# ---------------------------------------------------------------------------
 import pytest
 
 from mikaso import model as M
 
 VDDA, K, TAP = 0.8, 0.877, 2
 LSB = 2 * VDDA / 1024
-# mid-bin codes: both ends, both sides of mid code, and each first-comparison case of Table 3.1 at TAP = 10
+# mid-bin codes: both ends, both sides of mid code, each bound-update case at the first comparison
 CODES = [0, 1, 2, 17, 100, 255, 256, 389, 495, 496, 505, 511, 512, 513, 520, 528, 529, 696, 767,
          768, 1000, 1021, 1022, 1023]
 
@@ -115,7 +117,7 @@ def test_ktc_spreads_codes_by_its_rms(tmp_path):
 @pytest.mark.parametrize("sign", [1, -1])
 def test_droop_moves_codes_its_way(tmp_path, sign):
     p = M.ideal_params(VDDA, K, TAP)
-    p["droop_mv_per_us"] = sign * K * 1.5625            # 1 LSB a microsecond: 5-8 LSB by the last comparisons
+    p["droop_mv_per_us"] = sign * K * 1.5625            # 1 LSB a microsecond, 5-8 LSB by the last comparisons
     codes = [c for c, _, _, _ in M.run(p, INPUTS[4:-4], 1, TAP, tmp_path)]
     shifts = [sign * (c - ideal) for c, ideal in zip(codes, CODES[4:-4])]
     # a bound fixed early holds the code against a later drift (513 at -1 LSB/us ends at 512)
@@ -129,8 +131,8 @@ def test_prompt_detectors_never_miss(tmp_path):
 
 @pytest.mark.parametrize("valid_ns", [420.0, 600.0])
 def test_late_detectors_miss_and_flag(tmp_path, valid_ns):
-    # 420 ns: races within about 5 LSB of the flip end after the 417 ns window, so a search's last
-    # comparisons miss again and again; 600 ns: every race within about 270 LSB misses
+    # At 420 ns the races within about 5 LSB of the flip outlast the 417 ns window, so a search's
+    # last comparisons miss again and again. At 600 ns every race within about 270 LSB misses.
     p = dict(M.ideal_params(VDDA, K, TAP), valid_ns=valid_ns)
     results = M.run(p, INPUTS, 1, TAP, tmp_path)
     flagged = [flag for _, _, _, flag in results]

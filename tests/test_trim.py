@@ -1,4 +1,6 @@
-"""Tests of the production trim search with fake comparators of known flip point."""
+# ---------------------------------------------------------------------------
+# test_trim.py  trim search against fake comparators of known flip
+# ---------------------------------------------------------------------------
 import pytest
 
 from mikaso.trim import TrimError, search
@@ -20,7 +22,7 @@ def test_flip_found_with_the_other_polarity(flip):
 
 
 def test_flip_found_from_either_side_of_mid_code():
-    # a flip below mid code and one above: the first step (code 16) answers 0, resp. 1
+    # one flip below mid code and one above, so the first step (code 16) answers 0, then 1
     steps = []
     assert search(falling_at(9), report=lambda *a: steps.append(a)) == 9
     assert steps[0] == (1, 16, 0)
@@ -64,15 +66,14 @@ def test_a_neighbour_that_disagrees_is_noise_not_an_error():
 
 
 def noisy_die(flip, sigma, rng):
-    """A tester's comparator on one die: PM = 1 when the code lies below the die's flip (in codes,
-    a real number), with Gaussian input noise of sigma codes on every comparison."""
+    """A tester's comparator on one die, with Gaussian noise of sigma codes on every comparison."""
     return lambda code: int(code + rng.gauss(0.0, sigma) < flip)
 
 
 @pytest.mark.parametrize("votes", [1, 5])
 def test_noisy_comparator_over_many_dies(votes):
-    # 2,000 dies with flips spread over the trim range, noise of a quarter step (design review R2):
-    # no die may fail its trim, and each lands on the code below its flip or one code away
+    # 2,000 dies over the trim range, noise of a quarter step (design review R2). No die may fail
+    # its trim, and each must land within one code of the code below its flip.
     import random
     rng = random.Random(20261225)
     failures, off_by = 0, {}
@@ -92,8 +93,7 @@ def test_noisy_comparator_over_many_dies(votes):
 
 
 def test_votes_take_the_majority():
-    # each answer is the majority of the votes: a comparator that answers wrong once in three
-    # at every code still gives the exact flip with three votes
+    # wrong once in three at every code, still exact with three votes
     calls = {}
 
     def one_wrong_in_three(code):
