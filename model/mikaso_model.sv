@@ -51,7 +51,7 @@ module mikaso_model
                    .code, .done, .flag, .ncomp, .ninv, .inv_total);
 
   // ---- noise: xorshift64* and Box-Muller ----
-  // One generator written here, so that Icarus and Verilator draw the same stream for a seed.
+  // The generator is written out here so that Icarus and Verilator draw the same stream for a seed.
   task automatic uniform(output real u);
     rng = rng ^ (rng >> 12);
     rng = rng ^ (rng << 25);
@@ -66,8 +66,8 @@ module mikaso_model
   endtask
 
   // ---- parameter file ----
-  // Lines "name value", '#' starts a comment. Every key exactly once: anything missing, repeated,
-  // unknown or unparsed is fatal, so there are no defaults.
+  // Lines of "name value", '#' starting a comment. Every key must be given exactly once, because
+  // the model has no defaults, so a missing, repeated, unknown or unparsed key is fatal.
   function automatic bit is_digit(byte c);
     return c >= "0" && c <= "9";
   endfunction
@@ -152,7 +152,7 @@ module mikaso_model
     for (int i = 0; i < N; i++) flip_mv += M[i] ? -p[S_P + i] : p[S_N + i];
     flip_mv = 1e3 * flip_mv + p[OFF];
 
-    // splitmix64 of the seed: a non-zero state
+    // splitmix64 seeding, non-zero state
     rng = 64'(seed) + 64'h9E37_79B9_7F4A_7C15;
     rng = (rng ^ (rng >> 30)) * 64'hBF58_476D_1CE4_E5B9;
     rng = (rng ^ (rng >> 27)) * 64'h94D0_49BB_1331_11EB;
@@ -172,13 +172,13 @@ module mikaso_model
   end
 
   // ---- one race ----
-  // The difference at the line pair's input (TOPN - TOPP, mV) when FIRE rises with code D:
+  // diff_mv is TOPN - TOPP at the line pair's input when FIRE rises with code D:
   //   1e3 [g_p vp - g_n vn + sum s_n_i (1 - D_i) - sum s_p_i D_i] + kT/C + droop + noise
-  // one noise draw a race, shared by the three detectors (the noise is the lines'). The noise is
-  // an estimate from .noise, not a transient noise run. The detectors answer once the main
-  // detector resolves, valid_ns after FIRE's rise at 1 mV from the flip and sooner by half the
-  // skew beyond it (its first line arrives earlier), never before half of valid_ns. A race that
-  // FIRE ends first is a miss: the latches keep the last race's answers.
+  // The three detectors share one noise draw a race, because the noise is the lines'. The noise
+  // is an estimate from .noise, not a transient noise run.
+  // The detectors answer valid_ns after FIRE at 1 mV from the flip, sooner by half the skew beyond
+  // it, and never before valid_ns / 2. A race that FIRE ends first is a miss, and the latches keep
+  // the last race's answers.
   always @(posedge fire) if (rst_n === 1'b1 && fire === 1'b1) begin : compare
     real z, diff_mv, x, t_answer;
     logic pm_a, pap_a, pan_a;
@@ -212,7 +212,7 @@ module mikaso_model
     end
   endtask
 
-  // precharge: the VALIDs fall, the SR latches hold
+  // precharge, SR latches hold
   always @(negedge fire) begin
     valid_q  = 1'b0;
     validm_q = 1'b0;

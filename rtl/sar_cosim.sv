@@ -3,9 +3,6 @@
 // ---------------------------------------------------------------------------
 // ngspice's vlnggen orders a Verilated module's ports its own way, so the wrapper has one input
 // and one output vector. Bit i of a vector is pin (width - 1 - i) of the d_cosim instance's list.
-//   vin  [8:0]  = {clk, rst_n, pm, pap, pan, valid, validm, tap[1:0]}
-//   vout [31:0] = {samp, sampt, fire, dac[9:0], done, flag, code[9:0], ncomp[3:0], ninv[2:0]}
-// ninv saturates at 7 here.
 module sar_cosim (
   input  logic [8:0]  vin,
   output logic [31:0] vout
@@ -26,5 +23,6 @@ module sar_cosim (
     .samp, .sampt, .fire, .dac, .code, .done, .flag, .ncomp, .ninv, .inv_total
   );
 
+  // ninv saturates at 7 in its 3-bit field
   assign vout = {samp, sampt, fire, dac, done, flag, code, ncomp, (ninv > 4'd7) ? 3'd7 : ninv[2:0]};
 endmodule

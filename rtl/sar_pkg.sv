@@ -8,12 +8,12 @@ package sar_pkg;
   localparam int LAST_CMP = 11;     // last comparison cycle; its capture is the next frame's first edge
 
   // ---- auxiliary band, LSB ----
-  // A is the lower edge and B the width for each TAP[1:0] (00: tap after stage 2 .. 11: stage 8),
-  // fitted by `make band` (doc/band.md) over the trimmed flips of every condition, mean -/+ 4 sigma.
-  // TAP = 10 is the pin setting in use: its flips lie at 10.10 .. 23.96 LSB over the locked corners,
-  // both supply/temperature extremes and the MOS/passive crossings (doc/band_crossings.md), so
-  // [10, 24]. The highest flips are at fast MOS, 0.75 V, 70 C.
-  // TAP = 11 reaches -0.44 LSB: its entry is the fit with A clipped to 1, and the tap is not usable.
+  // A is the lower edge and B the width, for the taps after stages 2, 4, 6 and 8. `make band` fits
+  // them to the trimmed flips of every condition at mean -/+ 4 sigma (doc/band.md).
+  // TAP = 10 is the setting in use. Its flips lie at 10.10 .. 23.96 LSB over the locked corners,
+  // both supply and temperature extremes and the MOS and passive crossings (doc/band_crossings.md),
+  // the highest at fast MOS, 0.75 V and 70 C.
+  // TAP = 11 reaches -0.44 LSB, so its A is clipped to 1 and the tap is not usable.
   function automatic logic [N-1:0] band_a(input logic [1:0] tap);
     case (tap)
       2'b00:   return 10'd41;

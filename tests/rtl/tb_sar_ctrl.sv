@@ -17,9 +17,9 @@ module tb_sar_ctrl;
   always #416.667 clk = ~clk;
 
   // ---- comparator ----
-  // x is the input in LSB, the middle of the true code's bin. The latches hold their answer
-  // through the precharge, so only the two VALIDs fall with FIRE; a missed race leaves the last
-  // answer in place.
+  // x is the input in LSB, at the middle of the true code's bin. The latches hold their answers
+  // through the precharge, so only the two VALIDs fall with FIRE and a missed race leaves the
+  // last answers in place.
   real x, fpos, fneg;
   int  fault, fault_at, ncmp_seen, nmiss_seen;
   bit  not_applicable;
@@ -51,7 +51,8 @@ module tb_sar_ctrl;
 
   task automatic convert(input int c, input real fp, input real fn, input int f, input int fat,
                          output int got, output int nc, output int ni, output bit fl);
-    // a DONE of the last slot rises with the next frame's SAMP: 1 ns later it is the last frame's
+    // A DONE in the last slot rises with the next frame's SAMP, so the wait for DONE starts 1 ns
+    // after SAMP.
     @(posedge samp);
     #1;
     x = c + 0.5;  not_applicable = 0;  fpos = fp;  fneg = fn;
@@ -69,7 +70,7 @@ module tb_sar_ctrl;
     string line;
     #1000 rst_n = 1;
 
-    // every code at each tap, flips at the band's edges and middle
+    // every code and tap, flips at band edges and middle
     for (t = 0; t < 4; t++) begin
       tap = t;
       a = band_a(t);
@@ -93,7 +94,7 @@ module tb_sar_ctrl;
       end
     end
 
-    // one missed race at each comparison, every code, TAP = 10
+    // one missed race at each comparison, TAP = 10
     tap = 2;
     a = band_a(2) + band_b(2) / 2.0 + 0.01;
     for (fat = 1; fat <= 10; fat++) begin
@@ -110,7 +111,7 @@ module tb_sar_ctrl;
       end
     end
 
-    // cases of tests/cases/rtl_invalid.txt
+    // invalid and missed cases from a file
     fd = $fopen("tests/cases/rtl_invalid.txt", "r");
     if (fd == 0) begin $display("FAIL cannot open tests/cases/rtl_invalid.txt"); failed++; end
     else begin
