@@ -8,8 +8,8 @@ package sar_pkg;
   localparam int LAST_CMP = 11;     // last comparison cycle; its capture is the next frame's first edge
 
   // ---- auxiliary band, LSB ----
-  // A is the lower edge and B the width, for the taps after stages 2, 4, 6 and 8. `make band` fits
-  // them to the trimmed flips of every condition at mean -/+ 4 sigma (doc/band.md).
+  // A is the lower edge and B the width, for TAP = 00 .. 11 (taps after stages 2, 4, 6 and 8).
+  // `make band` fits them to the trimmed flips of every condition at mean -/+ 4 sigma (doc/band.md).
   // TAP = 10 is the setting in use. Its flips lie at 10.10 .. 23.96 LSB over the locked corners,
   // both supply and temperature extremes and the MOS and passive crossings (doc/band_crossings.md),
   // the highest at fast MOS, 0.75 V and 70 C.
