@@ -29,6 +29,7 @@ mc: layout
 # Samples 1..SAMPLE are run so that signoff draws sample SAMPLE with the sign-off's seeds. Only
 # that sample's log is printed.
 trim: layout
+	mkdir -p build/signoff
 	signoff sim $(CONFIG) mc_pd --corner ss_0v75_0c --samples $(SAMPLE) \
 	  --out build/signoff/trim_$(SAMPLE) > build/signoff/trim_$(SAMPLE).log || \
 	  { tail -n 5 build/signoff/trim_$(SAMPLE).log; exit 1; }

@@ -71,6 +71,10 @@ def write_params(params, path, header=""):
     Path(path).write_text("\n".join(lines) + "\n")
 
 
+# the model's own number syntax: [+-]digits[.digits][(e|E)[+-]digits], a leading digit or fraction
+NUMBER = re.compile(r"[+-]?(\d+\.?\d*|\.\d+)([eE][+-]?\d+)?")
+
+
 def read_params(path):
     """A parameter file read as the model reads it, raising on any line the model refuses."""
     params = {}
@@ -78,7 +82,7 @@ def read_params(path):
         words = line.split("#", 1)[0].split()
         if not words:
             continue
-        if len(words) != 2 or words[0] not in KEYS or words[0] in params:
+        if len(words) != 2 or words[0] not in KEYS or words[0] in params or not NUMBER.fullmatch(words[1]):
             raise ModelError(f"{path} line {number}: {line!r}")
         params[words[0]] = float(words[1])
     missing = [key for key in KEYS if key not in params]

@@ -5,6 +5,8 @@
 # and sits at its flip by construction (design review R2), so each answer is a majority vote and
 # the one code asked twice may disagree without being an error.
 
+import numbers
+
 BITS = 5
 TOP = (1 << BITS) - 1
 
@@ -16,8 +18,8 @@ class TrimError(RuntimeError):
 def _answer(value, code):
     if isinstance(value, bool):
         return int(value)
-    if isinstance(value, int) and value in (0, 1):
-        return value
+    if isinstance(value, numbers.Integral) and value in (0, 1):
+        return int(value)
     raise TrimError(f"garbled comparator answer {value!r} at TRIM = {code}")
 
 

@@ -77,6 +77,21 @@ def test_bad_parameter_file_fails_the_run(tmp_path, name, edit):
         M.run(None, INPUTS[:2], 1, TAP, tmp_path, params_file=_ideal_file(tmp_path, edit))
 
 
+@pytest.mark.parametrize("value", ["nan", "inf", "1_000", "0.0x", "e5", "."])
+def test_reader_refuses_what_the_model_refuses(tmp_path, value):
+    path = _ideal_file(tmp_path, lambda lines: [l.replace("noise_mv 0.0", f"noise_mv {value}") for l in lines])
+    with pytest.raises(M.ModelError):
+        M.read_params(path)
+
+
+def test_reader_takes_every_number_form_of_the_model(tmp_path):
+    forms = {"noise_mv": "0.", "ktc_mv": ".0", "droop_mv_per_us": "-0e+0"}
+    path = _ideal_file(tmp_path, lambda lines: [f"{l.split()[0]} {forms[l.split()[0]]}"
+                                                 if l and l.split()[0] in forms else l for l in lines])
+    params = M.read_params(path)
+    assert [params[k] for k in forms] == [0.0, 0.0, 0.0]
+
+
 def test_missing_parameter_file_fails_the_run(tmp_path):
     with pytest.raises(M.ModelError):
         M.run(None, INPUTS[:2], 1, TAP, tmp_path, params_file=tmp_path / "none.params")

@@ -55,6 +55,11 @@ def test_garbled_answer_fails(garbled):
         search(lambda code: garbled)
 
 
+def test_numpy_integer_answers_are_taken():
+    import numpy as np
+    assert search(lambda code: np.int64(code <= 12)) == 12
+
+
 def test_a_neighbour_that_disagrees_is_noise_not_an_error():
     # a comparator whose second answer at the neighbour differs, as a noisy one does at its flip
     calls = []
