@@ -1,17 +1,6 @@
 # ---------------------------------------------------------------------------
-# adc.py  adc bench: trim, then the converter on eight DC inputs
+# adc.py  trim, then the converter on eight DC inputs
 # ---------------------------------------------------------------------------
-# Development settings, never set in sign-off; a run with any of them prints its figures with the
-# prefix dev_, so no row takes them:
-#   MIKASO_ADC_WORKERS  parallel runs, default 3 (three corners at once then fill the 8 cores)
-#   MIKASO_ADC_INPUTS   a subset of the eight inputs, e.g. "0,7"
-#   MIKASO_ADC_CASES    another file of eight inputs under tests/cases
-#   MIKASO_ADC_SUPPLY   "ideal": an ideal source at the VDDA pin (review R7)
-#   MIKASO_ADC_HISTORY  "1" runs the previous-input case at any corner, "0" at none
-#   MIKASO_ADC_IBIAS    the conversions' IBIAS, e.g. "30n" (review R13); the trim keeps 100 nA
-#   MIKASO_ADC_TRIM     "conversions": after the direct trim, the tester's route (review R18), the
-#                       same search with each answer bit 9 of a whole conversion of the shorted
-#                       input, then stop
 import concurrent.futures
 import os
 import re
@@ -33,16 +22,16 @@ from mikaso import measure, model  # noqa: E402
 from mikaso import trim as T  # noqa: E402
 from mikaso.ngspice import NgspiceError, Session, check_batch, run_batch  # noqa: E402
 
-TAP = int(os.environ.get("MIKASO_TAP", "2"))     # the band's tap select, a pin fixed from the corner runs
+TAP = int(os.environ.get("MIKASO_TAP", "2"))     # tap select, a pin fixed from the corner runs
 CASES = A.ROOT / "tests" / "cases" / "dc_inputs.txt"
 RTL = [A.ROOT / "rtl" / name for name in ("sar_pkg.sv", "sar_ctrl.sv", "sar_cosim.sv")]
-HISTORY_CORNER = "ss_0v75_0c"     # the slowest settling: the previous-input check runs here
+HISTORY_CORNER = "ss_0v75_0c"     # slowest settling
 HISTORY_PAIR = (7, 0)             # input 0 (-0.47) after input 7 (+0.47)
-K_STEP_MV = 16.0                  # the known input step of the k measurement
-CPU = {}                          # CPU seconds of each phase, printed as the bench's profile
-ITER = {}                         # Newton iterations of each co-simulated run (a load-free measure)
+K_STEP_MV = 16.0                  # input step of the k measurement
+CPU = {}                          # CPU seconds of each phase
+ITER = {}                         # Newton iterations of each co-simulated run, a load-free measure
 CPU_LOCK = threading.Lock()
-IBIAS_RUN = [A.IBIAS]             # the conversions' IBIAS (MIKASO_ADC_IBIAS); the trim keeps 100 nA
+IBIAS_RUN = [A.IBIAS]             # IBIAS of the conversions; the trim keeps 100 nA
 
 
 def fail(text):
@@ -68,7 +57,7 @@ def read_cases(path=None):
 
 
 def parse_subset(text, n=8):
-    """The inputs of a development run: "0,7" -> [0, 7]; None or "" -> all n. Garbage fails."""
+    """Inputs of a development run ("0,7" -> [0, 7]), all n when unset. Anything else fails."""
     if not text:
         return list(range(n))
     try:
@@ -81,7 +70,7 @@ def parse_subset(text, n=8):
 
 
 def build_cosim(c):
-    """sar_cosim.so from the RTL, by ngspice's vlnggen (Verilator), in this run's folder."""
+    """sar_cosim.so from the RTL, built by ngspice's vlnggen in this run's folder."""
     folder = c.dir / "cosim"
     shutil.rmtree(folder, ignore_errors=True)
     folder.mkdir()
@@ -98,7 +87,7 @@ def build_cosim(c):
     return so
 
 
-# ---------------------------------------------------------------- trim, range and k
+# ---- trim, range and k ----
 
 class Comparator:
     """One comparison of the whole analog top at D = 512, in one ngspice session."""
@@ -120,7 +109,7 @@ class Comparator:
         valid = self.session.measure(f"meas tran vv find v(validh) at={self.t_read}")
         pm = self.session.measure(f"meas tran vp find v(pmh) at={self.t_read}")
         if valid < 0.7 * self.c.vddd:
-            return None                       # no decision: the trim search fails on it
+            return None                       # no decision
         if 0.3 * self.c.vddd < pm < 0.7 * self.c.vddd:
             return None
         return int(pm > self.c.vddd / 2)
@@ -134,17 +123,17 @@ class Comparator:
         return 1e9 * (tn - tp)
 
     def top_difference(self, trim, vin_off):
-        """v(xa.topn) - v(xa.topp) in V at the instant FIRE rises (the run stops just after it)."""
+        """v(xa.topn) - v(xa.topp) in V as FIRE rises."""
         self._run(trim, vin_off, A.T_FIRE_C + 2e-9)
         self.session.command("let dtop = v(xa.topn) - v(xa.topp)")
         return self.session.measure(f"meas tran ytop find dtop at={A.T_FIRE_C}")
 
 
 def trim_range(comp, probe_mv=4.0):
-    """Trim range and step in mV at the converter's input (F8): the lines' skew at TRIM = 0 and 31,
-    over the gain d(skew)/d(input) measured at mid trim (TRIM = 16) with a +probe_mv input step.
-    A linear estimate: the skew is not linear in the trim code (a load step counts more when the
-    line is fast). Returns (range_mv, step_mv, gain_ns_per_mv)."""
+    """(range_mv, step_mv, gain_ns_per_mv) of the trim at the converter's input (F8).
+
+    A linear estimate only, because a load step counts more when the line is fast.
+    """
     s0 = comp.skew_ns(0)
     s31 = comp.skew_ns(31)
     g0 = comp.skew_ns(16)
@@ -153,8 +142,10 @@ def trim_range(comp, probe_mv=4.0):
 
 
 def range_from_skews(s0, s31, g0, g1, probe_mv):
-    """(range_mv, step_mv, gain_ns_per_mv) from the skews in ns at TRIM 0 and 31 and at mid trim
-    before and after a +probe_mv input step. A gain that is not positive is a broken run."""
+    """Trim range and step from the skews at TRIM 0 and 31 and the gain at TRIM 16.
+
+    A gain that is not positive is a broken run.
+    """
     gain = (g1 - g0) / probe_mv
     if not gain > 0:
         raise NgspiceError(f"the line skew does not grow with the input (gain {gain:.4g} ns/mV)")
@@ -163,9 +154,10 @@ def range_from_skews(s0, s31, g0, g1, probe_mv):
 
 
 def top_gain(y0, y1, step_mv):
-    """k from v(TOPN) - v(TOPP) in V before (y0) and after (y1) a +step_mv input step: TOPN - TOPP
-    = k.[(VINP - VINN) - (2D - 1023).VDDA/1024] (architecture section 1), so k = dy / step. A k that
-    is not between 0.5 and 1 (a swapped sign, a missing load, a broken run) fails."""
+    """k from TOPN - TOPP before and after a +step_mv input step (architecture section 1).
+
+    A k outside 0.5 .. 1 (a swapped sign, a missing load, a broken run) fails.
+    """
     if not step_mv > 0:
         raise ValueError(f"the input step must be positive, not {step_mv!r}")
     k = (y1 - y0) / (step_mv * 1e-3)
@@ -175,9 +167,10 @@ def top_gain(y0, y1, step_mv):
 
 
 def range_and_k(comp, code):
-    """k first (it reads only mikaso_analog's top nodes), then the trim range (it reads the line
-    outputs inside the core, v(xa.xc.outp) and outn). Returns (k, range or the error that stopped
-    it), so that a core netlist without those nets still gives k."""
+    """(k, trim range or the error that stopped it).
+
+    k reads only the top nodes, so a core netlist without the line outputs still gives it.
+    """
     t0 = time.process_time()
     k = top_gain(comp.top_difference(code, 0.0), comp.top_difference(code, K_STEP_MV * 1e-3), K_STEP_MV)
     try:
@@ -189,7 +182,7 @@ def range_and_k(comp, code):
     return k, rng
 
 
-# ---------------------------------------------------------------- the conversions
+# ---- the conversions ----
 
 CONTROL = """.control
 set num_threads=1
@@ -221,7 +214,7 @@ MEASURES = ["p_vdda", "p_dac", "p_ls"] + [f"{a}_{n}" for a in ("min", "max", "tr
 
 
 def run_ngspice(folder, deck_name, label):
-    """ngspice -b on a deck in folder; returns its log text. Counts its CPU time under label."""
+    """ngspice -b on a deck in folder, its CPU time counted under label; returns the log."""
     status, text, usage = run_batch(folder, deck_name)
     with CPU_LOCK:
         CPU[label] = CPU.get(label, 0.0) + usage.ru_utime + usage.ru_stime
@@ -234,7 +227,7 @@ def run_ngspice(folder, deck_name, label):
 
 
 def settle(c, folder, f, trim, ideal_vdda, label):
-    """The .ic lines of the settled tracking state at input f (adc_deck.settle_deck)."""
+    """.ic lines of the settled tracking state at input f."""
     (folder / "settle.sp").write_text(A.settle_deck(c, f, trim, TAP, ideal_vdda, ibias=IBIAS_RUN[0]))
     run_ngspice(folder, "settle.sp", label)
     raw = folder / "settle.raw"
@@ -247,9 +240,7 @@ def settle(c, folder, f, trim, ideal_vdda, label):
 
 
 def conversion(c, so, name, f_prev, f_now, trim, frames, ideal_vdda):
-    """One conversion run (frames = 1) or the history run (frames = 2); returns (folder, meas,
-    t_conv, t_end): the frame that converts runs from t_conv, its sampling instant is half a clock
-    later, and its figures are read up to t_end."""
+    """One conversion (frames = 1) or the history case (frames = 2): (folder, meas, t_conv, t_end)."""
     folder = c.dir / name
     folder.mkdir(exist_ok=True)
     label = f"{name} ({frames} frame{'s' if frames > 1 else ''}, with its settling point)"
@@ -260,7 +251,7 @@ def conversion(c, so, name, f_prev, f_now, trim, frames, ideal_vdda):
     control = CONTROL.format(t0=t_conv, ts=t_conv + A.T_CLK / 2, t1=t_end, vdd=c.vdd, waves=waves,
                              xtrtol=A.XTRTOL)
 
-    # A run that stops with 'timestep too small' is run once more with a fifth of the largest step.
+    # A run that stops on 'timestep too small' is run once more with a fifth of the largest step.
     for tmax in (A.TMAX, A.TMAX / 5):
         deck = A.conversion_deck(c, so, f_prev, f_now, trim, TAP, ic, frames=frames, ideal_vdda=ideal_vdda,
                                  ibias=IBIAS_RUN[0], tmax=tmax)
@@ -311,9 +302,7 @@ def edges(t, x, rising=True):
 
 
 def capture_margins(fires, valids, clks):
-    """For each rise of FIRE, the time in ns from the shifted VALID's next rise to the capturing
-    clock edge (the first rising clock edge after FIRE); a comparison whose VALID does not rise
-    before that edge is counted as missed. Returns (margins, missed)."""
+    """(margins in ns from VALID to each capturing edge, comparisons whose VALID missed it)."""
     margins, missed = [], 0
     fires, valids, clks = (np.asarray(x, dtype=float) for x in (fires, valids, clks))
     for tf in fires:
@@ -330,15 +319,7 @@ def capture_margins(fires, valids, clks):
 
 
 def droop_errors(t, dvdda, fires, valids, clks, codes, vdda):
-    """The reference VDDA in each race: from FIRE's rise to the decision (the shifted VALID's first
-    rise after it, or the capturing clock edge if VALID does not rise before that edge); dvdda is
-    v(VDDA) - nominal in V, sampled at t (not evenly: the simulator's own points), codes holds
-    each comparison's D. A change dV of VDDA moves the comparison by dV * |2D - 1023| / (2 VDDA)
-    LSB. The lines take the top nodes through the steering pair's diode nodes (tens of ns), so a
-    race sees its mean; its peak (FIRE's kick ringing against the bond wire for a few ns) gives a
-    bound. Returns (droops_mv: the largest fall below nominal, mean_errors_lsb: from the
-    time-weighted mean of dV over the race, peak_errors_lsb: from its largest excursion either
-    way), one of each for each comparison."""
+    """(droops_mv, mean_errors_lsb, peak_errors_lsb) of VDDA over each race, FIRE to decision."""
     t, dvdda = np.asarray(t, float), np.asarray(dvdda, float)
     valids, clks = np.asarray(valids, float), np.asarray(clks, float)
     if len(fires) != len(codes):
@@ -354,6 +335,9 @@ def droop_errors(t, dvdda, fires, valids, clks, codes, vdda):
         if sel.sum() < 2:
             raise ValueError(f"fewer than two samples of VDDA between {tf:.4g} and {t_end:.4g} s")
         ts, dv = t[sel], dvdda[sel]
+
+        # The lines see the top nodes through the steering pair's diode nodes (tens of ns), so a
+        # race sees the mean of dV. Its peak, FIRE's kick ringing on the bond wire, is only a bound.
         mean = np.sum(0.5 * (dv[1:] + dv[:-1]) * np.diff(ts)) / (ts[-1] - ts[0])
         scale = abs(2 * d - 1023) / (2 * vdda)
         droops.append(max(0.0, -dv.min()) * 1e3)
@@ -363,8 +347,10 @@ def droop_errors(t, dvdda, fires, valids, clks, codes, vdda):
 
 
 def analyse(c, folder, meas, t_conv, t_end):
-    """The frame that converts runs from t_conv; its figures of power and DAC nodes are read up to
-    t_end, and its DONE may come up to the next frame's first edge (a comparison in the last cycle)."""
+    """Figures of the frame that converts.
+
+    Its DONE may come as late as the next frame's first edge (a comparison in the last cycle).
+    """
     t, w, dvdda = read_waves(c, folder)
     t_frame_end = t_conv + A.FRAME
     dones_all = edges(t, w["done"])
@@ -402,9 +388,10 @@ def analyse(c, folder, meas, t_conv, t_end):
 
 
 class ConversionComparator:
-    """The tester's route to the trim: an ordinary conversion of the shorted input with the logic
-    co-simulated, whose code's bit 9 is PM of the first comparison at D = 512. A TRIM code asked
-    again takes its first answer (a noiseless simulator repeats itself)."""
+    """The tester's route to the trim: bit 9 of a whole conversion of the shorted input.
+
+    A TRIM code asked again takes its first answer, since the simulator has no noise.
+    """
 
     def __init__(self, c, so):
         self.c, self.so, self.runs = c, so, {}
@@ -421,8 +408,7 @@ class ConversionComparator:
 
 
 def ibias_setting(text):
-    """The conversions' IBIAS from MIKASO_ADC_IBIAS, as a SPICE value: "32n" or "3.2e-8", between
-    1 nA and 1 uA. Anything else fails."""
+    """IBIAS of the conversions as a SPICE value (32n, 3.2e-8) in 1 nA .. 1 uA. Anything else fails."""
     match = re.fullmatch(r"(\d+(?:\.\d*)?(?:[eE]-?\d+)?)([pnu]?)", text.strip())
     if not match:
         fail(f"MIKASO_ADC_IBIAS must be a current such as 32n, not {text!r}")
@@ -432,11 +418,10 @@ def ibias_setting(text):
     return text.strip()
 
 
-# ---------------------------------------------------------------- the model on the same inputs
+# ---- the model on the same inputs ----
 
 def calibration(c, code):
-    """benches/calibrate.py at this corner as its own process (it holds its own ngspice session),
-    in its own folder, for the trim code that this bench found; returns the model's parameters."""
+    """The model's parameters from benches/calibrate.py, run as its own process with this trim code."""
     folder = c.dir / "calibration"
     folder.mkdir(exist_ok=True)
     t0 = time.monotonic()
@@ -453,10 +438,7 @@ def calibration(c, code):
 
 
 def model_agreement(c, params, cases, analysed, fig):
-    """The model, calibrated at this corner, on the eight inputs (the transistor runs' own VINP and
-    VINN), noise seed 0: prints each model code and comparison count, model_error_lsb (row
-    model_agreement: the largest |model code - transistor code|) and the comparison counts'
-    differences, transistor minus model (the second review's open case, comparisons_vs_model)."""
+    """The calibrated model on the eight inputs, noise seed 0, against the transistor codes."""
     inputs = [(c.vdd / 2 + f * c.vdd, c.vdd / 2 - f * c.vdd) for f in cases]
     results = model.run(params, inputs, 0, TAP, c.dir / "model")
     keys = [k for k in range(8) if k in analysed]
@@ -479,6 +461,8 @@ def model_agreement(c, params, cases, analysed, fig):
 
 def main():
     c = A.Corner()
+
+    # development settings, never set in sign-off
     cases_file = os.environ.get("MIKASO_ADC_CASES")     # a recorded run's own inputs (tests/cases)
     cases = read_cases(A.ROOT / cases_file if cases_file else None)
     subset = parse_subset(os.environ.get("MIKASO_ADC_INPUTS"))
@@ -486,7 +470,7 @@ def main():
     if os.environ.get("MIKASO_ADC_SUPPLY", "real") not in ("real", "ideal"):
         fail("MIKASO_ADC_SUPPLY must be real or ideal")
     history = {"1": True, "0": False}.get(os.environ.get("MIKASO_ADC_HISTORY", ""), c.name == HISTORY_CORNER)
-    workers = int(os.environ.get("MIKASO_ADC_WORKERS", "3"))
+    workers = int(os.environ.get("MIKASO_ADC_WORKERS", "3"))     # three corners at once fill 8 cores
     if workers < 1:
         fail("MIKASO_ADC_WORKERS must be at least 1")
     if "MIKASO_ADC_IBIAS" in os.environ:
@@ -494,6 +478,8 @@ def main():
     trim_route = os.environ.get("MIKASO_ADC_TRIM", "direct")
     if trim_route not in ("direct", "conversions"):
         fail("MIKASO_ADC_TRIM must be direct or conversions")
+
+    # a development run
     dev = (len(subset) < 8 or ideal_vdda or "MIKASO_ADC_HISTORY" in os.environ or bool(cases_file)
            or IBIAS_RUN[0] != A.IBIAS or trim_route != "direct")
     pre = "dev_" if dev else ""
@@ -508,7 +494,7 @@ def main():
     spiceinit(c)
     so = build_cosim(c)
 
-    # 1. the trim (serial: every conversion needs its code)
+    # the trim, before any conversion
     t0 = time.process_time()
     comparator = Comparator(c)
     steps = []
@@ -521,7 +507,7 @@ def main():
         print(f"trim step {step}: TRIM = {tried}, PM = {pm}")
     fig("trim_code", code)
 
-    # the tester's route: the same search through whole conversions of the shorted input
+    # the tester's route (review R18), then stop
     if trim_route == "conversions":
         t0 = time.monotonic()
         route = ConversionComparator(c, so)
@@ -538,7 +524,7 @@ def main():
             print(f"profile: {name}: {sec / 60:.2f} CPU-minutes{its}")
         return
 
-    # 2. the conversions, the history case, and beside them k and the trim range
+    # conversions, k and trim range in parallel
     jobs, results, problems = {}, {}, []
     with concurrent.futures.ThreadPoolExecutor(max_workers=workers) as pool:
         if history:
@@ -555,7 +541,7 @@ def main():
             except (RuntimeError, NgspiceError, ValueError) as err:
                 problems.append(f"{key}: {err}")
 
-    # 3. the figures; a run that failed leaves its figures and the ones built on them unprinted
+    # figures, none from a failed run
     params = results.pop("calibration", None)
     if "range" in results:
         k_top, rng = results.pop("range")
@@ -611,7 +597,7 @@ def main():
 
     runs = [r for k, r in analysed.items()]
     convs = [analysed[k] for k in subset if k in analysed]
-    if len(runs) == len(rows):        # the judged figures need every run
+    if len(runs) == len(rows):        # judged figures need every run
         margins = [m for r in runs for m in r["margins"]]
         fig("max_error_lsb", max(abs(r["error"]) for r in runs))
         fig("invalid_total", sum(r["ninv"] for r in runs))

@@ -1,19 +1,10 @@
-"""Deck text for the whole-converter benches (adc, the trim search), at one corner and sample.
-
-Everything here is bench: sources with real edges and impedances, the kit's sg13g2 stdcells as the
-logic's drivers and loads, and the XSPICE bridges that meet only those stdcells.
-
-A conversion starts from a settled state instead of a settling frame (design review R8): the
-analog alone, with the logic's outputs held at the tracking state (SAMP = SAMPT = 1, FIRE = 0,
-D = 512) and the input at its DC level, is solved for its operating point (settle_deck), and that
-operating point, every node, is the .ic of the co-simulated run (tran ... uic). The logic is reset
-from 1 ns on, so the analog leaves tracking at once for the hold state of a frame's spare cycle
-(D = 512), and the frame that converts starts at the first clock edge (T_FRAME1). The history case
-(the previous input, then this one: two frames) starts the same way from the previous input.
-"""
+# ---------------------------------------------------------------------------
+# adc_deck.py  deck text of the whole-converter benches
+# ---------------------------------------------------------------------------
 from corner import ROOT, STDCELLS, Corner  # noqa: F401  (Corner: the benches take it from here)
 PARENTS = ["dac_half", "mikaso_analog"]   # cells above the leaf cells that signoff supplies
 
+# ---- timing ----
 T_CLK = 1 / 1.2e6           # 833.3 ns
 FRAME = 12 * T_CLK
 T_RST = 50e-9               # reset released; two start-up clock pulses pass the synchroniser
@@ -22,23 +13,22 @@ T_FRAME1 = T_CLK / 2
 T_FRAME2 = T_FRAME1 + FRAME
 T_END = T_FRAME2 + FRAME    # end of a two-frame (history) run
 T_END1 = T_FRAME2           # end of a one-frame run: the frame that converts is frame 1
-# A comparison in the frame's last cycle is captured at the next frame's first edge, where its
-# DONE rises: every run goes on a quarter cycle past its frame.
+# Every run goes on a quarter cycle past its frame, because a comparison in the last cycle is
+# captured, and DONE rises, at the next frame's first edge.
 T_AFTER = 0.25 * T_CLK
-IBIAS = "100n"              # the bias pin's current; the adc bench may lower it (a development run)
-T_SWITCH = T_FRAME2 - 0.4 * T_CLK   # history run: the input steps to "this" input in cycle 11 of frame 1
+IBIAS = "100n"              # the bias pin's current; a development run may lower it
+T_SWITCH = T_FRAME2 - 0.4 * T_CLK   # history run: the input steps in cycle 11 of frame 1
+
+# ---- solver ----
+# Sparse 1.3, not KLU: with KLU the comparison deck of one core extraction failed its operating
+# point ('timestep too small' at the first point), and KLU saved only a few per cent of a run.
 OPTIONS = ".options method=gear reltol=1e-4"
-# Time-step control of the co-simulated runs (design review R8, each checked against the codes):
-# TMAX: without it ngspice caps every step at tstep (1 ns), and about a third of a frame's steps
-# sat at that cap through the idle parts of each cycle; the races and edges are set by the
-# truncation-error control and the logic's events, not by the cap.
-# KLU (tried, not kept): it halved the factor and solve time, a few per cent of a run (the devices'
-# load is the rest), and on one extraction of the core the comparison deck's operating point failed
-# with it ('timestep too small' at the first point) where Sparse 1.3 solved it.
-# XTRTOL: with any XSPICE device in the circuit ngspice lowers trtol from 7 to 1 for the whole
-# circuit (its "Reducing trtol to 1 for xspice 'A' devices"); 'set xtrtol=7' keeps the default
-# that the trim's comparisons (no XSPICE device) use.
+# Without a largest step ngspice caps every step at tstep (1 ns), where a third of a frame's steps
+# sat through the idle parts of each cycle. The races and edges are set by the truncation-error
+# control and the logic's events, not by the cap (design review R8).
 TMAX = 10e-9
+# Any XSPICE device makes ngspice lower trtol from 7 to 1 for the whole circuit, so xtrtol keeps
+# the 7 that the trim's comparisons use.
 XTRTOL = 7
 
 
@@ -54,14 +44,15 @@ def ideal_code(frac):
     return min(1023, max(0, math.floor(512 + 1024 * frac)))
 
 
+# ---- supplies and pins ----
 # VDDA is the DAC's reference (design review R7), so it comes through a wearable's supply path
-# rather than from an ideal source at the pin: a low-quiescent-current LDO regulator (closed-loop
-# output resistance about 1 Ohm inside its loop bandwidth of some 100 kHz) with its 1 uF X5R output
-# capacitor (10 mOhm ESR, 0.5 nH ESL), then the board trace, package lead and bond wire (3 nH and
-# 0.3 Ohm: about 2 mm of 25 um gold wire plus the lead) to the pad, whose ESD clamp and pad metal
-# load it with about 1 pF, and the on-chip route from the pad to the macro's pin (1 Ohm: some
-# 500 um of the top metals and the macro's own VDDA ring). VMA is an ammeter (0 V) at the pin:
-# the macro's own current.
+# rather than from an ideal source at the pin. VMA, 0 V at the pin, reads the macro's own current.
+#   RREG           1 Ohm     low-quiescent LDO, closed loop, inside its bandwidth of some 100 kHz
+#   CREG           1 uF      X5R output capacitor, 10 mOhm ESR and 0.5 nH ESL
+#   LBOND, RBOND   3 nH      board trace, package lead and about 2 mm of 25 um gold bond wire
+#                  0.3 Ohm
+#   CPAD           1 pF      ESD clamp and pad metal
+#   RROUTE         1 Ohm     pad to pin, some 500 um of top metal and the macro's VDDA ring
 SUPPLY_NETWORK = """VREG vreg_s 0 {vdd}
 RREG vreg_s vreg 1
 CREG vreg creg_r 1u
@@ -76,9 +67,7 @@ VMA vpin vdda 0
 
 
 def supplies(c, ideal_vdda=False, ibias=IBIAS):
-    """The four supplies and the IBIAS source. VDDA through SUPPLY_NETWORK (the real path);
-    ideal_vdda=True puts an ideal source at the pin instead, through 1 mOhm (a development
-    comparison only)."""
+    """The four supplies and the IBIAS source; ideal_vdda puts an ideal source at the VDDA pin."""
     vdda = (f"VREG vreg_s 0 {c.vdd}\nRREG vreg_s vpin 1m\nVMA vpin vdda 0\n" if ideal_vdda
             else SUPPLY_NETWORK.format(vdd=c.vdd))
     return f"""{vdda}VDDDAC vdddac 0 {c.vddd}
@@ -93,7 +82,7 @@ CB ibias 0 1p
 
 
 def static_pins(c, trim, tap, as_params=False):
-    """TRIM and TAP pins at VDDD level through 1 kOhm; as .params t4..t0 when a search alters them."""
+    """TRIM and TAP pins at VDDD level through 1 kOhm, as .params t4..t0 when a search alters them."""
     out = []
     for i in range(5):
         bit = (trim >> i) & 1
@@ -133,13 +122,12 @@ def inputs(c, f_prev, f_now, t_switch=None):
 
 
 def clock_and_reset(c):
-    """The 1.2 MHz bench clock with 2 ns edges and the reset pulse (high, low from 10 ps to T_RST,
-    high), each through an sg13g2 buffer on VDDD. Verilator starts every register at 0, so the
-    reset needs its falling edge; it comes at once, so that the logic's outputs before it (all 0:
-    D = 0 with SAMP low, which would take a top node 0.3 V below VSS at a full-scale input) last
-    only some 0.2 ns, too short for the DAC's rail decode to act. The reset synchroniser then needs
-    two rising edges before a frame can start: two 50 ns start-up pulses (T_WAKE) come before the
-    regular clock, in series with it, so that frame 1 still starts at the first regular edge."""
+    """The 1.2 MHz bench clock and the reset pulse, each through an sg13g2 buffer on VDDD.
+
+    Reset falls at once, because Verilator starts every register at 0, and D = 0 with SAMP low
+    would take a top node 0.3 V below VSS at a full-scale input if it lasted. Two start-up pulses
+    (T_WAKE) pass the reset synchroniser, so frame 1 still starts at the first regular edge.
+    """
     vd = c.vddd
     wake = " ".join(f"{t - 1e-9:.4g} 0 {t + 1e-9:.4g} {vd} {t + 49e-9:.4g} {vd} {t + 51e-9:.4g} 0" for t in T_WAKE)
     return f"""VCLK clk_s clk_w PULSE(0 {vd} {T_CLK / 2 - 1e-9} 2n 2n {T_CLK / 2 - 2e-9} {T_CLK})
@@ -157,12 +145,14 @@ def logic_buffers():
             + "\n".join(f"XBD{i} d{i} dl{i} vddd 0 sg13g2_buf_2" for i in range(10)) + "\n")
 
 
+# ---- decks ----
+# A conversion starts from the analog's operating point at the tracking state, every node set by
+# .ic, instead of from a settling frame (design review R8).
 def settle_deck(c, f, trim, tap, ideal_vdda=False, ibias=IBIAS):
-    """The analog alone at the tracking state, input f: its operating point, written to settle.raw
-    (ASCII) for the .ic of a co-simulated run. The logic's outputs are DC sources at the tracking
-    state (SAMP = SAMPT = 1, FIRE = 0, D = 512) on the same buffers; clock and reset sources as in
-    the run, at their values at time 0. noopiter: the latches and the shifters' cross-coupled pairs
-    stall the plain Newton solve (as in mc_pd)."""
+    """The analog alone at the tracking state, input f, its operating point written to settle.raw.
+
+    noopiter: the latches and the shifters' cross-coupled pairs stall the plain Newton solve.
+    """
     vd = c.vddd
     d = "\n".join(f"VD{i} dl{i} 0 {vd if i == 9 else 0}" for i in range(10))
     return f"""* Mikaso adc bench: settled tracking state, input {f} of 2*VDDA, TRIM {trim}, TAP {tap}, corner {c.name}
@@ -189,8 +179,7 @@ write settle.raw
 
 
 def read_operating_point(text):
-    """Node voltages of an ASCII raw file of one operating point, as {node: volts}.
-    Branch currents are left out; a file that is not one real point fails."""
+    """{node: volts} of an ASCII raw file of one operating point. Anything else fails."""
     lines = text.splitlines()
     try:
         nvar = int(next(l for l in lines if l.startswith("No. Variables:")).split(":")[1])
@@ -227,9 +216,7 @@ def ic_lines(op):
 
 def conversion_deck(c, so_path, f_prev, f_now, trim, tap, ic, frames=1, ideal_vdda=False, tmax=TMAX,
                     ibias=IBIAS):
-    """The whole converter with the logic co-simulated through d_cosim, from the settled state ic
-    (ic_lines of settle_deck at f_prev): one frame of input f_now (f_prev = f_now), or two frames,
-    f_prev then f_now (the history case)."""
+    """The whole converter with the logic in d_cosim, one frame or two (the history case)."""
     vd = c.vddd
     d_out = " ".join(f"dd{i}" for i in range(9, -1, -1))
     d_ana = " ".join(f"dl{i}" for i in range(9, -1, -1))
@@ -271,8 +258,7 @@ ABP [ddone dflag {c_out} dn3 dn2 dn1 dn0 di2 di1 di0] [done flag {c_ana} n3 n2 n
 
 
 def compare_deck(c, trim, tap, f_in=0.0):
-    """One comparison at D = 512 with the input shorted (or at f_in), for the trim and offset searches.
-    The logic's outputs are replaced by PWL sources through the same sg13g2 buffers."""
+    """One comparison at D = 512, the logic's outputs as PWL sources on the same buffers."""
     vd = c.vddd
     t_sampt = T_SAMPT_C          # top reset opens: the sampling instant
     t_samp = T_SAMP_C            # bottom switches open, D = 512 applied
@@ -301,8 +287,7 @@ XBF fire fire_l vddd 0 sg13g2_buf_2
 """
 
 
-# compare_deck's timing: a shortened tracking phase (the sampled input is a DC level here), then
-# the frame's own 417 ns of DAC settling before FIRE and 417 ns from FIRE to the capture.
+# compare_deck timing, tracking shortened for a DC input
 T_SAMPT_C = 200e-9
 T_SAMP_C = 400e-9
 T_FIRE_C = T_SAMP_C + T_CLK / 2
