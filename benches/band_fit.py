@@ -1,35 +1,7 @@
-"""The band fit of `make band` (design review F5, R10; the trim drift of R11 recorded beside it).
-
-Reads the logs of the band bench (benches/band.py) that `signoff sim ... band` left in each --out
-folder, at the ten conditions of the sweep: the three locked corners, ss_0v75_0c at 70 C and
-ff_0v85_70c at 0 C (the supply/temperature extremes that no corner holds), each at VDDD 1.08 and
-1.32 V, SAMPLES mismatch samples each. Beside each folder, `make band` leaves FOLDER.cmd (the
-command) and FOLDER.status (its exit status). A missing or unparsed log, a missing figure, a
-sample that failed, a missing sample or condition, or an unexpected run is a failure: it is
-written into the record and the fit exits 1 (after writing it).
-
-For each condition, tap and detector, the flips in LSB of the converter (band.py's tapT_pos_lsb,
-tapT_neg_lsb: both positive on their own side of the main flip) give mean, sigma (n - 1), min, max
-and mean -/+ 4 sigma. For each tap, A is the floor of the lowest mean - 4 sigma and A + B the
-ceiling of the highest mean + 4 sigma, over all conditions and both detectors, so every flip
-within 4 sigma lies in [A, A + B] (architecture section 3: PAP = 1 means code >= D + A, PAP = 0
-with PM = 1 means code <= D + A + B - 1; the lower detector mirrored). A tap with A < 1 is not
-usable (its detectors would flip across the main flip). The comparisons of each tap's (A, B) come
-from the product's own logic: rtl/sar_ctrl.sv in Icarus with benches/band_count.sv, compiled
-against a copy of rtl/sar_pkg.sv that holds the fitted edges, written into the run folder, on the
-1024-point full-scale sine at coherent bin 137 (x = 512 + 512 sin(2 pi 137 n / 1024) LSB, ideal
-code floor(x) within 0..1023), with the ideal comparator's flips at the band's middle (the choice)
-and at both edges (printed). The chosen tap is the usable one with the fewest comparisons at the
-middle. Every conversion must give its ideal code.
-
-With --drift FOLDER it also reads the drift bench's logs (benches/drift.py, tt, DRIFT_SAMPLES
-samples) and records the drift of the trimmed offset at 0 C and 70 C per sample, with its spread.
-
-    python3 benches/band_fit.py --samples N --doc doc/band.md FOLDER... [--drift FOLDER --drift-samples M]
-
-`make crossings` runs it with --conditions on the crossings of benches/crossings.toml, whose corners
-are outside the sweep (doc/band_crossings.md).
-"""
+# ---------------------------------------------------------------------------
+# band_fit.py  band edges fitted from the band bench's logs
+# ---------------------------------------------------------------------------
+"""The band fit of `make band` (design review F5, R10; the trim drift of R11 recorded beside it)."""
 import argparse
 import math
 import re
@@ -73,8 +45,8 @@ class FitError(RuntimeError):
 # ---- reading the logs ----
 
 def parse_figures(text):
-    """{name: value} of every 'name = number' line. A value that is no finite number, or a name
-    printed twice, is garbled: FitError."""
+    """{name: value} of every 'name = number' line. A value that is not finite, or a name printed
+    twice, raises FitError."""
     figures = {}
     for line in text.splitlines():
         m = FIGURE.match(line.strip())
@@ -105,8 +77,7 @@ class Run:
 
 
 def condition_of(folder_name, bench):
-    """(corner, temp, vddd, sample) from signoff's run folder name; temp and vddd are the corner's
-    own where --at left them."""
+    """(corner, temp, vddd, sample) of a signoff run folder, with the corner's own where --at left them."""
     m = RUN_DIR.match(folder_name)
     if not m:
         raise FitError(f"{bench}: run folder {folder_name!r} is not named as signoff names them")
@@ -163,8 +134,7 @@ def read_status(folder):
 
 
 def collect(folders, bench, required, expected, samples):
-    """Runs of `bench` in the out folders, checked against the expected conditions x samples.
-    Returns ({(condition, sample): Run}, [failure text], [(folder, command, status)])."""
+    """(runs, failures, commands) of `bench` in the out folders, checked against conditions x samples."""
     runs, failures, commands = {}, [], []
     for folder in map(Path, folders):
         command, status = read_status(folder)
@@ -226,7 +196,7 @@ class Stat:
 
 
 def stat(values):
-    """Mean, sample sigma (n - 1), min and max; fewer than two values is an error."""
+    """Mean, sample sigma (n - 1), min and max. Fewer than two values raise FitError."""
     values = list(values)
     if len(values) < 2:
         raise FitError(f"{len(values)} value(s): a sigma needs at least two samples")
@@ -237,8 +207,7 @@ def stat(values):
 
 
 def fit_band(stats):
-    """(A, B, lowest mean - 4 sigma, highest mean + 4 sigma) for the Stats of one tap, all
-    conditions and both detectors: A = floor(lowest), A + B = ceil(highest)."""
+    """(A, B, lowest mean - 4 sigma, highest mean + 4 sigma) over one tap's Stats."""
     stats = list(stats)
     if not stats:
         raise FitError("no flips to fit")
@@ -305,8 +274,7 @@ def sine_inputs():
 
 
 def count(bands, cases, work, inputs=None):
-    """Run the product's sar_ctrl in Icarus with a sar_pkg holding `bands` ({tap: (A, B)}) on each
-    case (tap, fpos, fneg). Returns [{tap, fpos, fneg, conversions, mean, max, errors, invalid}]."""
+    """Comparison counts of the product's sar_ctrl in Icarus, with a copy of sar_pkg holding `bands`."""
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
     pkg = work / "sar_pkg.sv"
@@ -337,8 +305,7 @@ PLACES = ("middle", "low edge", "high edge")
 
 
 def placements(a, b):
-    """The ideal comparator's flips (fpos, fneg) inside [a, a + b]: the middle, and 0.01 LSB inside
-    each edge."""
+    """Ideal flips (fpos, fneg) at the band's middle and 0.01 LSB inside each edge."""
     return {"middle": (a + b / 2, a + b / 2), "low edge": (a + 0.01, a + 0.01),
             "high edge": (a + b - 0.01, a + b - 0.01)}
 
@@ -378,12 +345,15 @@ def main(argv=None):
     args = p.parse_args(argv)
     expected = CONDITIONS if args.conditions == "all" else [parse_condition(s) for s in args.conditions.split(",")]
 
+    # runs of the sweep
     runs, failures, commands = collect(args.folders, "band", BAND_FIGURES, expected, args.samples)
     stats = band_fit(runs, args.samples, expected)
     for cond in expected:
         if (cond, 0, "pos") not in stats:
             failures.append(f"{label(cond)}: fewer than two good samples, no sigma")
     current = sar_pkg_bands((ROOT / "rtl/sar_pkg.sv").read_text())
+
+    # fit and comparison counts
     fits, counts, rows_fit, rows_now = {}, {}, [], []
     if stats:
         for t in TAPS:
@@ -403,6 +373,8 @@ def main(argv=None):
         for i, r in enumerate(rows_fit):
             if PLACES[i % 3] == "middle":
                 counts[r["tap"]] = r["mean"]
+
+    # A < 1 puts the auxiliary flips across the main flip
     usable = {t: fits[t][0] >= 1 for t in fits}
     chosen = None
     if counts:
@@ -411,12 +383,14 @@ def main(argv=None):
         except FitError as err:
             failures.append(str(err))
 
+    # trim drift
     drift_runs, drift_failures, drift_commands = {}, [], []
     if args.drift:
         drift_runs, drift_failures, drift_commands = collect(
             [args.drift], "drift", DRIFT_FIGURES, [("tt", 27.0, 1.20)], args.drift_samples)
         failures += drift_failures
 
+    # the record, written even when the fit fails
     text = record(args, expected, runs, stats, fits, usable, counts, chosen, rows_fit, rows_now, current,
                   failures, commands, drift_runs, drift_commands)
     Path(args.doc).write_text(text)

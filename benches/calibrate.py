@@ -1,49 +1,7 @@
-"""The model's calibration: transistor runs of one corner and mismatch sample that give the parameters
-of model/mikaso_model.sv (architecture section 4), for that run only (no cache, nothing shared).
-
-It is a part of the model bench (benches/model.py) and of the adc bench (which runs it as its own
-process, `python3 benches/calibrate.py`, beside the conversions). Every deck includes
-$SIGNOFF_HEADER (the corner's libraries, the sample's mismatch seed) and $SIGNOFF_NETLIST (the leaf
-cells: mikaso_core extracted, bias, ls_up, the DAC switches, eqsw).
-
-1. The lines (mc_pd's comparison bench, one ngspice session): the production trim at the product's
-   trim condition and the trimmed main flip (its residue, off_trim_mv), both auxiliary flips from
-   the trimmed main flip, the skew per mV at the flip (gain_ns_per_mv, from two comparisons 2 mV
-   apart), the common-mode delay of the line pair (FIRE to line P's arrival at the flip) and
-   the main detector's answer time (FIRE to its shifted VALID, 1 mV from the flip: valid_ns).
-2. The DAC (one transient of mikaso_analog, FIRE low, the logic's outputs as PWL sources through
-   the sg13g2 buffers that the logic drives it with): the input shorted at VDDA/2 is sampled, then
-   for each bit i the code steps from 512 + 2^i - 1 to 512 + 2^i (bit 9: 511 to 512) and back,
-   each code held 500 ns, with the top nodes read at the end of each code; the step is the after
-   code's read less the mean of the two before reads (the design notes: a first cut that read one
-   way only, right after the jump from the last bit's codes, put the mid-scale transition 0.6 LSB
-   early). Bit i's step of half P's top is
-   s_p_i - sum_{j<i} s_p_j (half N takes ~D, so its top falls by s_n_i - sum_{j<i} s_n_j): the
-   steps near balance, where a search's last comparisons are judged, and every carry of the
-   code, give the per-bit weights s_p_i and s_n_i. D = 512 is then held for 4 us: the drift of
-   TOPN - TOPP is the top-node leakage (droop_mv_per_us, at the trim condition). Two more samples,
-   at VINP - VINN = +VDDA/8 and -VDDA/8, give each half's input gain g_p and g_n (the difference of
-   the two, so that the tops' common-mode shift, which the steering pair's gates make about
-   balance, drops out). Each of the two converts at D = 512 + 64 and 512 - 64, the codes of its
-   input, so that the tops sit near balance as at a search's last comparisons: the steering pair's
-   gate capacitance is not linear, and the input gain over a 40 mV swing of the tops read 0.45 %
-   high against the weights near balance (the model then read -2 and +2 LSB at the ends of the
-   eight DC inputs at tt); g_p and g_n are the input's share of each top's move, the code's
-   share (from the weights) taken out.
-3. The noise (.noise, an estimate): the steering stage (cells/steer.sp) and one stage of each
-   line (cells/vcdl_stage.sp) fired, each starved output held at VDDA/2 (the detectors' threshold)
-   by a sense source; the output is the difference of the two lines' charging currents, the input
-   the control voltage difference. Those are the schematic cells: the extracted core has no
-   separate steering cell to drive. The input-referred density is integrated with the weight of
-   a race that integrates the current for the common-mode delay T: |sinc(pi f T)|^2, 100 Hz to
-   1 GHz (white noise gives S/(2T); the five starved stages of a line, each T/5, add to the same
-   as one over T). The detectors' own noise is not counted. kT/C: the two top nodes are reset
-   and shorted together, so the sampled difference has sqrt(2kT/C_top), C_top = 32 Cu / g with
-   the unit capacitor Cu read from the kit's cap_cmim at this corner (.ac).
-Writes params.txt in $SIGNOFF_DIR (the model's keys, documented in model/mikaso_model.sv) and
-prints each parameter as cal_NAME = value. Exits non-zero when a simulation fails or a figure is
-missing.
-"""
+# ---------------------------------------------------------------------------
+# calibrate.py  the model's parameters from transistor runs
+# ---------------------------------------------------------------------------
+# Each run calibrates its own corner and mismatch sample, with nothing cached or shared.
 import concurrent.futures
 import math
 import sys
@@ -70,7 +28,10 @@ T_SAMPT = 200e-9          # top reset opens: the sampling instant
 T_SAMP = 400e-9           # bottom switches open
 SLOT = 500e-9             # each code of the weight sequence is held this long
 HOLD = 4e-6               # D = 512 held at the end: the leakage drift
-GAIN_CODES = (576, 448)   # the codes of the samples at VINP - VINN = +VDDA/8 and -VDDA/8 (+-64 LSB)
+# Input-gain samples at VINP - VINN = +-VDDA/8, converted at their own codes so that the tops sit
+# near balance. The steering pair's gate capacitance is not linear: a gain read over a 40 mV swing
+# of the tops was 0.45 % high and put the model 2 LSB off at the ends of the DC inputs.
+GAIN_CODES = (576, 448)
 EDGE = 2e-9
 
 
@@ -85,11 +46,11 @@ def weight_codes():
 
 
 def code_sequence():
-    """The codes of the weight run in order, each held SLOT, and for each bit the slot indices
-    (a, b, a') of its before code, after code and before code again. The run starts with two
-    slots at 512 (the bottom plates settle from the sampling switches' opening); each bit's
-    before code is held one slot more first, so that the jump from the last bit's codes (up to
-    257 LSB) has settled before the first read."""
+    """Codes of the weight run, each held SLOT, and each bit's slots (before, after, before again).
+
+    Each bit's before code is held a slot longer, so that the jump from the last bit's codes (up to
+    257 LSB) has settled before the first read.
+    """
     seq, where = [512, 512], []
     for a, b in weight_codes():
         seq += [a, a, b, a]
@@ -98,9 +59,10 @@ def code_sequence():
 
 
 def weights_from_steps(steps_p, steps_n):
-    """Per-bit weights from the steps of each half's top node (bit 0 first). A step of the code to
-    its next carry at bit i sets bit i and clears the bits below: half P's top moves by s_p_i minus
-    the sum of the lower s_p, half N's (which takes ~D) by minus that. Returns (s_p, s_n) in V."""
+    """Per-bit weights (s_p, s_n) in V from each half's top-node steps, bit 0 first.
+
+    A carry at bit i sets bit i and clears the bits below, and half N takes ~D.
+    """
     if len(steps_p) != 10 or len(steps_n) != 10:
         raise CalibrationError("ten bit steps are needed for each half")
     s_p, s_n = [], []
@@ -115,9 +77,7 @@ def weights_from_steps(steps_p, steps_n):
 
 
 def dac_deck(c):
-    """mikaso_analog with FIRE low: the weight sequence after a sample of the shorted input, the
-    leakage hold, and two samples at VINP - VINN = +-VDDA/8 converted at D = 512 +- 64, where the
-    tops come back near balance."""
+    """mikaso_analog with FIRE low: the weight sequence, the leakage hold and the input-gain samples."""
     vd = c.vddd
     seq, _ = code_sequence()
     t_seq = T_SAMP                               # the sequence starts as the bottom switches open
@@ -190,6 +150,8 @@ tran 1n {t_stop:.9g} 0 20n
 """
 
 
+# The schematic steer and vcdl_stage cells, because the extracted core has no separate steering
+# cell to drive. The detectors' own noise is not counted.
 NOISE_DECK = """* Mikaso calibration: noise of the steering stage and one stage of each line (an estimate), corner {name}, seed {seed}
 .include {header}
 .include {netlist}
@@ -264,16 +226,19 @@ def dac(c):
     names = [f"{h}{j}" for j in range(len(seq)) for h in "pn"]
     names += ["hp0", "hn0", "hp1", "hn1", "gp2", "gn2", "gp3", "gn3"]
     v = read_values(run_ngspice(c.dir / "cal_dac", "dac", dac_deck(c)), names)
-    # each step up and back down, averaged: a drift of the top nodes that is linear over the three
-    # slots drops out
+    # Each step is read up and back down, so a linear drift of the tops drops out. Read one way only,
+    # right after the last bit's jump, the mid-scale transition came 0.6 LSB early.
     steps_p = [v[f"p{b}"] - (v[f"p{a}"] + v[f"p{a2}"]) / 2 for a, b, a2 in where]
     steps_n = [v[f"n{b}"] - (v[f"n{a}"] + v[f"n{a2}"]) / 2 for a, b, a2 in where]
     s_p, s_n = weights_from_steps(steps_p, steps_n)
+
+    # input gains from the difference of the two samples, so the tops' common-mode shift drops out
     def top_p(code):                             # half P's top above its level at D = 0
         return sum(s for i, s in enumerate(s_p) if (code >> i) & 1)
 
     def top_n(code):                             # half N takes ~D
         return sum(s for i, s in enumerate(s_n) if not (code >> i) & 1)
+
     d2, d3 = GAIN_CODES
     step = c.vdd / 8                             # each half's input moves by VDDA/8 between the two
     g_p = -((v["gp2"] - top_p(d2)) - (v["gp3"] - top_p(d3))) / step
@@ -281,6 +246,7 @@ def dac(c):
     for name, g in (("g_p", g_p), ("g_n", g_n)):
         if not 0.5 < g < 1.0:
             raise CalibrationError(f"{name} = {g:.4g} is outside 0.5 .. 1 (a swapped sign or a broken run)")
+
     droop = 1e3 * ((v["hn1"] - v["hp1"]) - (v["hn0"] - v["hp0"])) / (HOLD * 1e6)
     return g_p, g_n, s_p, s_n, droop
 
@@ -298,6 +264,9 @@ def noise(c, t_cm_ns):
     f, density = data[:, 0], data[:, 1]            # V/sqrt(Hz) at the control input
     if not np.all(np.isfinite(density)) or density.min() <= 0:
         raise CalibrationError("the input-referred noise density is not positive and finite")
+
+    # A race integrates the current for the common-mode delay T, which weights the density by
+    # |sinc(pi f T)|^2. The five starved stages of a line, each T/5, add to the same as one over T.
     t = t_cm_ns * 1e-9
     weight = np.sinc(f * t) ** 2                   # numpy's sinc(x) = sin(pi x)/(pi x)
     y = density ** 2 * weight
@@ -342,9 +311,12 @@ def calibrate(c, out=None, code=None):
         off, pos, neg, gain, t_cm, valid_ns, code = lines(c, code)
         g_p, g_n, s_p, s_n, droop = dac_job.result()
     rms, cu = noise(c, t_cm)
+
+    # kT/C of the two top nodes, reset and shorted together
     g = (g_p + g_n) / 2
     c_top = 32 * cu / g
     ktc = 1e3 * math.sqrt(2 * K_BOLTZMANN * (c.temp + 273.15) / c_top)
+
     params = {"vdda": c.vdd, "g_p": g_p, "g_n": g_n}
     params.update({f"s_p{i}": s for i, s in enumerate(s_p)})
     params.update({f"s_n{i}": s for i, s in enumerate(s_n)})
