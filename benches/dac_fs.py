@@ -1,15 +1,9 @@
-"""The DAC bench (benches/dac.sp) at a process no locked corner holds: a recorded run outside CI.
-
-Design review R5 asks for the top-node leakage droop at the kit's fs process (fast NMOS: the top
-resets and eqsw leak most; slow PMOS: the bias block's VCMR sits lowest, so the low top node
-comes closest to VSS) at 0.75 V and 70 C. `signoff sim --at` changes supply and temperature only,
-so this script writes its own header in the sign-off's form (as benches/shifter_skew.py does):
-the kit's MOS models at PROCESS, typical resistors and capacitors, the temperature and supplies;
-and the schematic netlist of the bench's cells from cells/ (the leaf cells of signoff/mikaso.toml
-and the core's own list), no mismatch. It runs benches/dac.sp once in build/dac_PROCESS_VDD_TEMP/
-and prints every figure of the bench; a failed run or a missing figure exits non-zero.
-
-Usage: python3 benches/dac_fs.py [PROCESS [VDDA [TEMP [VDDD]]]]   (default: fs 0.75 70 1.2)
+# ---------------------------------------------------------------------------
+# dac_fs.py  dac bench at a process no corner holds
+# ---------------------------------------------------------------------------
+# signoff sim --at changes supply and temperature only, so this writes its own header in the
+# sign-off's form, no mismatch, and runs benches/dac.sp once. The docstring is the usage message.
+"""Usage: python3 benches/dac_fs.py [PROCESS [VDDA [TEMP [VDDD]]]]   (default: fs 0.75 70 1.2)
 """
 import os
 import re
@@ -28,7 +22,7 @@ FIGURES = ["droop_diff_lsb", "droop_topp_lsb", "droop_topn_lsb", "k_transfer", "
 
 
 def cell_files():
-    """The schematic files of LEAVES as signoff/mikaso.toml lists them."""
+    """Schematic files of LEAVES as signoff/mikaso.toml lists them."""
     config = tomllib.loads((ROOT / "signoff/mikaso.toml").read_text())
     pattern = config["library"]["schematic"]
     own = {c["name"]: c["schematic"] for c in config.get("cell", []) if "schematic" in c}
@@ -42,6 +36,8 @@ def cell_files():
 
 
 def main():
+    # fs by default (design review R5): fast NMOS leak most at the top resets and eqsw, and slow
+    # PMOS put the bias block's VCMR lowest, nearest VSS
     args = sys.argv[1:]
     process = args[0] if len(args) > 0 else "fs"
     vdd = float(args[1]) if len(args) > 1 else 0.75
@@ -49,12 +45,15 @@ def main():
     vddd = float(args[3]) if len(args) > 3 else 1.2
     if process not in ("tt", "ss", "ff", "sf", "fs") or len(args) > 4:
         raise SystemExit(__doc__.split("\n\n")[-1])
+
     folder = ROOT / "build" / f"dac_{process}_{vdd:g}_{temp:g}"
     folder.mkdir(parents=True, exist_ok=True)
     files = cell_files()
     for f in files + [STDCELLS, ROOT / "benches/dac.sp", ROOT / "cells/dac_half.sp"]:
         if not f.is_file():
             raise SystemExit(f"dac_fs: missing {f}")
+
+    # header and deck
     header = "\n".join([
         f"* dac bench at {process}, {vdd:g} V, {temp:g} C, VDDD {vddd:g} V (no locked corner: benches/dac_fs.py)",
         f".lib {MODELS}/cornerMOSlv.lib mos_{process}", f".lib {MODELS}/cornerMOShv.lib mos_{process}",
@@ -65,6 +64,8 @@ def main():
         f".include {STDCELLS}"] + [f".include {f}" for f in files])
     body = (ROOT / "benches/dac.sp").read_text().replace(".include cells/", f".include {ROOT}/cells/")
     (folder / "run.sp").write_text(header + "\n" + body)
+
+    # run and figures
     init = folder / "spiceinit"
     init.mkdir(exist_ok=True)
     osdi = sorted((KIT / "libs.tech/ngspice/osdi").glob("*.osdi"))

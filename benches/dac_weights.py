@@ -14,9 +14,10 @@ from corner import Corner, spiceinit  # noqa: E402
 
 
 def msb_step_error_lsb(weights):
-    """The step of a half's top node from code 511 to 512, from its per-bit weights (bit 0 first),
-    less one LSB, in LSB of that half (its full scale over 1023): 0 for a binary DAC. Fewer or
-    more than ten weights, or a weight that is not positive, fails."""
+    """A half's step from code 511 to 512 less one LSB, in its own LSB (0 for a binary DAC).
+
+    Other than ten weights, bit 0 first, or a weight that is not positive, raises ValueError.
+    """
     if len(weights) != 10:
         raise ValueError(f"{len(weights)} weights, not ten")
     if not all(w > 0 for w in weights):
