@@ -36,8 +36,8 @@ class RetryBench(Bench):
 
     A line starved so far that FIRE falls first (line N at TAP 00's upper flip, about +60 mV at
     ss) arrives as NaN rather than failing the run, and a search on a NaN skew stops the bench.
-    A comparison stopped by 'timestep too small' runs once more at a 1 ns largest step, and a
-    second failure ends the bench.
+    A comparison stopped by 'timestep too small' runs once more with RETRY_STEP, and a second
+    failure ends the bench.
     """
 
     RETRY_STEP = "0 1n"

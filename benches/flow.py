@@ -1,21 +1,6 @@
-"""flow bench (a signoff command bench, no corners): sar_ctrl through the kit's stock OpenROAD flow.
-
-1. ORFS's own Makefile ($FLOW_HOME, platform ihp-sg13g2) runs flow/config.mk from synthesis to the
-   finished, routed design, with its work, logs, reports and results in $SIGNOFF_DIR/orfs.
-2. OpenROAD's timer (flow/sta.tcl) reads the final database and the flow's extraction, once with
-   the slow Liberty alone and once with the fast one, each with flow/constraint.sdc (5 % derate,
-   early and late, on cells and nets), and writes the worst setup and hold slack.
-3. Figures, each read from a report the tools wrote:
-     route_violations     the detailed router's violation count at its end (5_2_route.log, checked
-                          against the count in its final DRC report, 5_route_drc.rpt)
-     derate_pct           the smallest derate the timer holds (its write_sdc of each session)
-     setup_slack_slow_ns, hold_slack_slow_ns, setup_slack_fast_ns, hold_slack_fast_ns
-                          report_worst_slack -max / -min (setup, recovery and output checks; hold,
-                          removal and output checks)
-A failed step, a missing report or a report without its line exits non-zero, and the figure it
-would have given is not printed. The flow's own logs stay in $SIGNOFF_DIR; a failed step's last
-lines are printed.
-"""
+# ---------------------------------------------------------------------------
+# flow.py  sar_ctrl through the kit's OpenROAD flow, then STA
+# ---------------------------------------------------------------------------
 import os
 import re
 import shutil
@@ -36,15 +21,16 @@ class FlowError(Exception):
     pass
 
 
-# ---- readers of the tools' reports (product code; tests/test_flow.py) ----
+# ---- readers of the tools' reports ----
 
 _VIOL = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.?\s*$")
 
 
 def route_violations(log_text, drc_report_text=None):
-    """The detailed router's violation count at its end: the last 'Number of violations' line of
-    its log, after which the log must say the routing completed. The final DRC report, when given,
-    must list as many violations."""
+    """The detailed router's last violation count.
+
+    The log must end with the routing complete, and a DRC report, when given, must list as many.
+    """
     counts = [int(m.group(1)) for m in map(_VIOL.search, log_text.splitlines()) if m]
     if not counts:
         raise FlowError("detailed route log has no 'Number of violations' line")
@@ -64,8 +50,7 @@ _SLACK = re.compile(r"^worst slack (max|min) (\S+)\s*$")
 
 
 def worst_slacks(report_text):
-    """(setup, hold) worst slack in ns from report_worst_slack -max and -min lines; each must be
-    there once and be a finite number."""
+    """(setup, hold) worst slack in ns, each line present once with a finite number."""
     found = {}
     for line in report_text.splitlines():
         m = _SLACK.match(line.strip())
@@ -88,8 +73,7 @@ def worst_slacks(report_text):
 
 
 def setup_findings(report_text):
-    """What check_setup wrote: the lines between report_tns's 'tns max' line and the first path.
-    An empty list means every register is clocked and every port constrained."""
+    """check_setup's findings, empty when every register is clocked and every port constrained."""
     lines = report_text.splitlines()
     try:
         start = next(i for i, line in enumerate(lines) if line.startswith("tns max"))
@@ -108,10 +92,11 @@ _DERATE_FLAGS = {"-early", "-late", "-rise", "-fall", "-clock", "-data", "-cell_
 
 
 def derate_pct(sdc_text):
-    """The smallest on-chip derate in percent that the timer holds, from its write_sdc output:
-    every early and late, cell and net, clock and data, rise and fall delay must be covered by a
-    set_timing_derate line without objects, or counts as 0 %. Lines on objects count where they
-    are smaller. No set_timing_derate line at all is an error."""
+    """Smallest on-chip derate in percent that the timer holds, from its write_sdc output.
+
+    A delay not covered by a line without objects counts as 0 %, and an SDC with no
+    set_timing_derate line raises FlowError.
+    """
     cover = {}
     margins = []
     seen = False
@@ -154,7 +139,7 @@ _LIB = re.compile(r"^read_liberty -corner (\S+) (\S+)\s*$")
 
 
 def corner_liberty(log_text):
-    """{corner: Liberty path} from the flow's 'read_liberty -corner C FILE' lines: one file a corner."""
+    """{corner: Liberty path} from the flow's read_liberty lines, exactly one file a corner."""
     libs = {}
     for line in log_text.splitlines():
         m = _LIB.match(line.strip())
@@ -179,7 +164,7 @@ def tail(path, n=20):
 
 
 def run_flow(work, flow_home):
-    """ORFS's Makefile to the finished design; its stdout and stderr in flow_make.log."""
+    """ORFS's Makefile to the finished design, its output in flow_make.log."""
     if work.exists():
         shutil.rmtree(work)        # never judge a previous run's results
     work.mkdir(parents=True)
@@ -234,6 +219,7 @@ def main():
     print(f"flow: ORFS logs in {logs}", flush=True)
     run_flow(work, flow_home)
 
+    # route
     errors, figures = [], {}
     try:
         drc = reports / "5_route_drc.rpt"
@@ -242,6 +228,7 @@ def main():
     except (FlowError, OSError) as err:
         errors.append(f"route_violations: {err}")
 
+    # timing, one Liberty a session
     libs = corner_liberty((logs / "6_report.log").read_text())
     derates = {}
     for corner in CORNERS:
@@ -260,6 +247,7 @@ def main():
     if len(derates) == len(CORNERS):
         figures["derate_pct"] = min(derates.values())
 
+    # figures
     order = ["route_violations", "derate_pct"] + [f"{k}_slack_{c}_ns" for c in CORNERS for k in ("setup", "hold")]
     for name in order:
         if name in figures:

@@ -1,39 +1,6 @@
-"""mc_pd bench (a signoff command bench): one mismatch sample of the drawn core (delay lines,
-detectors, trim), its bias and the up-shifters, with the production trim.
-
-Signoff runs it once per sample at ss_0v75_0c, with SIGNOFF_HEADER (the kit's corner libraries
-with mismatch and the sample's seed) and SIGNOFF_NETLIST (the leaf cells: mikaso_core extracted
-once it is drawn, bias and ls_up). Every search of the sample runs in one ngspice session
-(alterparam and reset, no relaunch: design-review F9).
-
-DUT: mikaso_core, bias fed by 100 nA with 100 MOhm output resistance from VDDA, and five ls_up
-(PM, PAP, PAN, VALID, VALIDM) each loaded by an sg13g2_inv_1 on VDDD. One comparison: the control nodes
-start settled (operating point), FIRE rises through an sg13g2_buf_2, the shifted outputs are read
-417 ns later (the capture of the logic), FIRE falls. A comparison whose VALID is low at the
-capture, or whose read output sits between 30 % and 70 % of VDDD, is undecided, and a search that
-meets one fails. The deck sets `noopiter`: the detectors' latches and the shifters' cross-coupled
-pairs make the plain operating-point solve fail, and its fallback took about 5 s a comparison.
-
-The trim condition is the product's (design review R3): the product trims with the input shorted
-at D = 512, where half N takes the complement 511, so the line pair sees vdiff = -k.LSB/2 (k the
-converter's top-node gain, mikaso.converter). That vdiff is also the ideal flip of the main
-detector: there every code transition lands on its ideal input. Figures, in mV of
-vdiff = CTLP - CTLN at the line pair's input:
-  offset_untrimmed_mv  main detector's flip at TRIM = 13 (line N's fixed code), from the ideal flip
-  trim_code            mikaso.trim.search at the trim condition (its steps are printed)
-  offset_trimmed_mv    main detector's flip at trim_code, from the ideal flip
-  aux_pos_flip_mv      upper auxiliary flip (PAP 0 -> 1 as vdiff rises) at trim_code, from the
-                       main detector's flip at trim_code (the band that the logic assumes is
-                       measured from there)
-  aux_neg_flip_mv      lower auxiliary flip (PAN 0 -> 1), the same way
-  aux_pos_band_lsb, aux_neg_band_lsb  the same two in LSB of the converter (k.LSB)
-Each flip is found by a secant search on the lines' skew (the arrival-time difference that the
-detector judges, measured in every run) and then held in a bracket of two answers 0.1 mV apart,
-whose middle is the figure (design review R8): about 20 comparisons a sample.
-With MIKASO_TRIM_SWEEP=1 (a recorded run, not a figure of the sign-off) it also prints the main
-flip at every trim code, trim_flip_CODE_mv, and the largest step, trim_step_max_mv.
-Exits non-zero when a simulation fails or a search cannot decide.
-"""
+# ---------------------------------------------------------------------------
+# mc_pd.py  mismatch sample of the core with the production trim
+# ---------------------------------------------------------------------------
 import os
 import sys
 import time
@@ -55,10 +22,9 @@ T_END = T_CAPTURE + 25e-9    # FIRE falls just after the capture; lines reset wi
 RESOLUTION = 0.1             # mV: widest final bracket of a flip search
 MID_CODE = 13                # line N's fixed trim code (cells/vcdl.sp)
 OUTPUTS = ("pmh", "paph", "panh")
-# The transient's largest step, and the one a run that stops with 'timestep too small' is run
-# again with. 10 ns saved a third of the time but stopped 3 of 26 samples (schematic, ss); 2 ns
-# ran those through but moved one sample's flips by up to 0.16 mV from 1 ns, where 1 ns and 0.5 ns
-# agree within 0.04 mV.
+# The transient's largest step, then the one for a run again after 'timestep too small'. 10 ns
+# stopped 3 of 26 samples, and 2 ns moved one sample's flips by up to 0.16 mV from 1 ns, where
+# 1 ns and 0.5 ns agree within 0.04 mV.
 MAX_STEP = ("1n", "0.5n")
 # each detector's skew: (the input that must win for a 1, the input it races), at the core's nets
 SKEWS = {"pmh": ("outp", "outn"), "paph": ("outp", "tapn"), "panh": ("tapp", "outn")}
@@ -73,6 +39,9 @@ def deck(c, extra=()):
     e = 2e-9                 # FIRE's PWL edges, then sharpened by the sg13g2 buffer
     t_fall = T_CAPTURE + e
     includes = "\n".join(f".include {path}" for path in [c.header, c.netlist, STDCELLS, *extra])
+
+    # noopiter: the latches and the shifters' cross-coupled pairs fail the plain operating-point
+    # solve, and its fallback took about 5 s a comparison
     return f"""* one comparison of mikaso_core, corner {c.name}, seed {c.seed}
 {includes}
 .options method=gear reltol=1e-4 noinit noopiter
@@ -131,7 +100,7 @@ XIVM valmx validmh vddd 0 sg13g2_inv_1
 
 
 class Bench:
-    """Comparisons of one sample in one ngspice session; each answer is simulated once."""
+    """Comparisons of one sample in one ngspice session, no relaunch (design review F9)."""
 
     def __init__(self, c, extra=(), log="mc_pd.log"):
         self.c = c
@@ -139,10 +108,11 @@ class Bench:
         self.runs = {}
 
     def compare(self, trim, vdiff_mv):
-        """One comparison: {output: 0/1 or None} and {output: skew in ns}, the skew being the
-        arrival of the racing input minus that of the input that must win for a 1 (positive
-        when the detector should answer 1). None when VALID is low or the output is not at a
-        logic level."""
+        """({output: 0, 1 or None}, {output: skew in ns}) of one comparison, simulated once.
+
+        The skew is positive when the detector should answer 1. An answer is None when VALID is
+        low or the output sits between logic levels, and a search that meets one fails.
+        """
         key = (trim, round(vdiff_mv, 6))
         if key not in self.runs:
             bits = {f"t{i}": (trim >> i) & 1 for i in range(5)}
@@ -178,10 +148,10 @@ class Bench:
         return self.compare(trim, vdiff_mv)[1][output]
 
     def flip_mv(self, output, trim, v0, v1, iterations=8, steps=20):
-        """vdiff (mV) at which `output` flips 0 -> 1 as vdiff rises. A secant search from v0 and
-        v1 (either may be a run made already) finds the zero of the output's skew to within half
-        of RESOLUTION; from that last run, runs RESOLUTION apart walk towards the other answer
-        (at most `steps`) until two neighbours differ. Returns the middle of that bracket."""
+        """vdiff in mV at which `output` flips 0 -> 1, the middle of a bracket RESOLUTION wide.
+
+        A secant search on the skew comes first, then a walk of RESOLUTION steps to the other answer.
+        """
         s0, s1 = self.skew(output, trim, v0), self.skew(output, trim, v1)
         for _ in range(iterations):
             if s1 == s0:
@@ -210,10 +180,10 @@ def figure(name, value, digits=3):
 
 
 def trim(b, ideal, name="offset_trimmed_mv"):
-    """The production trim (mikaso.trim.search) on Bench b at the product's trim condition `ideal`,
-    each step printed, then the trimmed main flip; prints trim_code and `name` (the trimmed flip
-    from the ideal one) and returns (code, trimmed flip in mV). One comparison per answer:
-    ngspice's devices are silent, so a repeat gives the same answer."""
+    """The production trim on Bench b, then the trimmed main flip: (code, flip in mV).
+
+    One comparison per answer, because ngspice's devices have no noise and a repeat answers the same.
+    """
     def report(step, code, pm):
         print(f"trim step {step}: TRIM = {code}, PM = {pm}", flush=True)
 
@@ -225,12 +195,16 @@ def trim(b, ideal, name="offset_trimmed_mv"):
 
 
 def trim_and_flips(b, c, sweep=False):
-    """The searches of one sample or corner on Bench b; prints the figures listed at the top."""
+    """The searches of one sample or corner on Bench b, each figure printed."""
+    # The product trims with the input shorted at D = 512, where half N takes 511, so the lines
+    # see -k.LSB/2. That is also the main detector's ideal flip (design review R3).
     k = converter.k(c.name)
     lsb_mv = converter.lsb_mv(c.vdd)
-    ideal = -k * lsb_mv / 2              # the product's trim condition and the ideal flip (R3)
+    ideal = -k * lsb_mv / 2
     print(f"k = {k} (mikaso.converter), LSB = {lsb_mv:.4f} mV, ideal flip and trim condition "
           f"vdiff = {ideal:.4f} mV", flush=True)
+
+    # untrimmed, trimmed, then the auxiliary flips from the trimmed main flip
     off_mid = b.flip_mv("pmh", MID_CODE, ideal, ideal + 2.0)
     figure("offset_untrimmed_mv", off_mid - ideal)
     code, off = trim(b, ideal)
@@ -240,6 +214,8 @@ def trim_and_flips(b, c, sweep=False):
     figure("aux_neg_flip_mv", neg)
     figure("aux_pos_band_lsb", pos / (k * lsb_mv))
     figure("aux_neg_band_lsb", -neg / (k * lsb_mv))
+
+    # every trim code, a recorded run only
     if sweep:
         flips = []
         for t in range(32):

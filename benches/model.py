@@ -1,17 +1,6 @@
-"""model bench (a signoff command bench): the real-number model of the converter, calibrated by
-transistor runs of this corner and mismatch sample, on a 1024-point sine at coherent bin 137.
-
-1. benches/calibrate.py's runs at this corner and sample (the extracted core's trim and flips,
-   the DAC's weights and leakage, the .noise estimate) write this run's parameter file.
-2. model/mikaso_model.sv with rtl/sar_ctrl.sv in the loop (Icarus, through mikaso.model) converts
-   x_n = A sin(2 pi 137 n / 1024 + 0.3), n = 0..1023, with A = SINE_DBFS below a full-scale sine
-   (VINP - VINN = +-VDDA), at common mode VDDA/2, at TAP = 10, with the sample's own noise seed.
-Prints sndr_db and comparisons_mean (rows sndr, comparisons, and their stretch rows), with
-sfdr_db, enob and sndr_noiseless_db (the same model with its three noise terms at zero: the
-share of the DAC's weights, the flips and the leakage); the parameters as cal_NAME; and writes
-the codes to model_out.txt in $SIGNOFF_DIR ("code ncomp ninv" a line, the datasheet's plots).
-Exits non-zero when a calibration run or the model fails.
-"""
+# ---------------------------------------------------------------------------
+# model.py  calibrated model on a sine at bin 137
+# ---------------------------------------------------------------------------
 import sys
 from pathlib import Path
 
@@ -58,8 +47,11 @@ def main():
     results = model.run(params, inputs, seed_of(c), TAP, c.dir / "model")
     write_results(c.dir / "model_out.txt", results)
     codes = [r[0] for r in results]
+
+    # the same model with its noise terms at zero
     quiet = dict(params, **{k: 0.0 for k in NOISE_KEYS})
     codes_quiet = [r[0] for r in model.run(quiet, inputs, seed_of(c), TAP, c.dir / "model_quiet")]
+
     print(f"model: {N}-point sine at bin {BIN}, {SINE_DBFS:g} dBFS, TAP = {TAP:02b}, seed {seed_of(c)}, corner {c.name}")
     sndr = measure.sndr_db(codes, BIN, N)
     print(f"sndr_db = {sndr:.3f}")

@@ -1,22 +1,6 @@
-"""model_long bench (a signoff command bench with no rows; `make model-long`): the model's longer
-records at one corner and sample, calibrated as the model bench is (benches/calibrate.py):
-
-1. DNL and INL by the code-density method (mikaso.measure.dnl_inl_histogram): HIST_N conversions
-   of a sine of HIST_CYCLES periods (no factor in common with HIST_N) that overdrives both ends
-   by HIST_OVER of full scale. Prints dnl_max_lsb, dnl_min_lsb, inl_max_lsb, inl_min_lsb and
-   missing_codes; writes long_out.txt ("code ncomp ninv" a line) for doc/plots.py model-transfer.
-2. SNDR over the input amplitude: the 1024-point sine at bin 137 (as the model bench) at each
-   amplitude of AMPLITUDES_DBFS; prints sndr_AMP_db (AMP in dBFS, 'm' for minus) and writes
-   sndr_amplitude.txt.
-3. The auxiliary flips at the band's edges (design review F5): the same sine at -1 dBFS with both
-   flips moved to the band's lower edge A and then to its upper edge A + B of rtl/sar_pkg.sv
-   (in the converter's LSB at the line input: g LSB, g the mean of g_p and g_n), the rest of the
-   calibration kept; prints sndr_band_low_db, sndr_band_high_db, and the comparisons of each.
-4. The transfer: a ramp of RAMP_N inputs from -1.01 to +1.01 of full scale; writes transfer.txt
-   ("VINP - VINN in mV, code" a line) for doc/plots.py model-transfer --transfer.
-The noise seed is the sample's own. Every figure comes from the model, calibrated by transistor
-runs of this corner and sample. Exits non-zero when a calibration run or the model fails.
-"""
+# ---------------------------------------------------------------------------
+# model_long.py  the model's longer records at one corner
+# ---------------------------------------------------------------------------
 import sys
 from pathlib import Path
 
@@ -30,8 +14,8 @@ from corner import Corner  # noqa: E402
 from mikaso import measure, model  # noqa: E402
 
 HIST_N = 1 << 17
-HIST_CYCLES = 1001
-HIST_OVER = 0.005
+HIST_CYCLES = 1001          # no factor in common with HIST_N
+HIST_OVER = 0.005           # overdrive of both ends, of full scale
 AMPLITUDES_DBFS = [-60, -40, -20, -10, -6, -3, -2, -1, -0.5]
 RAMP_N = 8192
 
@@ -40,6 +24,8 @@ def main():
     c = Corner()
     params = calibrate.calibrate(c)
     seed = bench.seed_of(c)
+
+    # code density
     x = measure.sine_inputs(HIST_N, c.vdd * (1 + HIST_OVER), 0.0, HIST_CYCLES, phase=0.1)
     results = model.run(params, bench.pins(c.vdd, x), seed, bench.TAP, c.dir / "model_hist")
     bench.write_results(c.dir / "long_out.txt", results)
@@ -51,12 +37,16 @@ def main():
     print(f"inl_max_lsb = {max(lin.inl):.3f}")
     print(f"inl_min_lsb = {min(lin.inl):.3f}")
     print(f"missing_codes = {len(lin.missing)}")
+
+    # SNDR over the input amplitude
     rows = []
     for dbfs in AMPLITUDES_DBFS:
         res = model.run(params, bench.sine_inputs(c.vdd, dbfs=dbfs), seed, bench.TAP, c.dir / "model_amp")
         sndr = measure.sndr_db([r[0] for r in res], bench.BIN, bench.N)
         rows.append((dbfs, sndr))
         print(f"sndr_{str(dbfs).replace('-', 'm').replace('.', 'p')}_db = {sndr:.3f}")
+
+    # both auxiliary flips at each edge of the band
     a, b = model.band(bench.TAP)
     lsb_line_mv = (params["g_p"] + params["g_n"]) / 2 * 2e3 * c.vdd / 1024
     for name, edge in (("low", a), ("high", a + b)):
@@ -65,6 +55,8 @@ def main():
         print(f"flips at the band's {name} edge: {edge} LSB = {edge * lsb_line_mv:.3f} mV at the line input")
         print(f"sndr_band_{name}_db = {measure.sndr_db([r[0] for r in res], bench.BIN, bench.N):.3f}")
         print(f"comparisons_band_{name} = {measure.comparisons_mean([r[1] for r in res]):.4f}")
+
+    # transfer ramp and records
     ramp = [c.vdd * 1.01 * (2 * k / (RAMP_N - 1) - 1) for k in range(RAMP_N)]
     res = model.run(params, bench.pins(c.vdd, ramp), seed, bench.TAP, c.dir / "model_ramp")
     (c.dir / "transfer.txt").write_text(
