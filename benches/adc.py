@@ -154,7 +154,7 @@ def range_from_skews(s0, s31, g0, g1, probe_mv):
 
 
 def top_gain(y0, y1, step_mv):
-    """k from TOPN - TOPP before and after a +step_mv input step (architecture section 1).
+    """k from TOPN - TOPP before and after a +step_mv input step at the same D.
 
     A k outside 0.5 .. 1 (a swapped sign, a missing load, a broken run) fails.
     """

@@ -39,7 +39,7 @@ def includes(c):
 
 
 def ideal_code(frac):
-    """Ideal code of a differential input of frac * 2 * VDDA (architecture section 1)."""
+    """Ideal code of a differential input of frac * 2 * VDDA."""
     import math
     return min(1023, max(0, math.floor(512 + 1024 * frac)))
 

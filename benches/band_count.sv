@@ -1,16 +1,8 @@
-// Comparisons of the product's A-SAR logic (rtl/sar_ctrl.sv) on a list of inputs, for the band
-// fit (benches/band_fit.py, `make band`). Icarus, -g2012, compiled with the sar_pkg that the fit
-// writes into its run folder (the product's rtl/sar_pkg.sv with the candidate band edges), so the
-// product RTL is never changed.
-//
-// The comparator is ideal and has three detectors, as in tests/rtl/tb_sar_ctrl.sv: pm = x >= D,
-// pap = x >= D + fpos, pan = x >= D - fneg, with x the input in LSB (the code transitions at the
-// integers). Files, in the working folder:
-//   inputs.txt  one input a line: "x code", code the ideal code of x
-//   cases.txt   one case a line:  "tap fpos fneg" (fpos, fneg the auxiliary flips in LSB)
-// For each case, every input is converted once (one frame each), and one line is printed:
-//   case I tap=T fpos=F fneg=G conversions=N mean=M max=C errors=E invalid=V
-// then "count: done". A file that cannot be read prints "count: FAIL ..." and stops.
+// ---------------------------------------------------------------------------
+// band_count.sv  comparison counts of sar_ctrl for the band fit
+// ---------------------------------------------------------------------------
+// Compiled with the copy of sar_pkg that the fit writes into its run folder, so the product RTL is
+// never changed.
 `timescale 1ns / 1ps
 module band_count;
   import sar_pkg::*;
@@ -30,6 +22,7 @@ module band_count;
   real xs [0:4095];
   int  codes [0:4095];
 
+  // ideal detectors, x in LSB
   always @(posedge fire) begin
     #50;
     pm  = (x >= dac);
@@ -45,6 +38,8 @@ module band_count;
     real xi, fp, fn;
     int  cd;
     string line;
+
+    // inputs, "x code" a line
     fd = $fopen("inputs.txt", "r");
     if (fd == 0) begin $display("count: FAIL cannot open inputs.txt"); $finish; end
     n = 0;
@@ -58,6 +53,8 @@ module band_count;
     $fclose(fd);
     if (n == 0) begin $display("count: FAIL no inputs"); $finish; end
     #1000 rst_n = 1;
+
+    // cases, "tap fpos fneg" a line, every input converted once in each
     fd = $fopen("cases.txt", "r");
     if (fd == 0) begin $display("count: FAIL cannot open cases.txt"); $finish; end
     ci = 0;

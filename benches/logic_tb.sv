@@ -41,7 +41,7 @@ module logic_tb;
     $display("FAIL frame %0d (%s): %s", frame, what, msg);
   endtask
 
-  // the code-update cell of section 3.4, written again
+  // the code-update cell ("Analog to Digital Converter Design", 3.4), written again
   function automatic int next_code(int lb, int ub);
     int d = 0;
     for (int i = 9; i >= 0; i--) begin

@@ -1,8 +1,6 @@
 // ---------------------------------------------------------------------------
 // model_tb.sv  the model's conversion testbench
 // ---------------------------------------------------------------------------
-// Plusargs: +params=PATH and +seed=N (the model's), +tap=N, +stim=PATH (one line "vinp vinn" a
-// conversion, V), +out=PATH (written: one line "code ncomp ninv flag" a conversion, at each DONE).
 `timescale 1ns / 1ps
 module model_tb;
   logic clk = 1'b0, rst_n = 1'b0;
