@@ -1,9 +1,12 @@
-# Routing tracks for sar_ctrl: Metal1 to Metal5 on the cells' own grid, 0.48 um in x (the site
-# width, so every pin column has a vertical track) and 0.42 um in y (nine tracks a 3.78 um row).
-# The platform's make_tracks.tcl uses 0.48 um both ways on Metal1/Metal3, which misses the rows.
+# ---------------------------------------------------------------------------
+# make_tracks.tcl  routing tracks on the cells' own grid
+# ---------------------------------------------------------------------------
+# 0.48 um in x is the site width, so every pin column has a vertical track, and 0.42 um in y gives
+# nine tracks a 3.78 um row. The platform's 0.48 um both ways on Metal1 and Metal3 misses the rows.
 foreach layer {Metal1 Metal2 Metal3 Metal4 Metal5} {
   make_tracks $layer -x_offset 0.0 -x_pitch 0.48 -y_offset 0.0 -y_pitch 0.42
 }
-# The thick top metals carry the power grid only: the platform's tracks.
+
+# top metals, power grid only
 make_tracks TopMetal1 -x_offset 1.46 -x_pitch 2.28 -y_offset 1.46 -y_pitch 2.28
 make_tracks TopMetal2 -x_offset 2.0 -x_pitch 4.0 -y_offset 2.0 -y_pitch 4.0

@@ -1,10 +1,13 @@
-# After the clock tree (ORFS POST_CTS_TCL, with SKIP_CTS_REPAIR_TIMING = 1): read the SDC again
-# with the tree built, so its input and output delays count against the propagated clock, then
-# repair setup and hold at both corners and legalise. SDC_FILE is unset by this stage, so the
-# path comes under the project's own name, MIKASO_SDC.
+# ---------------------------------------------------------------------------
+# post_cts.tcl  SDC again and timing repair after the clock tree
+# ---------------------------------------------------------------------------
+# The SDC is read again with the tree built, so its port delays count against the propagated
+# clock. SDC_FILE is unset by this stage, so its path comes as MIKASO_SDC.
 set ::clock_tree_built 1
 read_sdc $::env(MIKASO_SDC)
 set_propagated_clock [all_clocks]
+
+# repair at both corners, then legalise
 estimate_parasitics -placement
 repair_timing_helper
 detailed_placement

@@ -1,13 +1,9 @@
-# Sign-off timing of the routed sar_ctrl at one corner (run once with the slow Liberty alone, once
-# with the fast one: one corner a session). benches/flow.py runs it as
-#   openroad -exit -no_init -threads 1 flow/sta.tcl
-# with, in the environment:
-#   MIKASO_LIB     the one Liberty of the corner (the platform's sg13g2_stdcell slow or fast view)
-#   MIKASO_ODB     the flow's final database (6_final.odb)
-#   MIKASO_SPEF    the flow's extraction of it (6_final.spef, OpenRCX with the platform's rules)
-#   MIKASO_SDC     flow/constraint.sdc (clock, port delays, the 5 % derate)
-#   MIKASO_REPORT  the report this writes: worst setup and hold slack, the worst paths
-#   MIKASO_SDC_OUT the constraints as the timer holds them (write_sdc), derate included
+# ---------------------------------------------------------------------------
+# sta.tcl  sign-off timing of the routed sar_ctrl at one corner
+# ---------------------------------------------------------------------------
+# Each session holds one Liberty only, the slow or the fast view, so a corner is timed alone.
+
+# environment
 foreach var {MIKASO_LIB MIKASO_ODB MIKASO_SPEF MIKASO_SDC MIKASO_REPORT MIKASO_SDC_OUT} {
   if { ![info exists ::env($var)] || $::env($var) == "" } {
     puts stderr "sta.tcl: $var is not set"
@@ -21,18 +17,20 @@ foreach var {MIKASO_LIB MIKASO_ODB MIKASO_SPEF MIKASO_SDC} {
   }
 }
 
+# design, extraction and constraints
 read_liberty $::env(MIKASO_LIB)
 read_db $::env(MIKASO_ODB)
 read_spef $::env(MIKASO_SPEF)
 read_sdc $::env(MIKASO_SDC)
-# The tree is built: clocks take their latency from the routed, extracted network.
+# clock latency from the routed, extracted tree
 set_propagated_clock [all_clocks]
 
+# the constraints as the timer holds them, derate included
 write_sdc -no_timestamp $::env(MIKASO_SDC_OUT)
 
+# worst slack over every max check (setup, recovery, output) and every min check
 set rpt $::env(MIKASO_REPORT)
 file delete -force $rpt
-# Setup: every max check (setup, recovery, output). Hold: every min check (hold, removal, output).
 report_worst_slack -max -digits 4 >> $rpt
 report_worst_slack -min -digits 4 >> $rpt
 report_tns -digits 4 >> $rpt
