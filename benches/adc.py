@@ -130,7 +130,7 @@ class Comparator:
 
 
 def trim_range(comp, probe_mv=4.0):
-    """(range_mv, step_mv, gain_ns_per_mv) of the trim at the converter's input (F8).
+    """(range_mv, step_mv, gain_ns_per_mv) of the trim at the converter's input (design review F8).
 
     A linear estimate only, because a load step counts more when the line is fast.
     """

@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# drift.py  trimmed offset at 0 C and 70 C, trim kept
+# drift.py  trimmed offset's drift to 0 C and 70 C
 # ---------------------------------------------------------------------------
 import sys
 import time
