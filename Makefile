@@ -36,12 +36,13 @@ trim: layout
 	@cat build/signoff/trim_$(SAMPLE)/spec/mc_pd/ss_0v75_0c_sample_$(SAMPLE)/command.log
 
 # DAC droop at fs, 0.75 V, 70 C (review R5)
-dac-fs:
-	python3 benches/dac_fs.py
+dac-fs: layout
+	signoff sim benches/crossings.toml dac --corner fs_0v75_70c --out build/dac_fs
 
 # up-shifter at sf and fs (design-review F6)
 shifter-skew:
-	python3 benches/shifter_skew.py
+	signoff sim benches/crossings.toml mc_shift --corner sf_0v75_0c,fs_0v75_0c --at vddd=1.32 \
+	  --samples 40 --out build/shifter_skew
 
 # ---- tests and builds ----
 

@@ -36,15 +36,10 @@ class RetryBench(Bench):
 
     A line starved so far that FIRE falls first (line N at TAP 00's upper flip, about +60 mV at
     ss) arrives as NaN rather than failing the run, and a search on a NaN skew stops the bench.
-    A comparison stopped by 'timestep too small' runs once more with RETRY_STEP, and a second
-    failure ends the bench.
     """
-
-    RETRY_STEP = "0 1n"
 
     def __init__(self, c, log, name):
         super().__init__(c, log=log)
-        self.retries = 0
         self.sets = {}
         self.target = {}                              # output: skews at its flips so far
         self.where = ""
@@ -85,22 +80,8 @@ class RetryBench(Bench):
         key = (trim, round(vdiff_mv, 6))
         if key in self.runs:
             return self.runs[key]
-        note = f"comparison {self.where}TRIM = {trim}, vdiff = {vdiff_mv:.6f} mV"
-        self.session.log.write(f"* {note}\n")
-        try:
-            return self._simulate(trim, vdiff_mv)
-        except NgspiceError as err:
-            if "timestep too small" not in str(err).lower():
-                raise
-            print(f"retry: {note} stopped on 'timestep too small'; run again with a maximum "
-                  f"step of 1 ns", flush=True)
-            self.retries += 1
-            run = self.session.run
-            self.session.run = lambda analysis: run(analysis.replace(" 0 10n", " " + self.RETRY_STEP))
-            try:
-                return self._simulate(trim, vdiff_mv)
-            finally:
-                del self.session.run
+        self.session.log.write(f"* comparison {self.where}TRIM = {trim}, vdiff = {vdiff_mv:.6f} mV\n")
+        return self._simulate(trim, vdiff_mv)
 
     def raw_skew(self, output, trim, vdiff_mv):
         s = super().skew(output, trim, vdiff_mv)

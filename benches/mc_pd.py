@@ -106,6 +106,7 @@ class Bench:
         self.c = c
         self.session = Session(deck(c, extra), log=c.dir / log)
         self.runs = {}
+        self.retries = 0
 
     def compare(self, trim, vdiff_mv):
         """({output: 0, 1 or None}, {output: skew in ns}) of one comparison, simulated once.
@@ -124,6 +125,7 @@ class Bench:
                     raise
                 print(f"note: TRIM = {trim}, vdiff = {vdiff_mv:.4f} mV stopped with 'timestep too small' "
                       f"at steps of {MAX_STEP[0]}; run again at {MAX_STEP[1]}", flush=True)
+                self.retries += 1
                 self.session.alter(vdiff=vdiff_mv * 1e-3, **bits)
                 self.session.run(f"tran 1n {T_END} 0 {MAX_STEP[1]}")
             vd, half = self.c.vddd, self.c.vdd / 2
