@@ -1,24 +1,15 @@
 * ---------------------------------------------------------------------------
 * dac_half.sp  one half of the split-capacitor DAC
 * ---------------------------------------------------------------------------
-* Bottom-plate sampling on the MSB array: the five MSB groups (16/8/4/2/1 Cu) and one termination
-* unit sample VIN (input weight 32 Cu), then go to VDDA or VSS by the code, the termination unit to
-* VSS. The bridge Cb = Cu joins TOP to SPLIT, whose LSB array (16/8/4/2/1 Cu) sits at VSS while
-* sampling, so the LSB weight is exactly 1/32 of an MSB unit; a parasitic Cp on SPLIT shrinks the
-* LSB field by Cp/(32 Cu), 0.21 LSB over the field for the 4 fF wire estimate. TOP resets to VCMR
-* and SPLIT to VSS while SAMPT is high. Every unit is its own instance, as drawn, so each
-* mismatches alone.
+* The five MSB groups and one termination unit sample VIN (input weight 32 Cu). The bridge Cb = Cu
+* joins TOP to SPLIT, whose LSB array sits at VSS while sampling, so the LSB weight is exactly 1/32
+* of an MSB unit. A parasitic Cp on SPLIT shrinks the LSB field by Cp/(32 Cu), 0.21 LSB over the
+* field for the 4 fF wire estimate. Every unit is its own instance, as drawn, so each mismatches
+* alone. Cu is one cap_cmim of 3.7 um x 3.7 um, 21.1 fF (sigma 1 %/sqrt(13.7 um2) = 0.27 %).
 *
-* Cu is one cap_cmim of 3.7 um x 3.7 um, 21.1 fF (sigma 1 %/sqrt(13.7 um2) = 0.27 %). With the line
-* pair's input on TOP, k = 32 Cu over TOP's total is 0.877 at tt, 0.886 at ss and 0.865 at ff at
-* balance (adc.k_top, extracted core) and 0.87-0.90 over the dac bench's large swings, where the
-* steering pair's gate capacitance falls.
-*
-* Budgets: TOP and SPLIT inside -0.1 V .. VDDA + 0.45 V over the codes a search visits from the
-* sampling instant on (codes 0 and 1023 on the wrong side of a full-scale input take TOP to about
-* -0.3 V, and no search visits them); a step settled to < 1/4 LSB in 300 ns at ss; droop of the
-* held difference < 1/4 LSB over 10 cycles at ff 70 C. The droop is -0.65 LSB there, nearly all
-* the steering pair's gate current from the high top (design notes, review R18).
+* Codes 0 and 1023 on the wrong side of a full-scale input take TOP to about -0.3 V, but no search
+* visits them. The droop of the held difference at ff 70 C is nearly all the steering pair's gate
+* current from the high top (design notes, review R18).
 .subckt dac_half TOP SPLIT VIN D9 D8 D7 D6 D5 D4 D3 D2 D1 D0 SAMP SAMPT VCMR VDDA VDDD VSS
 
 * ---- MSB array: top plate (PLUS, the low-parasitic plate) on TOP, bottom plate on the switch
