@@ -1,46 +1,47 @@
-* signoff supplies models and cells
-* dac bench: the two dac_half and eqsw with their real neighbours: the bias block (cells/bias.sp)
-* gives VCMR and VBN from a 100 nA bench current, and the top nodes drive the line pair's inputs
-* CTLP/CTLN of mikaso_core (from the netlist signoff gives: schematic, or extracted once drawn)
-* through mikaso_analog's 5 fF wire estimates, with FIRE held low (lines idle, the steering pair
-* biased: its gates are the top nodes' load). Prints settling, node range, transfer (k, sign,
-* zero crossing), droop over 10 cycles of a held code and the energy of one conversion.
-* (Design review R5: the first bench held VCMR at VDDA/2 and loaded the tops with 10 fF stand-ins.)
-* needs the corner header (vdd, vddd), the cells dac_sw, dac_swl, eqsw, bias, mikaso_core and the
-* kit's sg13g2 stdcell netlist (sg13g2_buf_1, _buf_2, _buf_4, _inv_1 drive the logic inputs)
-* timing: 1.2 MHz clock; a frame is cycle 0 (sample) + cycles 1..10 (codes) + cycle 11 (spare)
-* the parent cell above the listed leaf cells, found on the project's source path
+* dac: the DAC halves loaded by the idle core
+* -----------------------------------------------------------------------------
+* dac.sp  DAC settling, range, transfer, droop and energy
+* -----------------------------------------------------------------------------
+* signoff supplies the leaf cells only, so the deck includes dac_half itself.
 .include cells/dac_half.sp
+
+* ---- parameters
+* 1.2 MHz clock, 12 cycles a frame: sample, ten codes, spare
 .param tc=833.333n
-* input as a fraction of 2*VDDA around VDDA/2, and the code of each cycle (set per run below)
+* input as a fraction of 2*VDDA about VDDA/2, and each cycle's code (set per run)
 .param vin=0.18
 .param c1=512 c2=768 c3=640 c4=704 c5=672 c6=688 c7=696 c8=700 c9=698 c10=697 c11=696
 .func bit(c,k) {floor(c/pow(2,k)) - 2*floor(c/pow(2,k+1))}
-* supplies: DAC reference, DAC drivers, the bench's logic buffers, and the bias block and line
-* pair (VDDA as well, on their own source so that the DAC's energy is its own)
+
+* ---- supplies: DAC reference, DAC drivers, logic buffers, bias block and line pair
+* The bias block and line pair have their own VDDA source, so the DAC's energy is its own.
 VA vdda 0 {vdd}
 VD vdddac 0 {vddd}
 VL vddl 0 {vddd}
 VC vddc 0 {vdd}
-* input: ideal source through 1 kOhm
+
+* ---- input: ideal source through 1 kOhm
 VIP vinp_s 0 {vdd/2 + vin*vdd}
 VIN vinn_s 0 {vdd/2 - vin*vdd}
 RIP vinp_s vinp 1k
 RIN vinn_s vinn 1k
-* the bias block (VCMR for the top resets; its diode's node, the IBIAS pin, is VBN for the line
-* pair) from a 100 nA bench current
-* source with 100 MOhm output resistance and 1 pF of output and pin capacitance, as in the adc bench
+
+* ---- bias block: VCMR for the top resets, VBN for the line pair
+* 100 nA with 100 MOhm and 1 pF, as in the adc bench
 IB vddc vbn 100n
 RB vddc vbn 100meg
 CB vbn 0 1p
 XB vbn vcmr vddc 0 bias
-* SAMP, SAMPT from sg13g2 buffers; SAMPT falls mid-cycle 0, SAMP at its end, both rise at frame start
+
+* ---- SAMP and SAMPT from sg13g2 buffers
+* SAMPT falls mid-cycle 0, SAMP at its end, both rise at the frame start
 VSP samp_s 0 pwl(0 {vddd} {tc-0.5n} {vddd} {tc+0.5n} 0 {12*tc-1n} 0 {12*tc} {vddd}) r=0
 VST sampt_s 0 pwl(0 {vddd} {tc/2-0.5n} {vddd} {tc/2+0.5n} 0 {12*tc-1n} 0 {12*tc} {vddd}) r=0
 XBSP samp samp_s vddl 0 sg13g2_buf_4
 XBST sampt sampt_s vddl 0 sg13g2_buf_2
-* code bits change at each rising edge (1 ns ramps), cycle 0 holds the spare cycle's code;
-* half P through sg13g2_buf_1, half N through sg13g2_inv_1 (the complement)
+
+* ---- code bits, changing at each rising edge
+* Cycle 0 holds the spare cycle's code. Half P takes D through buffers, half N ~D through inverters.
 VC9 c9 0 pwl(0 {vddd*bit(c11,9)} {tc-0.5n} {vddd*bit(c11,9)} {1*tc+0.5n} {vddd*bit(c1,9)} {2*tc-0.5n} {vddd*bit(c1,9)} {2*tc+0.5n} {vddd*bit(c2,9)} {3*tc-0.5n} {vddd*bit(c2,9)} {3*tc+0.5n} {vddd*bit(c3,9)} {4*tc-0.5n} {vddd*bit(c3,9)} {4*tc+0.5n} {vddd*bit(c4,9)} {5*tc-0.5n} {vddd*bit(c4,9)} {5*tc+0.5n} {vddd*bit(c5,9)} {6*tc-0.5n} {vddd*bit(c5,9)} {6*tc+0.5n} {vddd*bit(c6,9)} {7*tc-0.5n} {vddd*bit(c6,9)} {7*tc+0.5n} {vddd*bit(c7,9)} {8*tc-0.5n} {vddd*bit(c7,9)} {8*tc+0.5n} {vddd*bit(c8,9)} {9*tc-0.5n} {vddd*bit(c8,9)} {9*tc+0.5n} {vddd*bit(c9,9)} {10*tc-0.5n} {vddd*bit(c9,9)} {10*tc+0.5n} {vddd*bit(c10,9)} {11*tc-0.5n} {vddd*bit(c10,9)} {11*tc+0.5n} {vddd*bit(c11,9)} {12*tc} {vddd*bit(c11,9)}) r=0
 XBP9 dp9 c9 vddl 0 sg13g2_buf_1
 XBN9 dn9 c9 vddl 0 sg13g2_inv_1
@@ -71,15 +72,19 @@ XBN1 dn1 c1 vddl 0 sg13g2_inv_1
 VC0 c0 0 pwl(0 {vddd*bit(c11,0)} {tc-0.5n} {vddd*bit(c11,0)} {1*tc+0.5n} {vddd*bit(c1,0)} {2*tc-0.5n} {vddd*bit(c1,0)} {2*tc+0.5n} {vddd*bit(c2,0)} {3*tc-0.5n} {vddd*bit(c2,0)} {3*tc+0.5n} {vddd*bit(c3,0)} {4*tc-0.5n} {vddd*bit(c3,0)} {4*tc+0.5n} {vddd*bit(c4,0)} {5*tc-0.5n} {vddd*bit(c4,0)} {5*tc+0.5n} {vddd*bit(c5,0)} {6*tc-0.5n} {vddd*bit(c5,0)} {6*tc+0.5n} {vddd*bit(c6,0)} {7*tc-0.5n} {vddd*bit(c6,0)} {7*tc+0.5n} {vddd*bit(c7,0)} {8*tc-0.5n} {vddd*bit(c7,0)} {8*tc+0.5n} {vddd*bit(c8,0)} {9*tc-0.5n} {vddd*bit(c8,0)} {9*tc+0.5n} {vddd*bit(c9,0)} {10*tc-0.5n} {vddd*bit(c9,0)} {10*tc+0.5n} {vddd*bit(c10,0)} {11*tc-0.5n} {vddd*bit(c10,0)} {11*tc+0.5n} {vddd*bit(c11,0)} {12*tc} {vddd*bit(c11,0)}) r=0
 XBP0 dp0 c0 vddl 0 sg13g2_buf_1
 XBN0 dn0 c0 vddl 0 sg13g2_inv_1
-* the two halves and the equaliser
+
+* ---- the two halves and the equaliser
 XHP topp splitp vinp dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0 samp sampt vcmr vdda vdddac 0 dac_half
 XHN topn splitn vinn dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0 samp sampt vcmr vdda vdddac 0 dac_half
 XEQ topp topn sampt vdddac 0 eqsw
-* the top nodes' load: the line pair's control inputs (TOPN drives CTLP, TOPP drives CTLN: design
-* review F1), idle (FIRE low through an sg13g2 buffer), TRIM 16 and TAP 10 through 1 kOhm, the
-* detectors' outputs unloaded (static while FIRE is low); Cw_* are mikaso_analog's wire estimates
+
+* ---- top-node load: the core's line pair inputs, idle
+* TOPN drives CTLP and TOPP drives CTLN (design review F1). FIRE stays low, so the detectors'
+* outputs are static and left unloaded.
 VF fire_s 0 0
 XBF fire fire_s vddl 0 sg13g2_buf_2
+
+* TRIM 16 and TAP 10 through 1 kOhm
 VT4 trim4_s 0 {vddd}
 RT4 trim4_s trim4 1k
 VT0 trim_lo 0 0
@@ -90,19 +95,24 @@ RT3 trim_lo trim3 1k
 VP1 tap1_s 0 {vddd}
 RP1 tap1_s tap1 1k
 RP0 trim_lo tap0 1k
+
+* core and mikaso_analog's wire estimates
 XC fire topn topp tap1 tap0 trim4 trim3 trim2 trim1 trim0 vbn pm pap pan valid validm vddc vddl 0 mikaso_core
 Cw_ctl_p topp 0 5f
 Cw_ctl_n topn 0 5f
+
+* rshunt (0.01 pA a node at 1 V) lets ngspice through the first step at ss ("timestep too small").
 .options method=gear reltol=1e-4 rshunt=1e14
-* rshunt (0.01 pA a node at 1 V) lets ngspice through the ss first step ("timestep too small")
+
 .control
 set num_threads=1
 save v(topp) v(topn) v(splitp) v(splitn) v(vdda) v(vdddac) v(vddc) v(vcmr) v(xhp.vmax) v(xhn.vmax) i(va) i(vd) i(vc)
 let tc = 833.333e-9
-* runs: input (fraction of 2*VDDA), frames, role, codes of cycles 1..11
+
+* ---- runs: input, frames, role, codes of cycles 1..11
 * roles: 1 mid-scale steps (k, zero crossing, MSB and all-bit toggles), 2 a binary search
-* (settling, range over the codes a search visits), 3 codes 512, 1023, 0 at full scale (range),
-* 4 code 512 held at full scale (droop), 5 a whole conversion of input +0.18 (energy)
+* (settling, range), 3 codes 512, 1023, 0 at full scale (range), 4 code 512 held at full scale
+* (droop), 5 a whole conversion of input +0.18 (energy)
 compose run1 values 0     1 1 512 511 768 256 513 510 511 512 480 544 512
 compose run2 values 0.47  1 2 512 768 896 960 992 1008 1000 996 994 993 993
 compose run3 values -0.47 1 2 512 256 128 64 32 16 24 28 30 31 30
@@ -110,6 +120,8 @@ compose run4 values 0.47  1 3 512 1023 0 0 0 0 0 0 0 0 0
 compose run5 values -0.47 1 3 512 0 1023 1023 1023 1023 1023 1023 1023 1023 1023
 compose run6 values 0.47  1 4 512 512 512 512 512 512 512 512 512 512 512
 compose run7 values 0.18  1 5 512 768 640 704 672 688 696 700 698 697 696
+
+* ---- results
 let rs_lo = 10
 let rs_hi = -10
 let rc_lo = 10
@@ -135,6 +147,8 @@ let ea = 0
 let ed = 0
 let ec = 0
 let vmax_drop = 0
+
+* ---- each run
 foreach rn run1 run2 run3 run4 run5 run6 run7
   let rv = $rn
   let vin = rv[0]
@@ -147,7 +161,8 @@ foreach rn run1 run2 run3 run4 run5 run6 run7
     let n = n + 1
   end
   reset
-* every run stops 2 ns before the next frame's reset edge (ngspice stalled on that edge at ff)
+
+* Every run stops 2 ns before the next frame's reset edge, because ngspice stalled on that edge at ff.
   let tstop = 12*tc*rv[1] - 2e-9
   tran 5n $&tstop 0 1n
   let yd = v(topn) - v(topp)
@@ -155,8 +170,8 @@ foreach rn run1 run2 run3 run4 run5 run6 run7
   let lsb = 2*va/1024
   let thr = lsb/4
   let vdiff = 2*const.vin*va
-* range of the four DAC nodes from the sampling instant to the next reset: full-scale searches
-* and hold (roles 2, 4), codes 0/512/1023 at full scale (role 3), mid-scale steps (role 1)
+
+* range of the four DAC nodes, sampling instant to the next reset
   let ta = tc/2 + 2e-9
   let tb = 12*tc - 2e-9
   foreach node topp topn splitp splitn
@@ -187,7 +202,8 @@ foreach rn run1 run2 run3 run4 run5 run6 run7
       end
     end
   end
-* PMOS gate supply: its largest drop below the drivers' rail
+
+* VMAX, largest drop below the drivers' rail
   foreach node xhp.vmax xhn.vmax
     meas tran vmlo min v($node) from=2e-9 to=$&tstop
     let drop = v(vdddac)[0] - vmlo
@@ -195,7 +211,8 @@ foreach rn run1 run2 run3 run4 run5 run6 run7
       let const.vmax_drop = drop
     end
   end
-* settling of every step (error left after 300 ns, last time above 1/4 LSB) and transfer points
+
+* settling of every step (error after 300 ns, last time above 1/4 LSB) and transfer points
   if const.role < 3
     let n = 1
     while n <= 11
@@ -259,9 +276,10 @@ foreach rn run1 run2 run3 run4 run5 run6 run7
       let n = n + 1
     end
   end
-* droop over 10 cycles of a held code, from 417 ns after the step, in LSB of top-node voltage
-* (divide by k for the input-referred error); role 4 holds D = 512 at a +0.47 input, the largest
-* imbalance of the steering pair, whose conducting gate leaks most (design review R5)
+
+* droop over 10 cycles of a held code, from 417 ns after the step
+* The figure is in LSB at the top nodes (divide by k for the input). Role 4 holds D = 512 at a
+* +0.47 input, the steering pair's largest imbalance, where its conducting gate leaks most.
   if const.role = 4
     let ta = tc + 417e-9
     let tb = ta + 10*tc
@@ -275,9 +293,10 @@ foreach rn run1 run2 run3 run4 run5 run6 run7
     let const.droop_topn = (nb - na)/lsb
     let const.droop_diff = (db - da)/lsb
   end
-* energy of one whole frame (track, 10 steps, spare: 10 us). The run starts from the tracking
-* state, which is the state a frame starts from, so this is one conversion's energy, except
-* the drivers' toggles when SAMP rises at the next frame start (the TGs re-sample from VIN then)
+
+* energy of one whole frame, 10 us
+* The run starts from the tracking state, as a frame does. The drivers' toggles as SAMP rises at
+* the next frame start, when the TGs sample VIN again, are left out.
   if const.role = 5
     let pa = -v(vdda)*i(va)
     let pd = -v(vdddac)*i(vd)
@@ -293,6 +312,7 @@ foreach rn run1 run2 run3 run4 run5 run6 run7
   end
   destroy all
 end
+
 * ---- figures
 let lsb_mv = lsbv*1000
 echo "lsb_mv = $&lsb_mv"

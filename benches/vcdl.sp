@@ -1,37 +1,38 @@
-* signoff supplies models and cells
-* vcdl bench: the delay-line pair inside the drawn core (mikaso_core: vcdl and the three detectors
-* it drives), with its bias; the core's five outputs load with their up-shifters (ls_up).
-* Prints: delay_cm_ns (FIRE at VDDD/2 to OUTP/OUTN at VDDA/2, both control nodes at VCMR, the
-* mean of the two lines), gain_ns_per_mv (-d(tP - tN)/d(CTLP - CTLN) at +-1 mV around VCMR),
-* reset_ns (after FIRE falls through VDDD/2, the time until every line node, both outputs, both
-* taps and the three detectors' VALID are below 10 % of VDDA, with one control node at
-* VCMR + 0.4 V and the other at VCMR - 0.4 V, both ways round; the larger).
-* Sources: IBIAS is an ideal 100 nA in parallel with 100 MOhm and 1 pF (its output impedance); each control
-* node is driven like a DAC top node: a source of +-vdiff/2 on the bias block's VCMR through
-* 100 kOhm into 700 fF (the gates draw no DC current, so VCMR carries no DC load);
-* FIRE comes from an sg13g2_buf_2 on VDDD, its input a 1 ns edge through 1 kOhm. Tap after
-* stage 4, trim code 13 (the code of line N's fixed copies).
-* Needs the corner header (vdd, vddd), the cells bias, mikaso_core, ls_up and the kit's sg13g2
-* stdcell netlist (sg13g2_buf_2).
+* vcdl: the line pair inside the drawn core
+* -----------------------------------------------------------------------------
+* vcdl.sp  line pair delay, gain and reset time
+* -----------------------------------------------------------------------------
+
+* ---- parameters: control difference, TAP 01 (stage 4), TRIM 13 as line N's fixed field
 .param vdiff=0 tap=1 t4=0 t3=1 t2=1 t1=0 t0=1
 .param tfire=20n tfall={tfire+419n}
+
+* ---- supplies
 VA vdda 0 {vdd}
 VB vddab 0 {vdd}
 VD vddd 0 {vddd}
 VL vddl 0 {vddd}
+
+* ---- bias: 100 nA with 100 MOhm and 1 pF of output impedance
 IB vddab vbn 100n
 RB vddab vbn 100meg
 CB vbn 0 1p
 XB vbn vcmr vddab 0 bias
+
+* ---- control nodes, each driven like a DAC top node from VCMR
 VP sp vcmr {vdiff/2}
 RP sp ctlp 100k
 CP ctlp 0 700f
 VN sn vcmr {-vdiff/2}
 RN sn ctln 100k
 CN ctln 0 700f
+
+* ---- FIRE through an sg13g2 buffer
 VF fin0 0 PWL(0 0 {tfire} 0 {tfire+1n} {vddd} {tfall} {vddd} {tfall+1n} 0)
 RF fin0 fin 1k
 XF fire fin vddl 0 sg13g2_buf_2
+
+* ---- static pins
 VT1 tap1 0 {vddd*floor(tap/2)}
 VT0 tap0 0 {vddd*(tap-2*floor(tap/2))}
 VR4 tr4 0 {vddd*t4}
@@ -39,19 +40,23 @@ VR3 tr3 0 {vddd*t3}
 VR2 tr2 0 {vddd*t2}
 VR1 tr1 0 {vddd*t1}
 VR0 tr0 0 {vddd*t0}
+
+* ---- core, and its five up-shifters on their own 1.2 V rail
 XC fire ctlp ctln tap1 tap0 tr4 tr3 tr2 tr1 tr0 vbn pm pap pan valid validm vdda vddd 0 mikaso_core
-* next stage: the five up-shifters on their own 1.2 V rail
 XLM pm pmh pmhb vdda vddl 0 ls_up
 XLP pap paph paphb vdda vddl 0 ls_up
 XLN pan panh panhb vdda vddl 0 ls_up
 XLV valid validh validhb vdda vddl 0 ls_up
 XLVM validm validmh validmhb vdda vddl 0 ls_up
-* the detectors' SR latches start from a defined state (0), not from a metastable operating point
+
+* The detectors' SR latches start at 0, not from a metastable operating point.
 .ic v(pm)=0 v(xc.pmb)={vdd} v(pap)=0 v(xc.papb)={vdd} v(pan)=0 v(xc.panb)={vdd}
 .options method=gear reltol=1e-4
+
 .control
 set num_threads=1
 save v(fire) v(vdda) v(xc.outp) v(xc.outn) v(xc.tapp) v(xc.tapn) v(validm) v(xc.vu) v(xc.vl) v(xc.xl.p1) v(xc.xl.p2) v(xc.xl.p3) v(xc.xl.p4) v(xc.xl.p5) v(xc.xl.n1) v(xc.xl.n2) v(xc.xl.n3) v(xc.xl.n4) v(xc.xl.n5)
+
 * common-mode delay
 alterparam vdiff = 0
 reset
@@ -61,6 +66,7 @@ meas tran tp when v(xc.outp)=0.4 rise=1
 meas tran tn when v(xc.outn)=0.4 rise=1
 let d = ((tp - tf) + (tn - tf))/2*1e9
 set delay_cm = "$&d"
+
 * gain
 alterparam vdiff = -1m
 reset
@@ -78,6 +84,7 @@ let d = (tpb - tnb)*1e9
 set dtb = "$&d"
 let gain = ($dta - $dtb)/2
 set gain_s = "$&gain"
+
 * reset with the control nodes 0.8 V apart, both ways
 set reset_s = 0
 foreach vd 0.8 -0.8
@@ -98,6 +105,8 @@ foreach vd 0.8 -0.8
     set reset_s = "$&r"
   end
 end
+
+* ---- figures
 echo "delay_cm_ns = $delay_cm"
 echo "gain_ns_per_mv = $gain_s"
 echo "reset_ns = $reset_s"
