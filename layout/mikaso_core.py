@@ -1,32 +1,6 @@
-"""Layout of mikaso_core (cells/mikaso_core.sp): the delay-line pair with steer, trim caps and tap
-muxes, the three phase detectors and valid3, as IHP SG13G2 PCells and straight wires.
-
-    $PYTHON_EXE layout/mikaso_core.py build/layout/mikaso_core.gds      (make layout)
-
-Floorplan. Line P is drawn above the horizontal axis y = 0 and line N is its mirror image below,
-so every device, wire and via of one line has an equal twin on the other; FIRE runs on the axis.
-Left to right: steer (pair and loads each a row D A B B A D, tail and floor sinks in the rows
-below, its two 100 fF caps mirrored about the axis), the five vcdl_stage halves of each line in
-order, the two tap muxes, the three detectors on the axis (each one's A half on line P's side, its
-B half the mirror image on line N's, XDM first so its two inputs come straight from the two
-muxes), valid3. Each stage's output rises to a TopMetal1 riser, the top plate of
-the stage's fixed load XCF. The trim arrays sit beyond the lines over the stages that carry them,
-NODE1's over stage 2, NODE2's (the same cell without bit 0's unit) over stage 4 (see trim():
-top-plate switching, each bit's TopMetal1 bars over one VSS Metal5 plate, VSS TopMetal1 shields
-between the bits); each stage's output reaches its array's switches by Metal2 under the plate.
-Line N's fixed copies are the same cells mirrored, their gates tied to VSS and VDDD at the first
-array.
-
-Wiring, the same in every leaf cell: NMOS row near the axis with its gates contacted toward the
-axis, PMOS row beyond it with its gates contacted away from it; each gate reaches a Metal3 track
-of its channel by a vertical Metal2 stub, each NMOS diffusion a track of the middle channel by
-Metal2 and each PMOS diffusion the same channel by Metal4 (so the two never meet). The tracks are
-placed by hand in each cell; vertical Metal2 links join the channels. Metal4 carries each stage's
-output to its mux column (the four taps and the full line) and the mux outputs to the detectors,
-never beside the muxes' tap and full nodes; the selects and VDDD cross both muxes on Metal2;
-Metal5 (VSS) and TopMetal1 are the MIM plates. Each line's VSS and VDDA are one Metal3 track each, joined
-between the lines at the steer and at the right edge.
-"""
+# -----------------------------------------------------------------------------
+# mikaso_core.py  layout of the core from the kit's PCells
+# -----------------------------------------------------------------------------
 import os
 import sys
 from collections import defaultdict
@@ -36,23 +10,24 @@ sys.path[:0] = [KIT, os.path.join(KIT, "pycell4klayout-api", "source", "python")
 import klayout.db as db  # noqa: E402
 import sg13g2_pycell_lib  # noqa: E402,F401  registers the kit's PCell library SG13_dev
 
-# Values of the schematic that may still move: one constant each, the floorplan does not depend on them.
+# ---- schematic values the floorplan tolerates ----
 W_SOURCE = 16.0        # um, vcdl_stage's starving sources XMSp/XMSn; 12-22 um fit unchanged
-TRIM_STAGES = (2, 4)   # vcdl_stage cells whose outputs (p2, p4 and n2, n4) carry a trim_cap; any two not neighbours fit
-TRIM_UNIT = 1.145      # um, trim_cap's unit MIM (1.14 um squares fall under MIM.f, 1.3 um2)
+TRIM_STAGES = (2, 4)   # stages that carry a trim_cap; any two not neighbours fit
+TRIM_UNIT = 1.145      # um, trim_cap's unit MIM: 1.14 um squares fall under MIM.f (1.3 um2)
 
-NG_SOURCE = 4          # fingers of XMS (5.5 um each at 22 um)
-ROOM_SOURCE = 22.0     # the PMOS row and the gate channel above it are sized for this width
-STAGE_W = 14.0         # pitch of the stages: one trim array fits over any stage
-YN, YP = 2.3, 6.6      # bottoms of the NMOS and PMOS actives (line P side; line N mirrored)
-VSS_Y, VDDA_Y = 3.8, 5.8            # supply tracks of the middle channel, in every cell
-G0 = YP + ROOM_SOURCE / NG_SOURCE + 0.8  # the stages' PMOS gate channel: FIRE, INP, VBPP, xp
-VBP_Y = G0 + 1.0                    # the line's bias track (VBPP above, VBPN below)
-# Metal4 lines from each stage's output (p1..p4 the taps, p5 the full line) to its mux column; a later
-# stage's is lower, so no riser crosses a line. None runs beside the mux's tap or full node.
+# ---- floorplan ----
+NG_SOURCE = 4                            # fingers of XMS
+ROOM_SOURCE = 22.0                       # um, XMS width the PMOS row is sized for
+STAGE_W = 14.0                           # stage pitch, so a trim array fits over any stage
+YN, YP = 2.3, 6.6                        # bottoms of the NMOS and PMOS actives, line P
+VSS_Y, VDDA_Y = 3.8, 5.8                 # supply tracks of the middle channel
+G0 = YP + ROOM_SOURCE / NG_SOURCE + 0.8  # stages' PMOS gate channel
+VBP_Y = G0 + 1.0                         # the line's bias track
+# Metal4 lines from each stage's output to its mux column: a later stage's runs lower, so no riser
+# crosses a line, and none runs beside the mux's tap or full node.
 TAP_Y = {1: 9.65, 2: 9.05, 3: 8.45, 4: 7.85, 5: 7.25}
-OUT_Y, TAPO_Y = 9.4, 8.4            # Metal4 lines from the muxes (FULLO, TAPO) to the detectors
-TRIM_Y = 13.0          # origin of the trim cells, just beyond the stages' gate channel
+OUT_Y, TAPO_Y = 9.4, 8.4                 # Metal4 from the muxes' FULLO and TAPO to the detectors
+TRIM_Y = 13.0                            # trim cells' origin, beyond the gate channel
 
 ly = db.Layout()
 ly.dbu = 0.001
@@ -63,6 +38,8 @@ L = {name: ly.layer(*ld) for name, ld in {
     "m4": (50, 0), "v4": (66, 0), "m5": (67, 0), "tv1": (125, 0), "tm1": (126, 0)}.items()}
 PIN = {"m2": (10, 2, 25), "m3": (30, 2, 25), "m4": (50, 2, 25)}  # pin and text purposes the kit's decks read
 
+
+# ---- drawing primitives ----
 
 def nm(v):
     return int(round(v * 200)) * 5  # um to nm, on the 5 nm grid
@@ -77,7 +54,7 @@ def via(c, k, x, y):
 
 
 def vwire(c, k, x, y0, y1, w=0.22):
-    """Vertical wire on Metal k through via centres y0, y1: 0.15 um beyond both, 0.66 um at least."""
+    """Vertical Metal k wire through two via centres, 0.66 um at least."""
     lo, hi = min(y0, y1) - 0.15, max(y0, y1) + 0.15
     if hi - lo < 0.66:
         lo, hi = (lo + hi) / 2 - 0.33, (lo + hi) / 2 + 0.33
@@ -102,6 +79,8 @@ def stack(c, x, y, k0, k1):
         if k > k0:
             pad(c, k, x, y)
 
+
+# ---- devices, ties and channels ----
 
 _pcells = {}
 
@@ -129,9 +108,7 @@ class Mos:
 
 
 def gate(c, m, fingers, side, at=0, dx=0.0):
-    """Poly bar over the ends of the given fingers beyond the active (side +1 above, -1 below), a
-    contact on each finger, Metal1 over them and a Via1 on finger `at` (or dx right of it, on Metal1
-    drawn out to it). Returns the via."""
+    """Gate contact of the given fingers on side +1 (above) or -1 (below); returns its Via1."""
     e = m.y1 if side > 0 else m.y0
     g = [m.gates[f] for f in fingers]
     xs = [(a + b) / 2 for a, b in g]
@@ -152,7 +129,7 @@ def sd(c, m, i, side):
 
 
 def mid(c, m, i):
-    """Metal1 on a strip left unwired (the shared node of a stack), for M1.d."""
+    """Metal1 on an unwired strip (a stack's shared node), for M1.d."""
     rect(c, "m1", m.strips[i] - 0.12, m.y0, m.strips[i] + 0.12, m.y1)
 
 
@@ -176,8 +153,7 @@ def ntap(c, x, y):
 
 
 class Ch:
-    """A channel of horizontal Metal3 tracks, named segments at given heights. A pin reaches its
-    segment by Metal2 (NMOS side, gates) or by a stack and Metal4 (PMOS diffusions)."""
+    """Horizontal Metal3 tracks, one named segment per net."""
 
     def __init__(self, c, **ys):
         self.c, self.y, self.x = c, dict(ys), defaultdict(list)
@@ -213,8 +189,11 @@ def link(c, x, *ends):
         ch.x[net].append(x)
 
 
+# Every leaf cell is wired alike. The NMOS row lies next to the axis with its gates contacted
+# toward it, and the PMOS row beyond it with its gates contacted away. Gates and NMOS diffusions
+# reach their Metal3 tracks by Metal2, PMOS diffusions by a stack and Metal4, so the two never meet.
 def rows(c):
-    """The three channels of a line-side slice: gates of the NMOS row, middle, gates of the PMOS row."""
+    """NMOS gate, middle and PMOS gate channels of a line-side slice."""
     return Ch(c), Ch(c, VSS=VSS_Y, VDDA=VDDA_Y), Ch(c)
 
 
@@ -232,15 +211,17 @@ def tv1(c, x, y):
     pad(c, 4, x, y)
 
 
-# ---------------------------------------------------------------------------------------------
+# ---- vcdl_stage ----
+
 def stage(first):
-    """vcdl_stage, line P's half: NAND (XMA-XMD) then the starved inverter (XMS, XMW, XMR) and its
-    output riser to TopMetal1. Its output runs on the chain track to the next cell's input; stage 1's input is FIRE."""
+    """vcdl_stage, line P's half; stage 1's input is FIRE."""
     c = ly.create_cell("vcdl_stage_p1" if first else "vcdl_stage_p")
     gn, cc, gp = rows(c)
     gn.y.update(FIRE=0.0, INP=0.5, xp=1.0)
     cc.y.update(xp=4.3, INP=4.8, OUTP=4.8, ip=5.3)
     gp.y.update(FIRE=G0, INP=G0 + 0.5, VBPP=VBP_Y, xp=G0 + 1.5)
+
+    # NMOS row
     cd = Mos(c, "nmos", 2, 0.13, 2.0, YN, ng=2)  # XMC (xp INP mp) and XMD (mp FIRE VSS) share mp
     gn.to("INP", *gate(c, cd, [0], -1))
     gn.to("FIRE", *gate(c, cd, [1], -1))
@@ -251,6 +232,8 @@ def stage(first):
     cc.to("OUTP", *sd(c, mr, 0, 1))
     cc.to("VSS", *sd(c, mr, 1, 1))
     cc.to("VSS", *ptap(c, 6.4, YN))
+
+    # PMOS row
     cc.to("VDDA", *ntap(c, 1.8, YP), 4)
     ma = Mos(c, "pmos", 0.5, 0.13, 3.8, YP)  # XMA
     gp.to("FIRE", *gate(c, ma, [0], 1))
@@ -268,6 +251,8 @@ def stage(first):
     gp.to("xp", *gate(c, mw, [0], 1))
     cc.to("ip", *sd(c, mw, 0, -1), 4)
     cc.to("OUTP", *sd(c, mw, 1, -1), 4)
+
+    # links and tracks
     link(c, 0.5, *([(gn, "FIRE")] if first else []), (gn, "INP"), (cc, "INP"), (gp, "INP"))
     link(c, 1.0, (gn, "FIRE"), (gp, "FIRE"))
     link(c, 12.3, (gn, "xp"), (cc, "xp"), (gp, "xp"))
@@ -280,9 +265,10 @@ def stage(first):
         ch.draw()
     rect(c, "nw", 0, YP - 0.6, STAGE_W, YP + ROOM_SOURCE / NG_SOURCE + 0.31)
     rect(c, "psd", 3.62, YP - 0.3, 11.99, YP + W_SOURCE / NG_SOURCE + 0.3)
-    # OUTP up to TopMetal1 by TopVia1 on the chain track: the riser, the top plate of XCF, whose MIM
-    # sits at its top beyond the Metal4 tap lines; XCF's bottom plate reaches the line's VSS track by
-    # a Metal2 column at X_VSS (which a trim array's plate goes on up from)
+
+    # OUTP riser, the top plate of XCF
+    # XCF's MIM sits at the riser's top, beyond the Metal4 tap lines. Its bottom plate reaches the
+    # line's VSS track by the Metal2 column at X_VSS, which a trim array's plate also uses.
     tv1(c, 12.9, 4.8)
     via(c, 3, 12.9, 4.8)
     rect(c, "tm1", 12.08, 4.17, 13.72, XCF_Y)
@@ -294,32 +280,20 @@ def stage(first):
     return c
 
 
-XCF_SIZE = 1.8          # um, vcdl_stage's XCF
-XCF_X, XCF_Y = 11.6, 10.8  # its MIM: plate (0.6 beyond) within the stage, above the tap lines (9.77)
-XCF_VIA_Y = 10.45       # its plate's Via4, outside the MIM; the Metal4 pad clear of the top tap line
+XCF_SIZE = 1.8             # um, vcdl_stage's XCF
+XCF_X, XCF_Y = 11.6, 10.8  # plate within the stage, above the tap lines (9.77)
+XCF_VIA_Y = 10.45          # plate's Via4 outside the MIM, its pad clear of the top tap line
 
+
+# ---- trim_cap ----
 
 def trim(bit0):
-    """trim_cap's array on one node, line P's (top-plate switching): NODE1's (bit0, bit 0's unit
-    too) or NODE2's, the same cell without that unit and its switch. Every unit is one MIM
-    (TRIM_UNIT) on a TopMetal1 bar (the net of its bit on this node) that runs on past it to a
-    TopVia1 on a Metal5 island in an opening of the VSS bottom plate, with Via4..Via2 and pads under
-    it: the top of a via stack, drawn at every unit, so the one that goes on down to the bit's switch
-    adds only its Via1 and its Metal2 to the source. All bottom plates are the one Metal5 plate,
-    which also covers the switches and NODE. The bars lie in the rows TRIM_ROWS, VSS TopMetal1
-    shields between the rows of different bits; bits 2, 1 and 0 share the top row with a VSS stub
-    of TopMetal1 between their bars (bars end to end at 2.6 and 3.5 um coupled 0.10 and 0.08 fF,
-    which left the lower bits about 2.5 % light as the line saw them: an on bit's coupling to an off
-    one loads the node, to an on one it does not). As extracted, TopMetal1 at 1.64 um couples
-    0.08 fF/um to whatever it faces and loses 0.04 fF/um of its fringe to the plate: bit 4's bars
-    face a shield on one side and their own bit on the other, bit 3's a shield and nothing, the top
-    row's a shield, nothing and the stubs at their ends. What is left is set to each bit's share of the extracted
-    top-net capacitance by the openings' gaps TRIM_GAP (the islands' coupling to the plate) and the
-    TopMetal1 TRIM_TAB drawn beyond a bar's first MIM. The switches hang under their stacks with
-    NODE on their right diffusion; NODE runs up at the right on Metal2 under the plate and reaches
-    the top row's inner switches under the shield below it; each gate reaches its TRIM track
-    (Metal3) below it."""
+    """trim_cap's array on one node of line P: NODE1's with bit 0's unit, or NODE2's without."""
     c = ly.create_cell("trim_cap_p1" if bit0 else "trim_cap_p2")
+
+    # bars, units and shields
+    # Each unit's top plate runs on to a TopVia1 on a Metal5 island, in an opening of the one VSS
+    # bottom plate that also covers the switches and NODE.
     x0 = trim_x0(bit0)
     m5, holes = db.Region(), db.Region()
     row_islands = defaultdict(list)
@@ -333,6 +307,8 @@ def trim(bit0):
                 x += 4.0
             continue
         if row == "210":  # VSS TopMetal1 stubs between the top row's bars, on the plate
+            # Without the stubs, bars end to end at 2.6 and 3.5 um coupled 0.10 and 0.08 fF and left
+            # the lower bits about 2.5 % light, because an on bit's coupling to an off one loads NODE.
             for xs in trim_stubs():
                 rect(c, "tm1", xs, y, xs + 1.64, y + 1.64)
                 rect(c, "tv1", xs + 0.61, y + 0.61, xs + 1.03, y + 1.03)
@@ -346,17 +322,21 @@ def trim(bit0):
                 rect(c, "tv1", xi - 0.21, yi - 0.21, xi + 0.21, yi + 0.21)
                 m5.insert(db.Box(nm(xi - 0.31), nm(yi - 0.31), nm(xi + 0.31), nm(yi + 0.31)))
                 holes.insert(db.Box(nm(xi - 0.31 - g), nm(yi - 0.31 - g), nm(xi + 0.31 + g), nm(yi + 0.31 + g)))
-                for k in (4, 3, 2):                 # the stack's top, Via4..Via2, on every unit
+                for k in (4, 3, 2):                 # the stack's top on every unit, so all units look alike
                     via(c, k, xi, yi)
                     pad(c, k, xi, yi)
             rect(c, "tm1", trim_bar_x0(b, n, xr), y, xr + 0.63, y + 1.64)
+
     # bit 4's two rows joined by a TopMetal1 strap across their gap at the left end
     r0, r1 = [r for r, row in enumerate(TRIM_ROWS) if row == "4"]
     x = trim_bar_x0(4, 4, X_ISL)
     rect(c, "tm1", x, trim_row(r0) + 1.64, x + 1.64, trim_row(r1))
+
+    # the VSS plate
     top = trim_row(len(TRIM_ROWS) - 1) + 1.64
     plate = db.Region(db.Box(nm(x0 - 2.0), nm(TRIM_YA - 2.2), nm(14.6), nm(top + 2.0)))
     c.shapes(L["m5"]).insert((plate - holes) + m5)
+
     # switches under their stacks: source (tb) left, drain (NODE) right, gate to its track below
     node_top = 0.0
     for b, (row, k) in TRIM_STACK.items():
@@ -377,15 +357,18 @@ def trim(bit0):
             vwire(c, 2, xn, yn, NODE_BRANCH)
         else:
             node_top = max(node_top, yn)
-    # the branch runs on past bit 1's switch to bit 0's (NODE2: to the stub beyond bit 1), so bit 1's
-    # surroundings stay alike
+
+    # NODE's branch runs on past bit 1's switch to bit 0's (in NODE2 to the stub beyond bit 1), so
+    # bit 1's surroundings stay alike
     hwire(c, 2, NODE_BRANCH, trim_stack_x(0) + 1.9 if bit0 else trim_stubs()[1] + 0.82, X_NODE, 0.22)
     vwire(c, 2, X_NODE, TRIM_YA - 2.5, node_top)
+
     # substrate ties, up to the plate: under the top shield and below the bottom row
     for x, y in TRIM_PTAP:
         x, y = ptap(c, x, y)
         pad(c, 2, x, y)
         stack(c, x, y, 2, 5)
+
     # the plate's VSS: down to the line's VSS track by the top level's Metal2 at X_VSS
     pad(c, 2, X_VSS, TRIM_YA - 1.7)
     stack(c, X_VSS, TRIM_YA - 1.7, 2, 5)
@@ -408,14 +391,12 @@ def trim_bar_x0(b, n, xr):
 
 
 def trim_x0(bit0=True):
-    """Left end of the top row, the shields' and (2 um further) the plate's: bit 0's bar in NODE1's
-    array, the stub beyond bit 1 in NODE2's."""
+    """Left end of the top row and the shields; the plate's is 2 um further."""
     return trim_bar_x0(*trim_row_bars("210", True)[2]) if bit0 else trim_stubs()[1]
 
 
 def trim_row_bars(row, bit0):
-    """(bit, units, last island x) of each bar of a row of TRIM_ROWS; the top row's from the right:
-    bit 2, a stub, bit 1, a stub, bit 0 (NODE1 only), TRIM_STUB_GAP between TopMetal1 ends."""
+    """(bit, units, last island x) of each bar in a row, the top row's from the right."""
     if row != "210":
         return ((int(row), 4, X_ISL),)
     bars = [(2, 2, X_ISL)]
@@ -425,14 +406,14 @@ def trim_row_bars(row, bit0):
 
 
 def trim_stubs():
-    """Left ends of the top row's two VSS stubs (1.64 um of TopMetal1): beyond bit 2's bar, beyond bit 1's."""
+    """Left ends of the top row's two VSS stubs, beyond bit 2's bar and bit 1's."""
     x2 = round(trim_bar_x0(2, 2, X_ISL) - TRIM_STUB_GAP - 1.64, 2)
     xr1 = round(x2 - TRIM_STUB_GAP - 0.63, 2)
     return x2, round(trim_bar_x0(1, 1, xr1) - TRIM_STUB_GAP - 1.64, 2)
 
 
 def trim_stack_x(b):
-    """x of bit b's stack down to its switch (NODE1's array; NODE2's the same without bit 0)."""
+    """x of bit b's stack down to its switch, in NODE1's array."""
     row, k = TRIM_STACK[b]
     xs = []
     for bb, n, xr in trim_row_bars(TRIM_ROWS[row], True):
@@ -441,39 +422,40 @@ def trim_stack_x(b):
 
 
 def trim_gate_x(b):
-    """x of bit b's gate stub in the trim cell (where its TRIM track ends in the last array)."""
+    """x of bit b's gate stub, where its TRIM track ends."""
     return trim_stack_x(b) + 0.6 + 0.405 + 0.3
 
 
-# trim_cap's array on one node, rows from the bottom ("S" a VSS shield, "210" bit 2's two units at
-# the right, then bit 1's and bit 0's): bit 3, bit 4 as a pair of rows between shields, bits 2, 1, 0.
+# rows from the bottom ("S" a VSS shield; "210" bit 2's two units at the right, then bit 1, bit 0)
 TRIM_ROWS = ("3", "S", "4", "4", "S", "210")
-TRIM_UNITS = {4: 8, 3: 4, 2: 2, 1: 1, 0: 1}     # units of each bit on one node (bit 0 on NODE1 only)
-TRIM_STUB_GAP = 2.6    # um, from a top-row bar's end to the next stub (TM1.b 1.64 at least)
-# um, the plate's opening around each bit's islands (Mn.b 0.21 at least; at most 0.92, where the
-# opening would reach the TRIM tracks) and the TopMetal1 drawn beyond a bar's first MIM: set from the
-# extraction so that each bit's weight on each node (its top net's capacitance, less twice its
-# coupling to NODE and once its couplings to the other top nets, and its switch's on less its off
-# capacitance over the node's ramp at ss) is 4.22 fF a unit within 0.2 %
+TRIM_UNITS = {4: 8, 3: 4, 2: 2, 1: 1, 0: 1}  # units of each bit on one node
+TRIM_STUB_GAP = 2.6                          # um, bar end to the next stub (TM1.b 1.64 at least)
+
+# The plate's opening around each bit's islands (TRIM_GAP, from Mn.b's 0.21 up to 0.92 um, where it
+# would reach the TRIM tracks) and the TopMetal1 beyond a bar's first MIM (TRIM_TAB, um) were set
+# from the extraction, so that every bit weighs 4.22 fF a unit on each node within 0.2 %. A bit's
+# weight is its top net's capacitance, less twice its coupling to NODE and once its couplings to the
+# other top nets, with its switch's on less its off capacitance over the node's ramp at ss.
 TRIM_GAP = {4: 0.21, 3: 0.35, 2: 0.6, 1: 0.9, 0: 0.9}
 TRIM_TAB = {4: 1.0, 3: 0.97, 2: 0.47, 1: -0.04, 0: -0.04}
+
 # (row, island counted from the row's right end) where each bit's stack goes on down to its switch
 TRIM_STACK = {3: (0, 0), 4: (2, 0), 2: (5, 0), 1: (5, 2), 0: (5, 3)}
-TRIM_YA = 4.5          # bottom of row 0 in the cell
-X_ISL = 12.0           # the bars' last islands; the switches and NODE to their right
-X_NODE, X_VSS = 13.9, 12.9  # Metal2 columns: NODE to the switches' drains, the plate's VSS
-# each gate's Metal3 track, under a gap or a shield (never under an opening of the plate)
+TRIM_YA = 4.5                    # bottom of row 0 in the cell
+X_ISL = 12.0                     # the bars' last islands; switches and NODE to their right
+X_NODE, X_VSS = 13.9, 12.9       # Metal2 columns of NODE and of the plate's VSS
+# each gate's Metal3 track, under a gap or a shield and never under an opening of the plate
 TRIM_TRACK = {3: trim_row(0) - 1.0, 4: trim_row(0) + 1.9, 2: trim_row(5) - 0.58,
               1: trim_row(5) - 1.08, 0: trim_row(5) - 1.58}
 NODE_BRANCH = trim_row(5) - 2.2  # under the top row's shield
 TRIM_PTAP = ((4.0, trim_row(4) + 0.2), (9.0, trim_row(0) - 2.0))  # substrate ties (ptap origins)
-TIE_X = -1.3           # line N's tie columns (VSS, VDDD 0.5 um right) from the top row's left end
+TIE_X = -1.3                     # line N's tie columns (VDDD 0.5 um right), from the top row's left end
 
+
+# ---- tapmux ----
 
 def tapmux():
-    """tapmux, line P's. Inner slice (VDDA): columns of 4 um, the four tap branches, the tap output
-    inverter, the full branch and its three dummy branches, the full output inverter, so the tap and
-    the full nodes are drawn alike. Outer slice (VDDD n-well): the decoder over the tap columns."""
+    """tapmux, line P's: branches in 4 um columns, the decoder beyond in a VDDD n-well."""
     c = ly.create_cell("tapmux_p")
     bw = 4.0
     gn, cc, gp = rows(c)
@@ -483,10 +465,15 @@ def tapmux():
     for k, net in enumerate(("TAP1", "TAP0", "t1b", "t0b")):
         dn.y[net], dp.y[net] = yd + 0.5 * k, yd + 7.4 + 0.5 * k
     ynd, ypd = yd + 2.8, yd + 6.2
+
+    # The full branch and its three dummies are drawn like the four tap branches, so the tap and
+    # full nodes are alike.
     kinds = ["T2", "T4", "T6", "T8", "OT", "F0", "F1", "F2", "F3", "OF"]
     for col, kind in enumerate(kinds):
         cx = bw * col
         sfx = str(col)
+
+        # output inverter
         if kind in ("OT", "OF"):
             node, out = ("tn", "TAPO") if kind == "OT" else ("fn", "FULLO")
             gn.y[node] = 1.5
@@ -512,6 +499,8 @@ def tapmux():
                 stack(c, x, TAPO_Y, 2, 4)
                 pad(c, 4, x, TAPO_Y)
             continue
+
+        # tri-state branch
         node = "tn" if kind[0] == "T" else "fn"
         cc.y[node] = 4.3
         ga, gb, pa, pb = "ga" + sfx, "gb" + sfx, "pa" + sfx, "pb" + sfx
@@ -530,6 +519,7 @@ def tapmux():
         gp.to(pa, *gate(c, b, [0], 1))
         cc.to("VDDA", *sd(c, a, 0, -1), 4)
         cc.to(node, *sd(c, b, 1, -1), 4)
+
         # signal gates (c and b): a tap or FULL from its Metal4 line, VDDA for a dummy
         if kind[0] == "T":
             link(c, cx + 0.1, (gn, ga), (gp, pa))
@@ -540,6 +530,7 @@ def tapmux():
             if kind == "F0":
                 vwire(c, 4, cx + 0.1, TAP_Y[5], cc.y["FULL"])
                 via(c, 3, cx + 0.1, cc.y["FULL"])
+
         # enable gates: d from the decoder's s (or a tie), a from its sb (or a tie)
         dsel, asel = {"F0": ("VDDD", "VSS"), "F1": ("VSS", "VDDD"), "F2": ("VSS", "VDDD"),
                       "F3": ("VSS", "VDDD")}.get(kind, ("s" + sfx, "sb" + sfx))
@@ -553,6 +544,7 @@ def tapmux():
             dc.y["sb" + sfx] = yd + 4.9
             link(c, cx + 3.5, (gn, gb), (dn, "s" + sfx), (dc, "s" + sfx), (dp, "s" + sfx))
             link(c, cx + 3.0, (gp, pb), (dc, "sb" + sfx))
+
             # decoder column: NOR(sel1, sel0) -> s, inverter -> sb
             sel1, sel0 = [("TAP1", "TAP0"), ("TAP1", "t0b"), ("t1b", "TAP0"), ("t1b", "t0b")][col]
             ncd = Mos(c, "nmos", 0.6, 0.13, cx + 0.3, ynd, ng=2)
@@ -575,6 +567,7 @@ def tapmux():
             dc.to("s" + sfx, *sd(c, pab, 2, -1), 4)
             dc.to("sb" + sfx, *sd(c, pinv, 0, -1), 4)
             dc.to("VDDD", *sd(c, pinv, 1, -1), 4)
+
     # decoder input inverters over columns 4 and 5
     for col, (inp, out, yo) in ((4, ("TAP1", "t1b", yd + 4.4)), (5, ("TAP0", "t0b", yd + 4.9))):
         cx = bw * col
@@ -590,6 +583,7 @@ def tapmux():
         link(c, cx + 1.5, (dn, out), (dc, out), (dp, out))
     dc.to("VSS", *ptap(c, bw * 4 + 1.9, ynd))
     dc.to("VDDD", *ntap(c, bw * 4 + 1.9, ypd), 4)
+
     # right end: the select and VDDD verticals (Metal2, drawn by the top level), VSS, FULLO's riser
     xe = bw * len(kinds)
     link(c, xe + TMX["VSS"], (cc, "VSS"), (dc, "VSS"))
@@ -602,6 +596,8 @@ def tapmux():
     vwire(c, 2, x, cc.y["FULLO"], OUT_Y)
     stack(c, x, OUT_Y, 2, 4)
     pad(c, 4, x, OUT_Y)
+
+    # tracks and wells
     width = xe + 3.0
     for ch, net in ((cc, "VSS"), (cc, "VDDA")):
         ch.span(net, 0.0)
@@ -619,16 +615,17 @@ def tapmux():
 TMX = {"TAP1": 0.4, "TAP0": 0.9, "VDDD": 1.4, "VSS": 1.9, "FULLO": 2.4}  # columns at the mux's right end
 
 
+# ---- pd ----
+
 def pd_half(self_col, other_col, ob_col, out_col, valid_n):
-    """One half of pd in line P's orientation: precharge, cross-coupled pair, footer, SR-latch half,
-    VALID NAND half. The two halves are the same devices; the B half is placed mirrored. The links
-    that cross the axis are drawn by pd(); each node's tracks run to the same column in both halves
-    (the farther of the two links), so X and Y, OUT and OUTB carry equal wire."""
+    """One half of pd in line P's orientation; the B half has the same devices, mirrored."""
     c = ly.create_cell("pd_half_" + ("a" if valid_n else "b"))
     gn, cc, gp = rows(c)
     gn.y.update(IN=0.5, OB=0.5, OT=1.0, SF=1.5)
     cc.y.update(SF=4.3, OUT=4.8, VALID=5.3, v1=5.3)
     gp.y.update(OT=7.9, SF=8.4, IN=8.9, OB=8.9)  # IN between the two input lines (8.4, 9.4)
+
+    # NMOS row
     n1 = Mos(c, "nmos", 2, 0.3, 0.8, YN, ng=2)     # XMNX (SF OT fx), XMFX (fx IN VSS)
     gn.to("OT", *gate(c, n1, [0], -1))
     gn.to("IN", *gate(c, n1, [1], -1))
@@ -644,6 +641,8 @@ def pd_half(self_col, other_col, ob_col, out_col, valid_n):
     gn.to("SF", *gate(c, n3, [0], -1))
     cc.to("v1", *sd(c, n3, 0, 1))
     cc.to("VALID" if valid_n else "VSS", *sd(c, n3, 1, 1))
+
+    # PMOS row
     p1 = Mos(c, "pmos", 0.5, 0.13, 0.8, YP)        # XMPX (SF IN VDDA): precharge
     gp.to("IN", *gate(c, p1, [0], 1))
     cc.to("SF", *sd(c, p1, 0, -1), 4)
@@ -662,8 +661,14 @@ def pd_half(self_col, other_col, ob_col, out_col, valid_n):
     gp.to("SF", *gate(c, p5, [0], 1))
     cc.to("VDDA", *sd(c, p5, 0, -1), 4)
     cc.to("VALID", *sd(c, p5, 1, -1), 4)
+
+    # ties
     cc.to("VSS", *ptap(c, 7.0, YN))
     cc.to("VDDA", *ntap(c, 7.0, YP), 4)
+
+    # tracks
+    # Each node's tracks run to the farther of its two link columns in both halves, so X and Y, and
+    # OUT and OUTB, carry equal wire.
     link(c, 0.3, (gn, "IN"), (gp, "IN"))
     for ch in (gn, gp):
         ch.span("SF", self_col, PD_COL["Y"])
@@ -677,6 +682,8 @@ def pd_half(self_col, other_col, ob_col, out_col, valid_n):
     cc.span("VDDA", 0.0, PD_W)
     for ch in (gn, cc, gp):
         ch.draw()
+
+    # wells
     rect(c, "nw", 0, YP - 0.6, PD_W, YP + 0.81)
     rect(c, "psd", 0.62, YP - 0.3, 6.19, YP + 0.8)
     return c
@@ -688,14 +695,14 @@ PD_COL = {"OUTB": 8.3, "X": 8.8, "Y": 9.3, "OUT": 9.8, "VALID": 10.3, "exit": 10
 
 
 def pd():
-    """pd: the A half above the axis, the B half its mirror image below; the cross links between
-    the halves at fixed columns (A's node and B's node on equal-length links)."""
+    """pd: the A half above the axis, the B half its mirror image below."""
     c = ly.create_cell("pd")
     a = pd_half(PD_COL["X"], PD_COL["Y"], PD_COL["OUTB"], PD_COL["OUT"], True)
     b = pd_half(PD_COL["Y"], PD_COL["X"], PD_COL["OUT"], PD_COL["OUTB"], False)
     place(c, a, 0, 0)
     place(c, b, 0, 0, mirror=True)
-    # (column, [y of a via]): X and Y each reach the other half's gates, OUT/OUTB likewise
+
+    # cross links, (column, y of each via): X and Y reach the other half's gates, OUT and OUTB likewise
     for col, ys in (("X", (8.4, 4.3, 1.5, -1.0, -7.9)), ("Y", (-8.4, -4.3, -1.5, 1.0, 7.9)),
                     ("OUT", (4.8, -0.5, -8.9)), ("OUTB", (-4.8, 0.5, 8.9)), ("VALID", (5.3, -5.3)),
                     ("v1", (5.3, -5.3))):
@@ -711,14 +718,17 @@ def pd():
 PD_OUT_Y = 10.9  # the detectors' output tracks start here, 2 um clear of their gate tracks; OUTB gets a mirror stub
 
 
+# ---- valid3 ----
+
 def valid3():
-    """valid3 (line P side, after the detectors): NAND3 (one 3-finger PMOS, one 3-high NMOS stack)
-    and the output inverter; its inputs come down from the detectors' VALID tracks."""
+    """valid3, on line P's side after the detectors."""
     c = ly.create_cell("valid3")
     gn, cc, gp = rows(c)
     gn.y.update(V1=0.5, vb=0.5, V2=1.0, V3=1.5)
     cc.y.update(vb=4.3, VALID=4.8)
     gp.y.update(V1=7.9, vb=7.9, V2=8.4, V3=8.9)
+
+    # NAND3
     nn = Mos(c, "nmos", 1.8, 0.13, 0.8, YN, ng=3)  # XM1d-f: vb V1 n1, n1 V2 n2, n2 V3 VSS
     pn = Mos(c, "pmos", 1.5, 0.13, 0.8, YP, ng=3)  # XM1a-c in parallel
     for f, net in enumerate(("V1", "V2", "V3")):
@@ -728,6 +738,8 @@ def valid3():
     cc.to("VSS", *sd(c, nn, 3, 1))
     for i, net in enumerate(("VDDA", "vb", "VDDA", "vb")):
         cc.to(net, *sd(c, pn, i, -1), 4)
+
+    # output inverter
     ni = Mos(c, "nmos", 0.5, 0.13, 3.4, YN)         # XM2b
     pi = Mos(c, "pmos", 1.0, 0.13, 3.4, YP)         # XM2a
     gn.to("vb", *gate(c, ni, [0], -1))
@@ -736,6 +748,8 @@ def valid3():
     cc.to("VSS", *sd(c, ni, 1, 1))
     cc.to("VDDA", *sd(c, pi, 0, -1), 4)
     cc.to("VALID", *sd(c, pi, 1, -1), 4)
+
+    # links, ties, tracks
     link(c, 4.6, (gn, "vb"), (cc, "vb"), (gp, "vb"))
     link(c, 0.3, (gn, "V1"), (gp, "V1"))
     link(c, 5.5, (gn, "V2"), (gp, "V2"))
@@ -754,10 +768,10 @@ def valid3():
 V3_W = 9.2
 
 
+# ---- steer ----
+
 def steer(c):
-    """steer, drawn in the top cell left of stage 1 (coordinates of the top cell). Rows from the
-    bottom: floor sinks, tail, pair D A B B A D (A = XMP, B = XMN, 4.5 um units), loads D A B B A D
-    (3 um units), each with its channel; XCP and XCN mirrored about the axis over them."""
+    """steer, drawn in the top cell left of stage 1, in the top cell's coordinates."""
     ch = {}
     c0 = ch["c0"] = Ch(c, VSS=-11.0, VBPN=-10.5, VBPP=-10.0)
     gt = ch["gt"] = Ch(c, VBN=-7.7)
@@ -765,6 +779,8 @@ def steer(c):
     gm = ch["gm"] = Ch(c, VBPN=3.3, VSS=VSS_Y, VBPP=4.3, CTLP=4.8, CTLN=5.3, VDDA=VDDA_Y)
     # VBPN beside VDDA here as VBPP is beside tl in c1: the bias lines load equally (52.4, 52.3 fF extracted)
     c2 = ch["c2"] = Ch(c, VDDA=10.4, VBPN=10.9, VBPP=11.4)
+
+    # floor sinks
     mfp = Mos(c, "nmos", 1, 8, -25.0, -9.5)   # XMFP floor sink, drain outward
     mfn = Mos(c, "nmos", 1, 8, -12.0, -9.5)   # XMFN, the mirror image
     for m, (s0, s1) in ((mfp, ("VBPP", "VSS")), (mfn, ("VSS", "VBPN"))):
@@ -772,10 +788,14 @@ def steer(c):
         c0.to(s0, *sd(c, m, 0, -1))
         c0.to(s1, *sd(c, m, 1, -1))
     c0.to("VSS", *ptap(c, -15.2, -9.5))
+
+    # tail
     mt = Mos(c, "nmos", 10, 4, -25.6, -6.9, ng=5)  # XMT: 5 fingers of the IBIAS diode
     gt.to("VBN", *gate(c, mt, list(range(5)), -1, at=2))
     for i in range(6):
         c1.to("tl" if i % 2 else "VSS", *sd(c, mt, i, 1))
+
+    # pair, D A B B A D (A = XMP, B = XMN)
     units = [("VSS", "VSS", "VSS"), ("VBPP", "CTLP", "tl"), ("tl", "CTLN", "VBPN"),
              ("VBPN", "CTLN", "tl"), ("tl", "CTLP", "VBPP"), ("VSS", "VSS", "VSS")]
     for k, (s0, g, s1) in enumerate(units):  # strip 0, gate, strip 1: the row is its own mirror image
@@ -784,6 +804,8 @@ def steer(c):
         c1.to(s0, *sd(c, m, 0, -1), 4)  # Metal4, past the tail's Metal2
         c1.to(s1, *sd(c, m, 1, -1), 4)
     c1.to("VSS", *ptap(c, -4.6, -2.0))
+
+    # loads, D A B B A D
     loads = [("VDDA", "VDDA", "VDDA"), ("VDDA", "VBPP", "VBPP"), ("VBPN", "VBPN", "VDDA"),
              ("VDDA", "VBPN", "VBPN"), ("VBPP", "VBPP", "VDDA"), ("VDDA", "VDDA", "VDDA")]
     for k, (s0, g, s1) in enumerate(loads):
@@ -794,12 +816,14 @@ def steer(c):
     c2.to("VDDA", *ntap(c, -7.0, 6.6), 4)
     rect(c, "nw", -21.4, 6.29, -4.0, 9.91)
     rect(c, "psd", -21.02, 6.3, -7.98, 9.9)
+
     # links at the right side: the two bias lines leave for the lines' gate channels
     for net, ends in (("VBPP", (c0, c1, gm, c2)), ("VBPN", (c0, c1, gm, c2)), ("VSS", (c0, c1, gm)), ("VDDA", (gm, c2))):
         link(c, STEER_X[net], *[(h, net) for h in ends])
     gm.span("CTLP", X_LEFT)
     gm.span("CTLN", X_LEFT)
     gt.span("VBN", X_LEFT)
+
     # XCP (VBPP to VDDA) above the axis, XCN (VBPN to VDDA) its mirror image below
     for s, top, row in ((1, "VBPP", c2), (-1, "VBPN", c0)):
         y0 = 1.2 if s > 0 else -9.2
@@ -811,6 +835,7 @@ def steer(c):
         rect(c, "tm1", -12.17, s * 1.14, -10.53, yt + s * 0.63)
         yb = s * VDDA_Y
         stack(c, -15.0, yb, 3, 5)
+
     for h in ch.values():
         h.draw()
     hwire(c, 3, -VDDA_Y, -15.0, -0.7)  # line N's VDDA track reaches under XCN
@@ -821,6 +846,8 @@ X_LEFT = -27.4
 STEER_X = {"VBPP": -2.2, "VBPN": -1.7, "VSS": -1.2, "VDDA": -0.7}  # the steer's links, left of stage 1
 
 
+# ---- top cell ----
+
 def label(c, layer, text, x, y):
     n, pin, txt = PIN[layer]
     rect(c, layer, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
@@ -830,12 +857,17 @@ def label(c, layer, text, x, y):
 
 def main(path):
     top = ly.create_cell("mikaso_core")
-    # --- the two lines: stage k of line P at x = 14 (k - 1), line N its mirror image
+
+    # the two lines
+    # Line P lies above the axis y = 0 and line N is its mirror image below, so every device, wire
+    # and via of one line has an equal twin on the other. FIRE runs on the axis.
     s1, sk = stage(True), stage(False)
     for k in range(1, 6):
         for mirror in (False, True):
             place(top, s1 if k == 1 else sk, STAGE_W * (k - 1), 0, mirror)
     x5 = 5 * STAGE_W
+
+    # steer, and the lines' supplies, bias and stage outputs
     ch = steer(top)
     for s in (1, -1):
         hwire(top, 3, s * VSS_Y, STEER_X["VSS"], 0)   # the lines' supplies and bias reach the steer's links
@@ -851,11 +883,13 @@ def main(path):
         vwire(top, 2, STEER_X[net], y0, ys[-1])
         for y in ys:
             via(top, 2, STEER_X[net], y)
+
     # FIRE from the left edge on Metal4 along the axis, down to the axis track of stage 1
     hwire(top, 4, 0.0, X_LEFT, 0.5)
     via(top, 3, 0.5, 0.0)
-    # --- trim arrays over the stages that carry them. NODE rises from the stage's chain track on
-    # Metal2 at X_NODE, the plate's VSS from the line's VSS track at X_VSS
+
+    # trim arrays over the stages that carry them
+    # NODE rises from the stage's chain track at X_NODE, the plate's VSS from the line's at X_VSS.
     k0, k1 = min(TRIM_STAGES), max(TRIM_STAGES)
     tcs = {k0: trim(True), k1: trim(False)}  # NODE1 (p2, n2) and NODE2 (p4, n4)
     for k in TRIM_STAGES:
@@ -866,9 +900,10 @@ def main(path):
             via(top, 2, x + X_NODE, s * 4.8)
             vwire(top, 2, x + X_VSS, s * XCF_VIA_Y, s * (TRIM_Y + TRIM_YA - 1.7))
     xa, xl = STAGE_W * (k0 - 1), STAGE_W * (k1 - 1)
-    # TRIM4..0: line P's from the left edge, line N's tied at its first array (code 13 = 01101: 0 to
-    # VSS, 1 to VDDD) by Metal2 columns under its plate's left margin; VDDD comes on Metal4 under the
-    # lower shield row
+
+    # TRIM4..0
+    # Line P's come from the left edge. Line N's are tied to code 13 (01101) at its first array, by
+    # Metal2 columns under the plate's left margin, with VDDD on Metal4 under the lower shield row.
     xv = xa + trim_x0() + TIE_X
     xd = xv + 0.5
     yd = TRIM_Y + trim_row(1) + 0.82
@@ -883,7 +918,8 @@ def main(path):
     vwire(top, 2, xd, -min(ys), -max(ys + [yd]))
     stack(top, xv, -(TRIM_Y + trim_row(4) + 0.82), 2, 5)  # the VSS column to line N's first plate
     stack(top, xd, -yd, 2, 4)
-    # --- tap muxes
+
+    # tap muxes
     tm, tmw, tapo_x = tapmux()
     place(top, tm, x5, 0)
     place(top, tm, x5, 0, mirror=True)
@@ -893,14 +929,17 @@ def main(path):
         label(top, "m2", name, xe + TMX[name], Y_TOP)
     stack(top, xe + TMX["VDDD"], -yd, 2, 4)
     hwire(top, 4, -yd, xd, xe + TMX["VDDD"])  # VDDD to line N's trim ties
-    # --- detectors on the axis: XDM between the two full lines, then XDU, XDL; valid3
+
+    # detectors on the axis: XDM between the two full lines, then XDU, XDL
     xd = x5 + tmw
     pdc = pd()
     xs = {"M": xd, "U": xd + PD_W, "L": xd + 2 * PD_W}
     for x in xs.values():
         place(top, pdc, x, 0)
-    # detector inputs: FULLO and TAPO of each mux on Metal4, each to the last detector's column
-    # (equal lengths and loads on the two lines), hopping to the A (B) gate track at 8.9
+
+    # detector inputs
+    # FULLO and TAPO of each mux run on Metal4 to the last detector's column, so both lines see
+    # equal lengths and loads, and hop to the A (B) gate track at 8.9.
     xlast = xs["L"] + 0.3
     for s in (1, -1):
         hwire(top, 4, s * OUT_Y, xe + TMX["FULLO"], xlast, 0.24)
@@ -911,6 +950,8 @@ def main(path):
             x = xs[name] + 0.3
             vwire(top, 4, x, s * y, s * 8.9)
             via(top, 3, x, s * 8.9)
+
+    # valid3, and the detectors' outputs
     xv = xs["L"] + PD_W
     v3, vin = valid3()
     place(top, v3, xv, 0)
@@ -928,6 +969,8 @@ def main(path):
         hwire(top, 3, yv, x + PD_COL["VALID"], xv + vcol)
         vwire(top, 2, xv + vcol, vrow, yv)
         via(top, 2, xv + vcol, yv)
+
+    # VALID
     yq = PD_OUT_Y + 3.0
     vcol, vrow = vin["VALID"]
     vwire(top, 2, xv + vcol, vrow, yq)
@@ -935,12 +978,14 @@ def main(path):
     via(top, 2, xv + vcol, yq)
     hwire(top, 3, yq, xv + vcol, xr)
     label(top, "m3", "VALID", xr, yq)
+
     # XDM's own VALID also leaves for its up-shifter, one track above VALID
     ym, xm = yq + 0.5, xs["M"] + PD_COL["VALID"]
     vwire(top, 2, xm, PD_OUT_Y + 1.5, ym)
     via(top, 2, xm, ym)
     hwire(top, 3, ym, xm, xr)
     label(top, "m3", "VALIDM", xr, ym)
+
     # supplies: line N's rows run on under valid3, both lines' joined at the right edge
     for y in (-VSS_Y, -VDDA_Y):
         hwire(top, 3, y, xv, xr)
@@ -952,11 +997,14 @@ def main(path):
     hwire(top, 3, VDDA_Y, xv, xr)
     label(top, "m3", "VSS", xr, VSS_Y)
     label(top, "m3", "VDDA", xr, VDDA_Y)
+
+    # input labels
     for name, y in (("CTLP", 4.8), ("CTLN", 5.3), ("VBN", -7.7)):
         label(top, "m3", name, X_LEFT, y)
     label(top, "m4", "FIRE", X_LEFT, 0.0)
     for b in range(5):
         label(top, "m3", f"TRIM{b}", X_LEFT, TRIM_Y + TRIM_TRACK[b])
+
     ly.write(path)
     return top
 
