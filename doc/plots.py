@@ -1,33 +1,7 @@
-"""Generator of the datasheet's plots.
-
-From the logs of one sign-off run (transistors, the drawn core extracted, the other cells as
-schematics):
-
-    python3 doc/plots.py [RUN_FOLDER]     (default build/signoff/mikaso, as `make test` leaves it)
-
-writes doc/dc_error.png (code error of the eight DC inputs at each corner, adc bench),
-doc/mc_pd_offset.png (main detector offset before and after trim, and both auxiliary flips, for
-the 40 mismatch samples of mc_pd at ss_0v75_0c) and doc/mc_pd_histogram.png (the histogram of the
-main detector's offset of those samples before and after trim).
-
-From the model's output files (one line "code ncomp ninv" per conversion, as the model's runner
-writes them; every figure printed on a plot is computed by mikaso.measure):
-
-    python3 doc/plots.py model-transfer FILE --command CMD --corner C --sample S [--out DIR]
-                         [--transfer RAMP --vdda V]
-        doc/model_transfer.png: DNL and INL against code (code-density method, end-point INL)
-        of a long run of a sine that overdrives both ends; with --transfer, on top, the error of
-        a ramp's codes (lines "VINP-VINN in mV, code") against the ideal code at VDDA V;
-    python3 doc/plots.py model-sine FILE --command CMD --corner C --sample S [--out DIR]
-        doc/model_spectrum.png: the spectrum in dBFS of the 1024-point sine at bin 137, with SNDR
-        and SFDR in the legend; doc/model_comparisons.png: the histogram of comparisons per
-        conversion (1..10) of the same run, with the mean.
-
-CMD is the command that made FILE, C its corner and S its mismatch sample (a number, or
-"nominal"); each model plot's title names all three and says that the figure comes from the
-model. --out writes the PNGs to another folder (default doc/). Each plot's title names its source.
-A missing or unparsed log or file fails (non-zero exit, with the reason).
-"""
+# -----------------------------------------------------------------------------
+# plots.py  the datasheet's plots from sign-off and model runs
+# -----------------------------------------------------------------------------
+# A missing or unreadable log or file stops the script with a non-zero exit and the reason.
 import argparse
 import re
 import sys
@@ -44,6 +18,8 @@ from mikaso import measure  # noqa: E402
 CORNERS = ["tt", "ss_0v75_0c", "ff_0v85_70c"]
 DOCS = Path(__file__).resolve().parent
 
+
+# ---- the sign-off run's plots ----
 
 def adc_errors(run, corner):
     log = run / "spec" / "adc" / corner / "command.log"
@@ -71,6 +47,8 @@ def mc_pd(run):
 
 def signoff_plots(argv):
     run = Path(argv[0] if argv else "build/signoff/mikaso")
+
+    # DC error at each corner
     fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
     for corner, mark in zip(CORNERS, "os^"):
         x, e = adc_errors(run, corner)
@@ -84,6 +62,7 @@ def signoff_plots(argv):
     fig.tight_layout()
     fig.savefig(DOCS / "dc_error.png")
 
+    # mc_pd offsets and flips
     m = mc_pd(run)
     fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
     n = range(1, 41)
@@ -100,6 +79,7 @@ def signoff_plots(argv):
     fig.savefig(DOCS / "mc_pd_offset.png")
     plt.close(fig)
 
+    # mc_pd offset histogram
     fig, ax = plt.subplots(figsize=(6, 3.2), dpi=100)
     edges = np.arange(-6.0, 6.51, 0.5)
     for key, label, color in (("offset_untrimmed_mv", "untrimmed (TRIM = 13)", "C0"),
@@ -120,9 +100,9 @@ def signoff_plots(argv):
     plt.close(fig)
 
 
-# ---------------------------------------------------------------- the model's plots
+# ---- the model's plots ----
 
-SINE_N = 1024          # the model's sine: 1024 points, coherent at bin 137 (specification)
+SINE_N = 1024          # the model bench's coherent sine
 SINE_BIN = 137
 
 
@@ -131,7 +111,7 @@ def model_title(what, command, corner, sample):
 
 
 def read_transfer(path):
-    """A ramp's (input in mV, code) pairs from lines "VINP-VINN_mV code" ('#' comments). Raises ValueError."""
+    """A ramp's (input in mV, code) pairs. Raises ValueError."""
     path = Path(path)
     if not path.is_file():
         raise ValueError(f"{path}: no such file")
@@ -157,9 +137,7 @@ def read_transfer(path):
 
 
 def model_transfer(path, command, corner, sample, out, transfer=None, vdda=None):
-    """DNL and INL against code of a long model run, and, with transfer (a ramp's file) and vdda,
-    the transfer's error (code - ideal code) against the input on top; writes out (a PNG).
-    Raises ValueError."""
+    """DNL and INL of a long run, with a ramp's transfer error on top if given. Raises ValueError."""
     run = measure.read_conversions(path)
     lin = measure.dnl_inl_histogram(run.codes)
     dnl_max = float(np.max(np.abs(lin.dnl)))
@@ -199,7 +177,7 @@ def model_transfer(path, command, corner, sample, out, transfer=None, vdda=None)
 
 
 def model_sine(path, command, corner, sample, out_spectrum, out_comparisons):
-    """Spectrum and comparison histogram of the model's 1024-point sine at bin 137; writes both PNGs."""
+    """Spectrum and comparison histogram of the model's sine."""
     run = measure.read_conversions(path)
     sndr = measure.sndr_db(run.codes, SINE_BIN, SINE_N)
     sfdr = measure.sfdr_db(run.codes, SINE_BIN, SINE_N)
