@@ -39,7 +39,7 @@ XLVM VALIDM VALIDMH VALIDMHB VDDA VDDLS VSS ls_up  $ main detector's own VALID, 
 * dV*|2D - 1023|/(2 VDDA) LSB, 0.6 LSB per mV at D = 993 and 0.8 V. FIRE's edge kicks VDDA
 * through the core's reset devices, and the kick rings against the bond wire at +-7 mV with no
 * decoupling. 60 pF holds it to 0.16-0.63 mV, which costs at most 0.012 LSB averaged over a race.
-XCD VDDA VSS cap_cmim w=40u l=40u m=25  $ 25 x 2.4 pF
+XCD VDDA VSS cap_cmim w=40u l=40u m=25  $ 25 x 2.4 pF, about 200 um x 200 um over the macro's devices
 
 * wire estimates
 Cw_ctl_p TOPP VSS 5f  $ DAC array to the line pair's input, about 150 um of M3
