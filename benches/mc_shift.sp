@@ -4,19 +4,19 @@
 * -----------------------------------------------------------------------------
 * The detector's cells are included here because the core's layout is one flat cell.
 .include cells/pd.sp
-
-* Cycle 1 (B before A) sets OUT = 0 from reset, cycle 2 (A first) makes it rise and cycle 3 makes
-* it fall. The driver, the shifter's two rails and the load have separate sources, so the
-* shifter's own charge is measured alone.
 .options method=gear reltol=1e-4
 
 * supplies
+* The driver, the shifter's two rails and the load have separate sources, so the shifter's own
+* charge is measured alone.
 Vdrv vdrv 0 {vdd}
 Vla vla 0 {vdd}
 Vld vld 0 {vddd}
 Vlo vlo 0 {vddd}
 
 * detector inputs, 1 ns edges through 1 kOhm
+* Cycle 1 (B before A) sets OUT = 0 from reset, cycle 2 (A first) makes it rise and cycle 3 makes
+* it fall.
 Vsa sa 0 PWL(0 0 25n 0 26n {vdd} 100n {vdd} 101n 0 200n 0 201n {vdd} 300n {vdd} 301n 0 405n 0 406n {vdd} 500n {vdd} 501n 0)
 Vsb sb 0 PWL(0 0 20n 0 21n {vdd} 100n {vdd} 101n 0 205n 0 206n {vdd} 300n {vdd} 301n 0 400n 0 401n {vdd} 500n {vdd} 501n 0)
 Rsa sa a 1k
