@@ -55,15 +55,19 @@ XLVM validm validmh validmhb vdda vddl 0 ls_up
 
 .control
 set num_threads=1
-save v(fire) v(vdda) v(xc.outp) v(xc.outn) v(xc.tapp) v(xc.tapn) v(validm) v(xc.vu) v(xc.vl) v(xc.xl.p1) v(xc.xl.p2) v(xc.xl.p3) v(xc.xl.p4) v(xc.xl.p5) v(xc.xl.n1) v(xc.xl.n2) v(xc.xl.n3) v(xc.xl.n4) v(xc.xl.n5)
+save v(fire) v(vdda) v(vddd) v(xc.outp) v(xc.outn) v(xc.tapp) v(xc.tapn) v(validm) v(xc.vu) v(xc.vl) v(xc.xl.p1) v(xc.xl.p2) v(xc.xl.p3) v(xc.xl.p4) v(xc.xl.p5) v(xc.xl.n1) v(xc.xl.n2) v(xc.xl.n3) v(xc.xl.n4) v(xc.xl.n5)
 
 * common-mode delay
 alterparam vdiff = 0
 reset
 tran 0.5n 300n
-meas tran tf when v(fire)=0.6 rise=1
-meas tran tp when v(xc.outp)=0.4 rise=1
-meas tran tn when v(xc.outn)=0.4 rise=1
+let h = 0.5*vecmax(v(vddd))
+set half_d = "$&h"
+let h = 0.5*vecmax(v(vdda))
+set half_a = "$&h"
+meas tran tf when v(fire)=$half_d rise=1
+meas tran tp when v(xc.outp)=$half_a rise=1
+meas tran tn when v(xc.outn)=$half_a rise=1
 let d = ((tp - tf) + (tn - tf))/2*1e9
 set delay_cm = "$&d"
 
@@ -71,15 +75,15 @@ set delay_cm = "$&d"
 alterparam vdiff = -1m
 reset
 tran 0.5n 300n
-meas tran tpa when v(xc.outp)=0.4 rise=1
-meas tran tna when v(xc.outn)=0.4 rise=1
+meas tran tpa when v(xc.outp)=$half_a rise=1
+meas tran tna when v(xc.outn)=$half_a rise=1
 let d = (tpa - tna)*1e9
 set dta = "$&d"
 alterparam vdiff = 1m
 reset
 tran 0.5n 300n
-meas tran tpb when v(xc.outp)=0.4 rise=1
-meas tran tnb when v(xc.outn)=0.4 rise=1
+meas tran tpb when v(xc.outp)=$half_a rise=1
+meas tran tnb when v(xc.outn)=$half_a rise=1
 let d = (tpb - tnb)*1e9
 set dtb = "$&d"
 let gain = ($dta - $dtb)/2
@@ -91,7 +95,7 @@ foreach vd 0.8 -0.8
   alterparam vdiff = $vd
   reset
   tran 0.5n 480n
-  meas tran tff when v(fire)=0.6 fall=1
+  meas tran tff when v(fire)=$half_d fall=1
   let thr = 0.1*vecmax(v(vdda))
   let last = 0
   foreach nd xc.outp xc.outn xc.tapp xc.tapn validm xc.vu xc.vl xc.xl.p1 xc.xl.p2 xc.xl.p3 xc.xl.p4 xc.xl.p5 xc.xl.n1 xc.xl.n2 xc.xl.n3 xc.xl.n4 xc.xl.n5

@@ -4,7 +4,7 @@
 * The five MSB groups and one termination unit sample VIN (input weight 32 Cu). The bridge Cb = Cu
 * joins TOP to SPLIT, whose LSB array sits at VSS while sampling, so the LSB weight is exactly 1/32
 * of an MSB unit. A parasitic Cp on SPLIT shrinks the LSB field by Cp/(32 Cu), 0.21 LSB over the
-* field for the 4 fF wire estimate. Every unit is its own instance, as drawn, so each mismatches
+* field for the 4 fF wire estimate. Every unit is its own instance, so each mismatches
 * alone. Cu is one cap_cmim of 3.7 um x 3.7 um, 21.1 fF (sigma 1 %/sqrt(13.7 um2) = 0.27 %).
 *
 * Codes 0 and 1023 on the wrong side of a full-scale input take TOP to about -0.3 V, but no search

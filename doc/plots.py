@@ -61,6 +61,7 @@ def signoff_plots(argv):
     ax.set_title("adc bench, extracted core, after trim (signoff run signoff/mikaso.toml, each corner)", fontsize=8)
     fig.tight_layout()
     fig.savefig(DOCS / "dc_error.png")
+    plt.close(fig)
 
     # mc_pd offsets and flips
     m = mc_pd(run)
