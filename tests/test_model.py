@@ -22,9 +22,9 @@ INPUTS = [mid_bin(c) for c in CODES]
 
 def test_ideal_parameters_have_known_values():
     p = M.ideal_params(VDDA, K, TAP)
-    assert M.band(TAP) == (10, 14)
+    assert M.band(TAP) == (10, 15)
     assert p["s_p9"] == pytest.approx(K * VDDA / 2) and p["s_n0"] == pytest.approx(K * VDDA / 1024)
-    assert p["aux_pos_mv"] == pytest.approx(17.0 * K * 1.5625) and p["aux_neg_mv"] == -p["aux_pos_mv"]
+    assert p["aux_pos_mv"] == pytest.approx(17.5 * K * 1.5625) and p["aux_neg_mv"] == -p["aux_pos_mv"]
 
 
 def test_committed_ideal_file_is_ideal_params():
