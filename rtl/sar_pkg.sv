@@ -9,7 +9,8 @@ package sar_pkg;
 
   // ---- auxiliary band, LSB ----
   // A is the lower edge and B the width, for TAP = 00 .. 11 (taps after stages 2, 4, 6 and 8).
-  // `make band` fits them to the trimmed flips of every condition at mean -/+ 4 sigma (doc/band.md).
+  // `make band` and `make crossings` fit them to the trimmed flips of every condition at
+  // mean -/+ 4 sigma (doc/band.md, doc/band_crossings.md); each entry holds both fits.
   // TAP = 10 is the setting in use. Its flips lie at 10.10 .. 24.17 LSB over the locked corners,
   // both supply and temperature extremes and the MOS and passive crossings (doc/band_crossings.md),
   // the highest at fast MOS, 0.75 V, 70 C and VDDD 1.32 V.
@@ -24,8 +25,8 @@ package sar_pkg;
   endfunction
   function automatic logic [N-1:0] band_b(input logic [1:0] tap);
     case (tap)
-      2'b00:   return 10'd61;
-      2'b01:   return 10'd20;
+      2'b00:   return 10'd74;
+      2'b01:   return 10'd24;
       2'b10:   return 10'd15;
       default: return 10'd5;
     endcase

@@ -97,12 +97,12 @@ The band that rtl/sar_pkg.sv holds now, against these flips (the fewest sigmas b
 
 | TAP | sar_pkg A | B | holds (sigma) | where | comparisons: middle / low / high |
 |---|---|---|---|---|---|
-| 00 | 41 | 61 | 2.1 | ff_0v75_70c, VDDD 1.32 V, neg | 9.617 / 8.910 / 9.336 |
-| 01 | 14 | 20 | 2.0 | ff_0v75_70c, VDDD 1.32 V, neg | 9.619 / 8.971 / 9.389 |
-| 10 | 10 | 14 | 3.9 | ff_0v75_70c, VDDD 1.32 V, pos | 9.312 / 8.648 / 8.801 |
+| 00 | 41 | 74 | 4.1 | ff_0v75_70c, VDDD 1.32 V, neg | 9.582 / 8.910 / 9.301 |
+| 01 | 14 | 24 | 4.1 | ff_0v75_70c, VDDD 1.32 V, pos | 9.580 / 8.971 / 9.197 |
+| 10 | 10 | 15 | 4.3 | ff_wcs_0v85_70c at 0 C, VDDD 1.08 V, pos | 9.309 / 8.648 / 8.965 |
 | 11 | 1 | 5 | 1.8 | ff_wcs_0v85_70c at 0 C, VDDD 1.32 V, neg | 9.324 / 8.812 / 8.570 |
 
-Taps whose present sar_pkg band holds +-4 sigma at every condition: none.
+Taps whose present sar_pkg band holds +-4 sigma at every condition: 00, 01, 10.
 
 ## Result
 

@@ -547,7 +547,7 @@ stopped mid-frame with 'timestep too small' at the 10 ns largest step; ngspice r
 Fix: a conversion that stops so is run once more at a 2 ns largest step; the three of 22 nA then
 ran through.
 
-### adc, model: model_agreement on its bar at ff after the VALIDM route (open)
+### adc, model: model_agreement on its bar at ff after the VALIDM route
 Cause: at ff_0v85_70c the adc bench's trim, which compares on the whole analog top, now stops at
 TRIM 11 where it stopped at 12, and the converter reads one code high on seven of the eight
 inputs; the model's calibration trims on the mc_pd bench and still finds 12, so the two differ by
@@ -556,6 +556,17 @@ inputs; the model's calibration trims on the mc_pd bench and still finds 12, so 
 release's layout, -0.254 mV with VALIDM's up-shifter taken off (the route's wire alone), and the
 untrimmed offset 0.685 against 0.695 mV. So the adc bench's flip at TRIM 12 lay within a few tens
 of microvolts of the trim condition, and VALIDM's new route tipped it.
-Fix: not made. dc_error stays 1 LSB at ff and model_agreement 2 LSB (bar 2). A calibration that
-trims on the same comparator as the adc bench, or a trim step at ff smaller than the two
-benches' disagreement, would restore the margin.
+Fix: the adc bench hands the trim code it found to the model's calibration, so the model and the
+transistors it is compared with carry the same trim. `signoff sim signoff/mikaso.toml adc --corner
+ff_0v85_70c` then gave model_error_lsb 1 (bar 2) and max_error_lsb 1.
+
+### band: TAP = 10's upper edge at fast MOS, 0.75 V, 70 C and VDDD 1.32 V
+Cause: `make crossings` ran the band bench at fast MOS with best-case passives, 0.75 V and 70 C,
+8 samples at each VDDD end. At VDDD 1.32 V the upper detector's flips were 19.21 LSB on average
+with a sigma of 1.240 LSB, so mean + 4 sigma reached 24.17 LSB, outside sar_pkg's [10, 24]. The
+flips sit highest at 0.75 V and 70 C (18.9 LSB at slow MOS with best-case passives), and this
+condition's spread is the largest of the crossings. TAP 00 and 01, which are not in use, also left their entries (114.23 and 37.86 LSB).
+Fix: B of TAP = 10 is 15, so [10, 25] (4.3 sigma at that condition), and TAP 00 and 01 take the
+crossings' fit (B = 74 and 24). The aux_band rows, the logic bench's cases and the model's ideal
+file follow. The wider band costs the sine's comparison count: the fit puts the mean at 9.31 at the
+band's middle (doc/band_crossings.md).
