@@ -47,14 +47,22 @@ shifter-skew:
 # ---- tests and builds ----
 
 # pytest, the drawn core, then each configuration's whole sign-off
+# The configurations run side by side, so the core's sign-off fills the cores that the
+# converter's last runs leave idle. Each log is printed whole when both have ended.
 test: pytest layout rules
-	@for cfg in signoff/*.toml; do \
+	@mkdir -p build; rm -f build/test_*.log build/test_*.status; for cfg in signoff/*.toml; do \
 	  case $$cfg in *.limits.toml) continue;; esac; \
-	  start=$$(date +%s); \
-	  signoff run $$cfg; status=$$?; \
-	  echo "wall time of $$cfg: $$(( $$(date +%s) - start )) s"; \
-	  test $$status -eq 0 || exit $$status; \
-	done
+	  name=$$(basename $$cfg .toml); \
+	  ( start=$$(date +%s); signoff run $$cfg > build/test_$$name.log 2>&1; status=$$?; \
+	    echo "wall time of $$cfg: $$(( $$(date +%s) - start )) s" >> build/test_$$name.log; \
+	    echo $$status > build/test_$$name.status ) & \
+	done; wait; status=0; \
+	for cfg in signoff/*.toml; do \
+	  case $$cfg in *.limits.toml) continue;; esac; \
+	  name=$$(basename $$cfg .toml); \
+	  cat build/test_$$name.log; \
+	  test "$$(cat build/test_$$name.status 2>/dev/null)" = 0 || status=1; \
+	done; exit $$status
 
 # pytest and numpy come from .ci/run
 pytest:

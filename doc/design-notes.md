@@ -570,3 +570,16 @@ Fix: B of TAP = 10 is 15, so [10, 25] (4.3 sigma at that condition), and TAP 00 
 crossings' fit (B = 74 and 24). The aux_band rows, the logic bench's cases and the model's ideal
 file follow. The wider band costs the sine's comparison count: the fit puts the mean at 9.31 at the
 band's middle (doc/band_crossings.md).
+
+### CI: the converter's sign-off ran past 45 minutes
+Cause: CI on commit b2b990e took 2,844 s, and the converter's rows alone 2,508 s, before the
+core's sign-off had started. The adc bench's conversion frames were the largest share: about
+4.3 CPU-minutes and 50,000 Newton iterations a frame at reltol 1e-4, eight or nine frames at each
+corner, beside the trim, k and the model's calibration.
+Fix: the conversion frames run at reltol 1e-3, while the settling point and every comparison of
+the trim keep 1e-4. Inputs 0 and 5 at tt, run both ways (`MIKASO_ADC_INPUTS=5,0
+MIKASO_ADC_WORKERS=2 signoff sim signoff/mikaso.toml adc --corner tt`), read the same codes (30 and
+696) at 1.9 instead of 4.4 CPU-minutes a frame; the power read 1.562 and 1.499 µW against 1.551
+and 1.487 µW, and the lowest DAC node −0.042 and −0.037 V against −0.047 and −0.038 V. `make test`
+also runs the two configurations side by side, so the core's sign-off uses the cores that the
+converter's last runs leave idle.
