@@ -23,10 +23,6 @@ T_SWITCH = T_FRAME2 - 0.4 * T_CLK   # history run: the input steps in cycle 11 o
 # Sparse 1.3, not KLU: with KLU the comparison deck of one core extraction failed its operating
 # point ('timestep too small' at the first point), and KLU saved only a few per cent of a run.
 OPTIONS = ".options method=gear reltol=1e-4"
-# The conversion frames run at reltol 1e-3; the settling point and the trim's comparisons at 1e-4.
-# On inputs 0 and 5 at tt this halved a frame's Newton iterations and kept the codes; the power
-# moved by 0.7 % and the lowest node by 5 mV (doc/design-notes.md).
-CONVERSION_OPTIONS = ".options method=gear reltol=1e-3"
 # Without a largest step ngspice caps every step at tstep (1 ns), where a third of a frame's steps
 # sat through the idle parts of each cycle. The races and edges are set by the truncation-error
 # control and the logic's events, not by the cap (design review R8).
@@ -235,7 +231,7 @@ def conversion_deck(c, so_path, f_prev, f_now, trim, tap, ic, frames=1, ideal_vd
     step = f"1n {t_stop}" + (f" 0 {tmax}" if tmax else "")
     return f"""* Mikaso adc bench: {frames} frame(s), input {f_prev} then {f_now} of 2*VDDA, TRIM {trim}, TAP {tap}, corner {c.name}
 {includes(c)}
-{CONVERSION_OPTIONS}
+{OPTIONS}
 {supplies(c, ideal_vdda, ibias)}
 {vin}
 {static_pins(c, trim, tap)}

@@ -576,10 +576,13 @@ Cause: CI on commit b2b990e took 2,844 s, and the converter's rows alone 2,508 s
 core's sign-off had started. The adc bench's conversion frames were the largest share: about
 4.3 CPU-minutes and 50,000 Newton iterations a frame at reltol 1e-4, eight or nine frames at each
 corner, beside the trim, k and the model's calibration.
-Fix: the conversion frames run at reltol 1e-3, while the settling point and every comparison of
-the trim keep 1e-4. Inputs 0 and 5 at tt, run both ways (`MIKASO_ADC_INPUTS=5,0
-MIKASO_ADC_WORKERS=2 signoff sim signoff/mikaso.toml adc --corner tt`), read the same codes (30 and
-696) at 1.9 instead of 4.4 CPU-minutes a frame; the power read 1.562 and 1.499 µW against 1.551
-and 1.487 µW, and the lowest DAC node −0.042 and −0.037 V against −0.047 and −0.038 V. `make test`
-also runs the two configurations side by side, so the core's sign-off uses the cores that the
-converter's last runs leave idle.
+Tried: the conversion frames at reltol 1e-3, the trim's comparisons and the settling point at
+1e-4. Inputs 0 and 5 at tt (`MIKASO_ADC_INPUTS=5,0 MIKASO_ADC_WORKERS=2 signoff sim
+signoff/mikaso.toml adc --corner tt`) read the same codes at 1.9 instead of 4.4 CPU-minutes a
+frame, the power 0.7 % higher and the lowest DAC node 5 mV less deep. But the mid-code inputs at
+ss_0v75_0c (`MIKASO_ADC_CASES=tests/cases/dc_inputs_mid_code.txt MIKASO_ADC_HISTORY=0 signoff sim
+signoff/mikaso.toml adc --corner ss_0v75_0c`) stopped with 'timestep too small' in four of eight
+frames at the 10 ns largest step, one of them again at 2 ns, and read 101 and 251 for 100 and 250.
+Dropped: the frames keep reltol 1e-4.
+Fix: `make test` runs the two configurations side by side, so the core's sign-off uses the cores
+that the converter's last runs leave idle.
