@@ -164,7 +164,7 @@ foreach rn run1 run2 run3 run4 run5 run6 run7
 
 * Every run stops 2 ns before the next frame's reset edge, because ngspice stalled on that edge at ff.
   let tstop = 12*tc*rv[1] - 2e-9
-  tran 5n $&tstop 0 1n
+  tran 5n $&tstop 0 5n
   let yd = v(topn) - v(topp)
   let va = v(vdda)[0]
   let lsb = 2*va/1024

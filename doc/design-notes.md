@@ -475,8 +475,13 @@ The same transient run alone completes, and so does the whole deck with a 1 ns l
 (`tran 5n tstop 0 1n`, run by hand on the run's own deck): sign_f1_ok 1, settle_err_300ns_lsb
 0.150, node_min_search_v -0.066, node_max_search_minus_vdda_v 0.254, droop_diff_lsb -1.207,
 k_transfer 0.8741. The stop is numerical, not the circuit.
-Fix: not made here, because benches/dac.sp is being changed with the DAC switches. A largest step
-of 1 ns in the deck's `tran` lets every run finish.
+Fix: a largest step of 1 ns in the deck's `tran` let every run finish, at 10,000 steps a frame.
+After the VMAX drivers the deck runs through at 5 ns again: the three locked corners and the
+ff_0v75_70c crossing, each with all seven runs (`signoff sim signoff/mikaso.toml dac --corner
+tt,ss_0v75_0c,ff_0v85_70c` and `signoff sim benches/crossings.toml dac --corner ff_0v75_70c`),
+with the figures of the 1 ns runs within 0.002 LSB (droop −0.6467 against −0.6445 LSB at ff,
+settle 0.1043 against 0.1057 LSB) and 0.2 mV (nodes), in 300 s instead of about 790 s a corner.
+The step is 5 ns; the other crossings were not run at 5 ns.
 
 ### trim: steps of 1.41-1.46 mV at ff
 Cause: the sweep (`MIKASO_TRIM_SWEEP=1 signoff sim signoff/mikaso.toml mc_pd --corner ff_0v85_70c
@@ -584,5 +589,7 @@ ss_0v75_0c (`MIKASO_ADC_CASES=tests/cases/dc_inputs_mid_code.txt MIKASO_ADC_HIST
 signoff/mikaso.toml adc --corner ss_0v75_0c`) stopped with 'timestep too small' in four of eight
 frames at the 10 ns largest step, one of them again at 2 ns, and read 101 and 251 for 100 and 250.
 Dropped: the frames keep reltol 1e-4.
-Fix: `make test` runs the two configurations side by side, so the core's sign-off uses the cores
-that the converter's last runs leave idle.
+Fix: the dac bench's largest step is 5 ns again (the note on the ff_0v75_70c crossing above), so
+its three runs no longer hold the end of the sign-off for some 13 minutes alone. `make test` runs
+the two configurations side by side, so the core's sign-off uses the cores that the converter's
+last runs leave idle.
