@@ -76,12 +76,16 @@ def weights_from_steps(steps_p, steps_n):
     return s_p, s_n
 
 
-def dac_deck(c):
-    """mikaso_analog with FIRE low: the weight sequence, the leakage hold and the input-gain samples."""
+def dac_deck(c, seq=None):
+    """mikaso_analog with FIRE low: the weight sequence, the leakage hold and the input-gain samples.
+
+    With seq, that code sequence alone, each code held SLOT and read as p<j>, n<j>.
+    """
     vd = c.vddd
-    seq, _ = code_sequence()
+    short = seq is not None
+    seq = seq if short else code_sequence()[0]
     t_seq = T_SAMP                               # the sequence starts as the bottom switches open
-    t_hold_end = t_seq + len(seq) * SLOT + HOLD
+    t_hold_end = t_seq + len(seq) * SLOT + (0 if short else HOLD)
     t2 = t_hold_end                              # second frame: track again
     t2_sampt, t2_samp = t2 + 400e-9, t2 + 600e-9
     t3 = t2_samp + SLOT                          # third frame
@@ -100,7 +104,7 @@ def dac_deck(c):
     cm, dv = c.vdd / 2, c.vdd / 16
     # three frames: the shorted input (the weight sequence and the hold), then +VDDA/8 and -VDDA/8,
     # each read the same time after its bottom switches open
-    t_stop = t3_samp + SLOT
+    t_stop = t_hold_end if short else t3_samp + SLOT
     t_in2, t_in3 = t2 + 100e-9, t3 + 100e-9
     vip = f"PWL(0 {cm} {t_in2} {cm} {t_in2 + 10e-9} {cm + dv} {t_in3} {cm + dv} {t_in3 + 10e-9} {cm - dv})"
     vin = f"PWL(0 {cm} {t_in2} {cm} {t_in2 + 10e-9} {cm - dv} {t_in3} {cm - dv} {t_in3 + 10e-9} {cm + dv})"
@@ -115,11 +119,11 @@ def dac_deck(c):
         meas.append(f"meas tran p{j} find v(xa.topp) at={t:.9g}")
         meas.append(f"meas tran n{j} find v(xa.topn) at={t:.9g}")
     t_h0, t_h1 = reads[-1], t_hold_end - 5e-9
-    meas += [f"meas tran hp0 find v(xa.topp) at={t_h0:.9g}", f"meas tran hn0 find v(xa.topn) at={t_h0:.9g}",
+    meas += [] if short else [f"meas tran hp0 find v(xa.topp) at={t_h0:.9g}", f"meas tran hn0 find v(xa.topn) at={t_h0:.9g}",
              f"meas tran hp1 find v(xa.topp) at={t_h1:.9g}", f"meas tran hn1 find v(xa.topn) at={t_h1:.9g}"]
     after = reads[0] - T_SAMP                     # the same time after each frame's bottom switches open
     t_g2, t_g3 = t2_samp + after, t3_samp + after
-    meas += [f"meas tran gp2 find v(xa.topp) at={t_g2:.9g}", f"meas tran gn2 find v(xa.topn) at={t_g2:.9g}",
+    meas += [] if short else [f"meas tran gp2 find v(xa.topp) at={t_g2:.9g}", f"meas tran gn2 find v(xa.topn) at={t_g2:.9g}",
              f"meas tran gp3 find v(xa.topp) at={t_g3:.9g}", f"meas tran gn3 find v(xa.topn) at={t_g3:.9g}"]
     meas_text = "\n".join(meas)
     code_lines = "\n".join(lines)

@@ -545,6 +545,13 @@ Cause: the fault failed row sndr, so signoff reran the model bench's eight calib
 it (a fault reruns its row at every corner and sample of that row), some 300 s a sample.
 Fix: a short bench, dac_weights, runs the model calibration's DAC weight transient alone and
 prints the calibrated step from code 511 to 512 less one LSB, and the fault is aimed at its row.
+That transient still took about 150 s a corner, and the fault's three corners ran two at a time
+at the end of CI (305 s on commit cd9f77d). The bench now runs the calibration's DAC deck with a
+short code sequence: the carry from 511 to 512 and the full scale from 0 to 1023, each read up
+and back down, and the LSB is the full scale over 1023. It takes about 40 s a corner and reads
++0.2015, +0.1732 and +0.2419 LSB at tt, ss and ff, against +0.196, +0.178 and +0.220 LSB from the
+whole weight run; with the fault applied it reads −32.66 LSB at ss (`signoff sim
+signoff/mikaso.toml dac_weights --corner C`).
 
 ### adc bench: 'timestep too small' in conversions at low IBIAS
 Cause: with IBIAS at 22 and 30 nA (ss_0v75_0c, the R13 runs) four of the co-simulated conversions
