@@ -1,202 +1,251 @@
 # Mikaso datasheet
 
-10-bit, 100 kS/s time-domain SAR ADC, hard macro on IHP SG13G2. Limits are the specification's;
-"budget" marks the plan's own targets.
+10-bit, 100 kS/s time-domain SAR ADC, hard macro on IHP SG13G2
 
-## 1. What Mikaso is
+## 1. Description
 
-Mikaso is a 10-bit, 100 kS/s time-domain successive-approximation ADC for a wearable biopotential
-patch chip. Its analog core runs from VDDA = 0.8 V (0.75–0.85 V), its conversion logic and switch
-drivers from the 1.2 V digital rail (1.08–1.32 V), over 0–70 °C. The input is sampled on a
-differential split-capacitor DAC whose two top nodes drive a pair of current-starved delay lines;
-a phase detector decides which line arrives first. Two auxiliary detectors compare each full line
-against a tap of the other, so one comparison can move both bounds of the search (the accelerated
-SAR, A-SAR, of "Analog to Digital Converter Design", chapter 3), and most conversions end in fewer
-than ten comparisons. A 5-bit trim sets each die's offset in production. The reference is VDDA
-itself: the converter is ratiometric to its analog rail.
+Mikaso converts a differential input at 100 kS/s for a wearable biopotential patch. The analog
+core runs from VDDA (0.75 to 0.85 V) and the conversion logic and switch drivers from the 1.2 V
+digital rail (1.08 to 1.32 V), over 0 to 70 °C. The input is sampled on the bottom plates of a
+split-capacitor DAC, and the two top nodes steer the bias current of a pair of current-starved
+delay lines. A phase detector decides which line arrives first. Two auxiliary detectors compare
+each full line with a tap of the other, so a single comparison can raise the lower bound and
+lower the upper bound of the search together (the accelerated SAR of "Analog to Digital Converter
+Design", chapter 3). Most conversions end in fewer than ten comparisons. A 5-bit trim sets each
+die's offset in production.
 
-Transfer function (architecture section 1): code = clamp(floor(512 + 1024·(VINP − VINN)/(2·VDDA)),
-0, 1023); LSB = 2·VDDA/1024 (1.465 mV at 0.75 V, 1.5625 mV at 0.80 V, 1.660 mV at 0.85 V).
+The reference is VDDA itself, so the converter is ratiometric to its analog rail. The ideal code
+is
 
-## 2. Ports and pins
+    code = clamp(floor(512 + 1024 (VINP − VINN) / (2 VDDA)), 0, 1023)
 
-In this release the analog top (`cells/mikaso_analog.sp`) and the conversion logic
-(`rtl/sar_ctrl.sv`) are separate blocks; the benches join them (the logic co-simulated through
-d_cosim). "VDDD level" means 0/VDDD logic levels.
+and one LSB is 2 VDDA / 1024 (1.465 mV at 0.75 V, 1.5625 mV at 0.80 V, 1.660 mV at 0.85 V).
 
-The analog top, `mikaso_analog`:
+In this release the analog top (`mikaso_analog`) and the conversion logic (`sar_ctrl`) are
+separate blocks, which the benches join with the logic co-simulated.
 
-| pin | direction | rail | function |
+## 2. Pins
+
+The analog top has the pins below. "Logic level" means 0 V or the 1.2 V rail.
+
+| pin | direction | level | function |
 |---|---|---|---|
-| VINP, VINN | in | VDDA | differential input, common mode VDDA/2; VINP − VINN from −VDDA to +VDDA is the code range |
-| D9..D0 | in | VDDD level | code D to the DAC (from `sar_ctrl` dac[9:0] through sg13g2 buffers); half P takes D, half N ~D |
-| SAMP | in | VDDD level | bottom-plate sampling switches: high while tracking |
-| SAMPT | in | VDDD level | top-plate reset; its fall is the sampling instant |
-| FIRE | in | VDDD level | starts both delay lines; low resets lines and detectors |
-| TRIM4..TRIM0 | in, static | VDDD level | production trim code (line P's load) |
-| TAP1, TAP0 | in, static | VDDD level | tap select of the auxiliary detectors: 00 after stage 2, 01 after 4, 10 after 6, 11 after 8; the same pins set the logic's band (`tap[1:0]`) |
-| IBIAS | in (current) | VDDA | bias current into the pin, 100 nA nominal; the pin is the bias diode's node VBN |
-| PMH | out | VDDLS | main detector, shifted to 1.2 V: 1 when line P arrives first, i.e. code ≥ D |
+| VINP, VINN | in | VDDA | differential input around VDDA/2; VINP − VINN from −VDDA to +VDDA spans the codes |
+| D9 … D0 | in | logic | code D to the DAC; half P takes D, half N its complement |
+| SAMP | in | logic | bottom-plate sampling switches, high while tracking |
+| SAMPT | in | logic | top-plate reset; its falling edge is the sampling instant |
+| FIRE | in | logic | starts both delay lines; low resets the lines and detectors |
+| TRIM4 … TRIM0 | in, static | logic | production trim code |
+| TAP1, TAP0 | in, static | logic | tap of the auxiliary detectors (00 after stage 2, 01 after 4, 10 after 6, 11 after 8) |
+| IBIAS | in, current | VDDA | bias current into the pin, 100 nA; the pin is the bias diode's gate |
+| PMH | out | VDDLS | main detector: 1 when line P arrives first, that is code ≥ D |
 | PAPH | out | VDDLS | upper auxiliary detector: 1 means code ≥ D + A for sure |
 | PANH | out | VDDLS | lower auxiliary detector: 0 means code < D − A for sure |
-| VALIDH | out | VDDLS | the three detectors' combined VALID: all have resolved |
-| VDDA | supply | 0.75–0.85 V | analog rail: DAC reference, delay lines, detectors, bias; 60 pF of cap_cmim inside the macro |
-| VDDDAC | supply | 1.08–1.32 V | the DAC drivers' rail (switch decode, half-N inverters, top-node short) |
-| VDDLS | supply | 1.08–1.32 V | the up-shifters' rail |
-| VDDD | supply | 1.08–1.32 V | the logic's rail; in the analog top only the static TRIM and TAP gates |
+| VALIDH | out | VDDLS | all three detectors have resolved |
+| VALIDMH | out | VDDLS | the main detector has resolved |
+| VDDA | supply | 0.75 to 0.85 V | DAC reference, delay lines, detectors, bias; 60 pF of MIM inside |
+| VDDDAC | supply | 1.08 to 1.32 V | DAC switch drivers, half-N inverters, top-node short |
+| VDDLS | supply | 1.08 to 1.32 V | up-shifters |
+| VDDD | supply | 1.08 to 1.32 V | static TRIM and TAP gates |
 | VSS | ground | | |
 
-The conversion logic, `sar_ctrl` (on VDDD, 1.2 V):
+The conversion logic runs on VDDD and has the ports below.
 
 | port | direction | function |
 |---|---|---|
 | clk | in | 1.2 MHz conversion clock, 12 cycles a conversion |
-| rst_n | in | asynchronous reset, active low; the first rising edge after it starts a frame |
-| pm, pap, pan, valid | in | the detectors' decisions from PMH, PAPH, PANH, VALIDH |
-| tap[1:0] | in, static | band select: the band [A, A+B] of `rtl/sar_pkg.sv` for the tap |
-| samp, sampt, fire | out | to SAMP, SAMPT, FIRE |
-| dac[9:0] | out | code D to D9..D0 |
-| code[9:0] | out | result of the last conversion, held until the next one |
+| rst_n | in | reset, active low; asserts at once, released through two flip-flops on the rising edge |
+| pm, pap, pan | in | the detectors' decisions, from PMH, PAPH and PANH |
+| valid | in | all three detectors resolved, from VALIDH |
+| validm | in | the main detector resolved, from VALIDMH |
+| tap[1:0] | in, static | band select, the same pins as TAP1 and TAP0 |
+| samp, sampt, fire | out | to SAMP, SAMPT and FIRE |
+| dac[9:0] | out | code D to D9 … D0 |
+| code[9:0] | out | result of the last conversion, held until the next |
 | done | out | high for one cycle with a new code |
-| ncomp[3:0] | out | comparisons that the last conversion took (1..10) |
-| ninv[3:0] | out | invalid captures in the last conversion |
-| inv_total[7:0] | out | invalid captures since reset, saturating at 255 (for the self-test of a later release) |
+| flag | out | valid with done; set when the comparison slots ran out before the search closed |
+| ncomp[3:0] | out | comparisons of the last conversion, 1 to 11, repeats included |
+| ninv[3:0] | out | misses and invalid captures of the last conversion |
+| inv_total[7:0] | out | misses and invalid captures since reset, saturating at 255 |
 
-## 3. Supplies and operating range
+## 3. Operating conditions
+
+The macro is specified over the ranges below.
 
 | quantity | range | nominal |
 |---|---|---|
-| VDDA | 0.75–0.85 V | 0.80 V |
-| VDDD, VDDDAC, VDDLS (the 1.2 V rail) | 1.08–1.32 V | 1.20 V |
-| temperature | 0–70 °C | 27 °C |
+| VDDA | 0.75 to 0.85 V | 0.80 V |
+| VDDDAC, VDDLS, VDDD | 1.08 to 1.32 V | 1.20 V |
+| temperature | 0 to 70 °C | 27 °C |
 | IBIAS | | 100 nA into the pin |
-| clock | | 1.2 MHz (833 ns a cycle), 12 cycles a conversion: 100 kS/s |
-| input | VINP, VINN each 0…VDDA around VDDA/2 | |
+| clock | | 1.2 MHz, 12 cycles a conversion (100 kS/s) |
+| input | each pin 0 to VDDA | common mode VDDA/2 |
 
-Sign-off corners (`signoff/mikaso.limits.toml`): tt (VDDA 0.80 V, VDDD 1.20 V, 27 °C),
-ss_0v75_0c (slow process, resistors and capacitors at their worst-case corner, VDDA 0.75 V, VDDD
-1.08 V, 0 °C) and ff_0v85_70c (fast, best-case, VDDA 0.85 V, VDDD 1.32 V, 70 °C). The benches feed VDDA through a regulator,
-board and bond-wire path (1 µF, 3 nH, 1 pF pad, 1 Ω route), the 1.2 V rails from ideal sources,
-IBIAS from a 100 nA source with 100 MΩ and 1 pF, and the inputs through 1 kΩ.
+The sign-off corners are tt (VDDA 0.80 V, 1.20 V, 27 °C), ss_0v75_0c (slow MOS, worst-case
+resistors and capacitors, 0.75 V, 1.08 V, 0 °C) and ff_0v85_70c (fast MOS, best-case passives,
+0.85 V, 1.32 V, 70 °C). The benches feed VDDA through a regulator, board and bond-wire path
+(1 µF, 3 nH, 1 pF pad, 1 Ω route), IBIAS from a 100 nA source with 100 MΩ and 1 pF, and each
+input through 1 kΩ.
 
-## 4. The timing of a frame
+## 4. Conversion timing
 
-A conversion is a frame of 12 cycles of the 1.2 MHz clock (`rtl/sar_ctrl.sv`, architecture
-section 3). Comparison i (i = 1…10) takes cycle i:
+A conversion is a frame of 12 clock cycles. Each comparison has 417 ns for the DAC to settle (D
+set at a rising edge, FIRE at the next falling edge) and 417 ns for the race (FIRE to the
+capturing rising edge). The frame runs as follows.
 
-| cycle | rising edge that starts it | falling edge (mid-cycle) | level during the cycle |
+| cycle | rising edge that starts it | falling edge | during the cycle |
 |---|---|---|---|
-| 0 | new frame: SAMP and SAMPT rise, LB = 0, UB = 1023, D = 512 | SAMPT falls: **the sampling instant** | tracking (SAMP high) |
-| 1 | SAMP falls; the DAC takes D = 512 | FIRE rises (the DAC has settled 417 ns) | DAC settles, then the lines race |
-| 2…10 | capture of the previous comparison: PM, PAP, PAN, VALID taken, LB and UB updated, FIRE falls (lines and detectors reset; row vcdl_reset: within 20 ns), the next D to the DAC | FIRE rises | DAC settles, then the lines race |
-| the cycle the last capture starts | DONE rises for this one cycle; CODE, NCOMP, NINV updated | no FIRE for the rest of the frame | idle |
-| 11 | capture of comparison 10 if it ran; otherwise spare | | |
+| 0 | SAMP and SAMPT rise, LB = 0, UB = 1023, D = 512 | SAMPT falls: the sampling instant | tracking |
+| 1 | SAMP falls; the DAC takes D = 512 | FIRE rises | settling, then the race |
+| 2 … 11 | capture of the previous comparison, FIRE falls, bounds updated, next D | FIRE rises | settling, then the race |
+| after the last capture | DONE rises for one cycle with CODE, FLAG, NCOMP and NINV | no FIRE for the rest of the frame | idle |
 
-- Each comparison has 417 ns of DAC settling (D at the rising edge to FIRE at the falling edge)
-  and 417 ns of race (FIRE to the capturing rising edge).
-- A conversion ends when LB = UB, after at most 10 comparisons; DONE is high during the cycle that
-  the last capture's edge starts, at the latest cycle 11.
-- Bound updates are the four cases of "Analog to Digital Converter Design", section 3.2 (Table 3.1,
-  Figure 3.6), with 12-bit guarded sums (section 3.3) and the code-update cell of section 3.4. A
-  capture without VALID, or a contradictory state (PAP = 1 with PM = 0, PM = 1 with PAN = 0),
-  takes the plain binary step from PM alone and is counted in NINV and INV_TOTAL.
-- FIRE and SAMPT are each the XOR of a rising-edge and a falling-edge flip-flop, so neither
-  glitches.
+A search that needs every slot captures its eleventh comparison at the first edge of the next
+frame, and DONE then rises in that frame's cycle 0. FIRE and SAMPT are each the XOR of a
+rising-edge and a falling-edge flip-flop, so neither glitches. After rst_n is released, the first
+frame starts at the third rising edge, or at the second when the release falls exactly on an edge.
 
-## 5. Trim and tap
+## 5. The search
 
-**Trim** (`mikaso/trim.py`, product code; specification: set per corner). TRIM[4:0] loads line P
-with binary-weighted capacitance (31 unit MIMs; line N carries an identical field fixed at code
-13); more trim makes line P slower, so PM falls from 1 to 0 as the code rises. The procedure:
+Each capture updates the bounds by the four cases of "Analog to Digital Converter Design",
+section 3.2 (Table 3.1, Figure 3.6), with A and B the band's edges in LSB for the selected tap.
 
-1. Input shorted (VINP = VINN = VDDA/2), TAP at its setting, D = 512. One comparison is the
-   frame's first one with a shorter tracking phase (`benches/adc_deck.py`: SAMPT falls, then SAMP
-   with D = 512 applied, FIRE after 417 ns of settling, PM taken 417 ns after FIRE).
-2. Five successive-approximation steps on TRIM[4:0] (first code 16) find the highest code that
-   answers PM = 1; then its neighbour above is asked once more. A code of 0 is asked too when
-   every step answered 0.
-3. Each answer is the majority of an odd number of comparisons (`votes`): 1 in the simulator,
-   whose devices are silent; more on a tester, whose comparator is noisy at the flip (the tests
-   use 5 at a quarter-step of input noise). A neighbour that disagrees with the five steps is
-   taken as noise at the flip.
-4. The result is the highest code with PM = 1: the main detector's flip lies between it and the
-   next code, at or below the product's trim condition. TRIM is set to it (static pins).
-5. No flip inside 0…31 (PM the same at every code) or an answer that is not 0/1 is an error
-   (`TrimError`): the die is not trimmed.
-
-The search drives any function `compare(code)` that sets TRIM, makes one comparison and returns
-PM: in `benches/adc.py` an ngspice session of the whole analog top at the corner (votes = 1),
-with the logic's outputs replaced by sources that apply the frame's first comparison; on silicon
-a tester's. The logic of this release has no test mode that applies D = 512 and brings PM out
-alone: a tester reads the comparison through a route that this release does not define.
-
-The specification trims at each corner. A die trimmed once at 27 °C keeps a temperature drift,
-recorded in doc/band.md (trim drift, design review R11).
-
-**Tap.** TAP[1:0] = 10 (the taps after stage 6), a pin fixed from the corner runs (`make band`,
-doc/band.md). For this tap `rtl/sar_pkg.sv` holds A = 10 and B = 13: the auxiliary detectors flip
-inside [A, A+B] = [10, 23] LSB from the main detector's flip, which holds the trimmed flips of
-8 mismatch samples at mean ∓ 4σ (10.15 … 22.64 LSB) at the three corners, at 0.75 V / 70 °C and
-0.85 V / 0 °C, each at VDDD 1.08 and 1.32 V. The other taps: 00 fits [41, 102] LSB and 01
-[14, 34] LSB; 11 is not usable (its flips reach −0.44 LSB).
-
-## 6. Results
-
-The specification's rows, from the sign-off that CI ran on a clean clone of commit 01a46de
-(`bash .ci/run`, empty HOME, exit 0 in 3,115 s: `signoff run signoff/mikaso.toml` 2,929 s, SIGNOFF
-OPEN, all that fails is in `signoff/pending`; `signoff run signoff/mikaso_core.toml` 143 s, SIGNOFF
-PASS). "Extracted" is the drawn core extracted by Magic, with the DAC, bias and up-shifters as
-their schematics; "model" is `model/mikaso_model.sv`, calibrated for each corner and sample by
-transistor runs of that corner and sample (extracted core); "logic" is the RTL in Verilator,
-Icarus or the kit's OpenROAD flow.
-
-| row | condition | limit | result | from | bench |
-|---|---|---|---|---|---|
-| dc_error | tt, ss_0v75_0c, ff_0v85_70c | ≤ 4 LSB | 1, 1, 1 LSB | transistors, extracted | adc |
-| dc_error_typical | tt | ≤ 2 LSB | 1 LSB | transistors, extracted | adc |
-| power | tt, 100 kS/s | ≤ 3 µW | 1.424 µW | transistors, extracted | adc |
-| model_agreement | tt, ss_0v75_0c, ff_0v85_70c | ≤ 2 LSB | 1, 1, 1 LSB | model against transistors (extracted) | adc |
-| pd_offset_trimmed | ss_0v75_0c, 40 samples | ±2 mV | −0.808 … +0.019 mV | transistors, extracted | mc_pd |
-| (printed) untrimmed offset σ; auxiliary flips, mean ∓ 3σ | ss_0v75_0c, 40 samples | — | 2.19 mV; +16.02 … +20.99 mV and −21.55 … −16.23 mV | transistors, extracted | mc_pd |
-| shifter_delay | ss_0v75_0c, 40 samples at VDDD 1.08 and 1.32 V | ≤ 60 ns | 1.82 ns worst | transistors, schematic | mc_shift |
-| sndr | ss_0v75_0c, 8 samples, −1 dBFS sine at bin 137 | ≥ 55 dB | 58.55 … 59.02 dB | model | model |
-| comparisons | the same run | ≤ 9.4 | 8.96 … 9.04 | model | model |
-| sndr_stretch (printed) | the same run | ≥ 58 dB | 58.55 … 59.02 dB: met | model | model |
-| comparisons_stretch (printed) | the same run | ≤ 9.0 | 8.96 … 9.04: missed on 5 of 8 samples | model | model |
-| logic_bench | the self-checking bench around the model, 1,045 conversions | 0 failures | 0 | logic (Verilator) | logic |
-| logic_reset | reset with the clock running, every output bit after it | 0 unknown | 0 | logic (Icarus) | logic |
-| flow_route | sar_ctrl through the kit's OpenROAD flow | 0 violations | 0 | logic (ORFS) | flow |
-| flow_derate | the timing below | ≥ 5 % | 5 % early and late | logic (OpenSTA) | flow |
-| flow_setup_slow, flow_hold_slow | slow Liberty alone, routed, 1.2 MHz | ≥ 0 ns | +115.2 ns, +0.376 ns | logic (OpenSTA) | flow |
-| flow_setup_fast, flow_hold_fast | fast Liberty alone | ≥ 0 ns | +115.9 ns, +0.131 ns | logic (OpenSTA) | flow |
-| core_offset_trimmed (mikaso_core.toml) | tt, ss_0v75_0c, ff_0v85_70c, no mismatch | ±2 mV | −0.096, +0.004, −0.353 mV | transistors, extracted | core |
-
-Planted faults, each caught in that run: `dac_msb_unit_missing` (sndr 33.6 … 33.8 dB over the 8
-samples), `logic_sum_10bit` (972 failed checks), `ls_up_long_pulldown` (shifter_delay: 6 of 80
-runs never switched), `layout_trim_bit1_stack` (LVS). Not met, in `signoff/pending`: two of the
-plan's budgets (the DAC's top-node droop at ff, −1.23 LSB against ±¼; the trim step's log law),
-the trim's test mode, found missing, and the comparisons stretch row (printed, gating nothing;
-no other locked row is missed).
-
-The README has the transistor figures behind these rows at each corner (trim codes, power parts,
-the DAC's and the lines' budgets, capture margins, the supply path), the model's recorded runs
-(DNL/INL by code density, SNDR over amplitude, at the band's edges and at 0.75 V / 70 °C and
-0.85 V / 0 °C) and the logic's bench and flow. In short, from the model: DNL −0.16 … +0.62 LSB,
-INL −0.44 … +0.47 LSB, no missing code (`make model-long CORNER=ss_0v75_0c`, sample 1, 131,072
-conversions); SNDR 57.50 … 58.02 dB at 0.75 V / 70 °C and 58.06 … 58.91 dB at 0.85 V / 0 °C
-(`make model-band`, 4 samples each).
-
-## 7. Figures
-
-| file | what it shows | the run that makes it |
+| detectors (PAP, PM, PAN) | case | update |
 |---|---|---|
-| `doc/dc_error.png` | code − ideal code of the eight DC inputs after trim, at each corner; transistors, drawn core extracted (adc bench) | the CI run of commit 01a46de (`signoff run signoff/mikaso.toml`), drawn by `make plots PLOTS_RUN=<its build/signoff/mikaso>` |
-| `doc/mc_pd_offset.png` | main detector offset before and after trim, and both auxiliary flips, for the 40 mismatch samples at ss_0v75_0c; transistors, extracted core (mc_pd bench) | the same run, `make plots` |
-| `doc/mc_pd_histogram.png` | the histogram of the main detector's offset of those 40 samples before and after trim, with the ±2 mV limit; transistors, extracted core (mc_pd bench) | the same run, `make plots` |
-| `doc/layout.png` | the drawn core (KLayout, the kit's layer colours) | `make layout` (layout/mikaso_core.py), drawn by `make plots` (layout/plot.py) |
-| `doc/model_transfer.png` | on top, the error of the codes of an 8,192-point ramp against the ideal code; below, DNL and INL against code by the code-density (sine histogram) method, INL against the end-point line; from the model, calibrated at ss_0v75_0c, sample 1 | `make model-long CORNER=ss_0v75_0c` (benches/model_long.py, then `doc/plots.py model-transfer`) |
-| `doc/model_spectrum.png` | the spectrum (dBFS) of the −1 dBFS, 1024-point sine at bin 137, SNDR and SFDR in the legend; from the model, calibrated at ss_0v75_0c, sample 1 | the model bench of the CI run named above (its `model_out.txt`), drawn by `make plots` (`doc/plots.py model-sine`) |
-| `doc/model_comparisons.png` | the histogram of comparisons per conversion (1..10) of the same run, with the mean; from the model | the same run and command as the spectrum |
+| 1, 1, 1 | 1 | LB = D + A if that is ≤ UB, else LB = D |
+| 0, 0, 0 | 2 | UB = D − A − 1 if that is ≥ LB, else UB = D − 1 |
+| 0, 1, 1 | 3 | LB = D; UB = D + A + B − 1 if that is < UB |
+| 0, 0, 1 | 4 | UB = D − 1; LB = D − A − B if that is > LB |
 
-Each model plot's title names the command, the corner and the sample of its run and says that it
-comes from the model; every figure printed on it is computed by `mikaso/measure.py`.
+Sums and differences are 12 bits wide, so a negative D − A − B or an overflow of D + A + B cannot
+pass the comparison (section 3.3). The next D keeps the common leading bits of LB and UB, sets the
+first bit where they differ and clears the rest (section 3.4). The conversion ends when LB = UB.
+
+Two special cases are handled apart from this table.
+
+- A capture with VALIDM low is a miss. Each detector's latch still holds the previous race's
+  answer, so nothing of the capture is used. The bounds and D are held, the comparison is repeated
+  in the next cycle, and the miss is counted in NINV and INV_TOTAL.
+- A capture with VALIDM high but VALID low, or with an invalid state (PAP = 1 with PM = 0, or
+  PM = 1 with PAN = 0), takes the plain binary step from PM alone and is counted.
+
+A frame holds eleven comparison slots, so one repeat still fits a conversion of ten comparisons.
+When the slots run out before LB = UB, CODE is the last D and FLAG is set. A flagged code must be
+treated as invalid.
+
+## 6. Trim and tap
+
+### 6.1 Trim procedure
+
+TRIM[4:0] loads line P with binary-weighted capacitance (31 unit MIMs over two of its starved
+nodes; line N carries an identical field tied to code 13). More trim slows line P, so the main
+detector's answer falls from 1 to 0 as the code rises. The trim uses ordinary conversions, so no
+test mode is needed.
+
+1. Short VINP to VINN at VDDA/2, keep TAP = 10 and run the converter normally.
+2. Read bit 9 of each code. It is the main detector's answer at D = 512, whatever the auxiliary
+   detectors decide, and a missed first race is repeated before the search moves. It reads 1
+   while the offset lies above the flip.
+3. Search TRIM with `mikaso/trim.py`: five successive-approximation steps from TRIM = 16, then
+   the code above the result. TRIM changes only between conversions.
+4. Take each answer as the majority of an odd number of conversions (five at a quarter step of
+   input noise). A neighbour that disagrees with the five steps is taken as noise at the flip.
+5. Set TRIM to the highest code whose conversions read bit 9 = 1. No flip inside 0 … 31, or an
+   answer that is not 0 or 1, is an error, and the die is not trimmed.
+
+The route was run on transistors at tt with the logic co-simulated: five whole conversions of the
+shorted input found TRIM = 12, the code of the direct search on the analog top (section 9).
+
+The specification trims at each corner. A die trimmed once at 27 °C drifts by −0.66 … +0.39 mV
+over 0 to 70 °C (`make band`'s drift run, tt, 8 samples, extracted core, doc/band.md).
+
+### 6.2 Tap and band
+
+TAP[1:0] = 10 (the taps after stage 6) is the pin setting in use. For it `rtl/sar_pkg.sv` holds
+A = 10 and B = 15, so the auxiliary detectors must flip within [10, 25] LSB of the main detector's
+flip. The trimmed flips of 8 mismatch samples, as mean ∓ 4σ, span 10.15 … 22.64 LSB at the three
+corners and at the two supply and temperature extremes (`make band`, doc/band.md), and
+10.19 … 24.17 LSB at the crossings of MOS and passive corners (`make crossings`,
+doc/band_crossings.md). The highest flips are at fast MOS, 0.75 V, 70 °C and VDDD 1.32 V. The
+entries of the other taps hold both fits: TAP = 00 [41, 115] LSB and TAP = 01 [14, 38] LSB.
+TAP = 11 reaches below 0 LSB and is not usable.
+
+## 7. Supply states
+
+Every supply state is safe for the input pins. The PMOS gates of every DAC switch are driven from
+VMAX, the larger of VDDA and VDDDAC, which each DAC half derives with two PMOS whose wells sit on
+VMAX. With VDDDAC down the gates sit at VDDA, so the sampling PMOS and the rail PMOS can never
+join VDDA to an input pin. The NMOS rail drivers run from VDDDAC and are off while it is down.
+
+The supply bench (`benches/supply.sp`) holds each state for 4 µs and averages the currents over
+its last 2 µs, with IBIAS at 0 and each input driven through 1 kΩ. Its worst figures per state
+are below (nA, input pin / VDDA; transistors, extracted core, the DAC as its schematic; the CI run
+named in the README).
+
+| state | tt | ss_0v75_0c | ff_0v85_70c |
+|---|---|---|---|
+| VDDA up, every 1.2 V rail at 0 | 0.009 / 5.5 | 0.0008 / 0.25 | 0.15 / 185 |
+| VDDA up, VDDDAC alone at 0, tracking | 0.44 / 5.3 | 0.017 / 0.25 | 7.9 / 176 |
+| VDDA up, VDDDAC alone at 0, converting | 0.15 / 6.3 | 0.0017 / 0.28 | 8.9 / 211 |
+| VDDA at 0, 1.2 V rails up, pins at 0 | 0.16 / 0.28 | 0.040 / 0.007 | 1.4 / 6.9 |
+| VDDA at 0, 1.2 V rails up, pins at VDDA/2 of the corner | 0.89 / 0.54 | 0.019 / 0.008 | 34.6 / 22.7 |
+
+The input pins stay within 100 nA in every state at every corner. VDDA draws up to 211 nA at
+ff_0v85_70c, which is the macro's own leakage. In normal operation with IBIAS at 0 the core alone
+leaks 110 to 114 nA there and each DAC half 25 to 57 nA, so the 100 nA budget at ff is not met
+(section 10). With IBIAS flowing and the 1.2 V rails at 0, the bias copies draw 0.32 µA (ss) to
+0.87 µA (ff) from VDDA until the analog top gets its enable.
+
+## 8. Power
+
+The analog macro (VDDA, the up-shifters' VDDLS and the DAC drivers' VDDDAC, logic excluded) draws
+the power below at 100 kS/s, averaged over eight conversions of the adc bench (transistors,
+extracted core, the CI run named in the README).
+
+| corner | power |
+|---|---|
+| tt | 1.447 µW |
+| ss_0v75_0c | 1.181 µW |
+| ff_0v85_70c | 2.001 µW |
+
+The power at tt is 0.023 µW above the previous release's 1.424 µW (its CI, commit 01a46de). This
+release added the fifth up-shifter, which carries VALIDM, and the VMAX drivers of the DAC's switches.
+
+## 9. Performance
+
+The specification's rows and the project's own are summarised in the README, each with the run
+that produced it. Every figure there says whether it comes from transistors (schematic or
+extracted core), the model or the logic.
+
+## 10. Known limitations
+
+The following budgets of the plan are not met in this release.
+
+| item | figure | budget |
+|---|---|---|
+| top-node droop of a held full-scale difference over 10 cycles | −0.644 LSB at ff_0v85_70c, −0.578 LSB at fs, 0.75 V, 70 °C | ±0.25 LSB |
+| VDDA current in the supply states | 211 nA at ff_0v85_70c | 100 nA |
+| largest trim step at the line input | 1.46 mV at ff_0v85_70c (0.92 mV at ss) | 1.2 mV at ff, 1.0 mV at ss |
+| inputs half an LSB from their transitions at ss_0v75_0c | all eight read one code high | exact |
+
+The droop does not move the eight DC inputs, which convert within 1 LSB at ff, because after the
+first comparisons the steering pair is near balance and both gates leak alike. The trim step at
+ff leaves a residue within one step, and the trimmed offset at ff is −0.25 mV.
+
+The trim keeps the highest code whose main decision is 1, so its residue lies on one side, from 0
+to one step. At ss_0v75_0c a step is 0.51 LSB at the converter input on average and larger at the
+low codes, so a die can be left more than half an LSB high: in the recorded run at ss every input
+at the middle of its code read one code high, while at tt all eight read exactly (README
+section 3).
+
+## 11. Figures
+
+| file | content | run |
+|---|---|---|
+| `doc/dc_error.png` | code − ideal code of the eight DC inputs after trim at each corner (transistors, extracted core) | the CI run named in the README, `make plots` |
+| `doc/mc_pd_offset.png` | main detector offset before and after trim and both auxiliary flips, 40 samples at ss_0v75_0c (transistors, extracted core) | the same run |
+| `doc/mc_pd_histogram.png` | histogram of the main detector's offset before and after trim, with the ±2 mV limit (transistors, extracted core) | the same run |
+| `doc/model_spectrum.png` | spectrum of the −1 dBFS sine at bin 137, ss_0v75_0c, sample 1 (model) | the same run's model bench |
+| `doc/model_comparisons.png` | comparisons per conversion of that sine (model) | the same run's model bench |
+| `doc/model_transfer.png` | transfer error, DNL and INL by code density, ss_0v75_0c, sample 1 (model) | `make model-long CORNER=ss_0v75_0c` of the previous release |
+| `doc/layout.png` | the drawn core in the kit's layer colours | `make layout`, `make plots` |

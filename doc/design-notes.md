@@ -409,6 +409,18 @@ there, against 117-149 nA in normal operation with IBIAS at 0; at tt it is 6.3 n
 0.28 nA.
 Fix: none in the DAC. The 100 nA budget at ff needs the core's idle leakage cut (a power-down
 switch in the core's supply, or longer stacks), which is outside the DAC.
+Attempt 1 (dropped): each rail NMOS of the DAC's switches as two in series, each twice as wide, so
+the on-resistance stays and the off pair leaks less (`signoff sim signoff/mikaso.toml supply
+--corner ff_0v85_70c`, extracted core, on a copy of b5f9b61): VDDA 197.6 nA at most (211 before),
+180 nA with the 1.2 V rails down, 138 nA in normal operation. The DAC's rows were not run again.
+Attempt 2 (dropped): attempt 1 plus every VBN-gated NMOS of the bias block and the steering pair
+(the IBIAS diode, the replica, the tail and the bleeders) at twice its L, mirror ratios kept, on
+the schematic core (`--schematic`; the schematic baseline reads 215.2 nA): 185.5 nA at most,
+168 nA with the 1.2 V rails down, 126 nA in normal operation. The core would have to be redrawn
+for it. Neither reaches 100 nA: the rest is spread over the detectors, the line stages and the
+tap multiplexers, a few nA each, the leakage floor of the kit's lv devices at 0.85 V and 70 C.
+Left pending after these two recorded attempts; the analog top's power-down (architecture
+section 10) is the place where a cut-off can hold the idle current.
 
 ### dac: top-node droop, attempt 1, the split reset (review R18, kept)
 Cause: the -1.23 LSB at ff 70 C had two parts. The steering pair's gate draws 89 pA from the high
@@ -600,3 +612,18 @@ Fix: the dac bench's largest step is 5 ns again (the note on the ff_0v75_70c cro
 its three runs no longer hold the end of the sign-off for some 13 minutes alone. `make test` runs
 the two configurations side by side, so the core's sign-off uses the cores that the converter's
 last runs leave idle.
+
+### trim: the mid-code inputs at ss_0v75_0c read one code high (open)
+Cause: the eight inputs of tests/cases/dc_inputs_mid_code.txt, each half an LSB from both
+transitions of its code, all read one code high at ss_0v75_0c (101, 251, 401, 506, 521, 641, 781,
+951), and all exactly at tt (`MIKASO_ADC_CASES=tests/cases/dc_inputs_mid_code.txt
+MIKASO_ADC_HISTORY=0 signoff sim signoff/mikaso.toml adc --corner C`, commit 27522e0). The trim
+keeps the highest code whose main decision is 1, TRIM 11 here (12 reads 0), so the residue lies
+from 0 to one step above the transition. At ss a step is 0.51 LSB at the converter input on
+average (the adc bench's linear estimate, 0.746 mV against a 1.465 mV LSB), and larger at the low
+codes, so the residue can pass half an LSB. A fixed skew on line N does not move it: the search
+absorbs any fixed offset and leaves the same one-sided residue (review R1).
+Fix: not made. A finer trim step, or a rounding rule that takes the code whose decisions are
+nearest half ones and half zeros under the comparator's noise, would centre the residue; the
+first needs the trim field redrawn, the second needs the noise, which ngspice's transient here
+does not have.
