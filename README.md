@@ -275,7 +275,7 @@ b5f9b61, against 305 s on cd9f77d.
 
 | item | status | best figure | bar |
 |---|---|---|---|
-| dac_droop | not met after three recorded attempts; for the review to decide out_of_reach | −0.644 LSB at ff_0v85_70c (CI above: −0.647) | ±0.25 LSB |
+| dac_droop | not met after three recorded attempts; for the review to decide out_of_reach | −0.647 LSB at ff_0v85_70c (CI; −0.644 at the dac bench's former 1 ns largest step) | ±0.25 LSB |
 | supply_states_vdda | not met at ff_0v85_70c after two recorded attempts (the DAC's rail NMOS stacked: 198 nA; with the bias and steering NMOS at twice their L: 186 nA, schematic core), both dropped | 211 nA | 100 nA |
 | trim_step_budget | a budget of the plan, not met at ff | 1.46 mV at ff (0.92 mV at ss, met) | 1.2 mV at ff, 1.0 mV at ss |
 | midcode_exact_ss | not met: inputs half an LSB from their transitions read one code high at ss_0v75_0c | 8 of 8 one code high (tt: 0 of 8) | exact |
@@ -312,6 +312,8 @@ The recorded targets, outside CI, are `make mc BLOCK=pd CORNER=ss_0v75_0c`, `mak
 `MIKASO_ADC_HISTORY`.
 
 ## 12. Documents
+
+The project's documents, all in `doc/`, are listed below.
 
 | file | content |
 |---|---|
