@@ -13,15 +13,12 @@ chapter 3). A 5-bit trim sets each die's offset in production. The datasheet is
 ## 1. Results
 
 The table below gives every row of the specification and the project's own rows, each with the
-run that produced it. "CI" is the sign-off that CI ran on a clean clone of commit cd9f77d beside
-../shared (`bash .ci/run`, empty HOME): exit 0 in 2,840 s, while a development run of the adc bench
-shared the machine for its first 16 minutes. CI on a clean clone of commit b5f9b61, with the
-machine to itself, exited 0 in 2,517 s (`signoff/mikaso.toml` 2,449 s and `signoff/mikaso_core.toml`
-214 s, side by side) with the same verdicts. Between the two commits only the dac_weights bench
-changed (a short code sequence). A release run on b5f9b61 in that clone (`signoff run
-signoff/mikaso.toml --release`, section 10) emptied CI's run folders, and its own figures equal
-those of CI on cd9f77d for every bench but dac_weights, so the tables quote CI on cd9f77d and, for
-dac_weights, that release run ("release"). "Extracted" means the
+run that produced it. "CI" is the sign-off that CI ran on a clean clone of commit d1d1ddd beside
+../shared (`bash .ci/run`, empty HOME): exit 0 in 2,533 s, `signoff/mikaso.toml` 2,460 s and
+`signoff/mikaso_core.toml` 204 s side by side. Every figure of the tables was read from that run's
+logs. CI on cd9f77d and on b5f9b61 (2,840 s, with a development run beside it for 16 minutes, and
+2,517 s) gave the same verdicts and the same figures, except dac_weights, whose short code
+sequence came after cd9f77d. "Extracted" means the
 drawn core extracted by Magic with the DAC, bias and up-shifters as their schematics, "model" is
 `model/mikaso_model.sv` calibrated for each corner and sample by transistor runs of that corner and
 sample, and "logic" is the RTL in Verilator, Icarus or the kit's OpenROAD flow.
@@ -47,7 +44,7 @@ sample, and "logic" is the RTL in Verilator, Icarus or the kit's OpenROAD flow.
 | dac_sign_f1, dac_settle | tt, ss, ff | 1; ≤ 0.25 LSB | right at all three; 0.060, 0.050, 0.104 LSB | transistors, extracted | CI, dac |
 | dac_node_min, dac_node_max | tt, ss, ff | ≥ −0.1 V; ≤ 0.45 V above VDDA | −0.046, −0.047, −0.046 V; 0.216, 0.063, 0.350 V | transistors, extracted | CI, dac |
 | dac_droop | tt, ss, ff | ±0.25 LSB | −0.104, −0.034, −0.647 LSB: **not met at ff** (signoff/pending) | transistors, extracted | CI, dac |
-| dac_msb_step | tt, ss, ff | ±1 LSB | +0.202, +0.173, +0.242 LSB | transistors, extracted | release, dac_weights |
+| dac_msb_step | tt, ss, ff | ±1 LSB | +0.202, +0.173, +0.242 LSB | transistors, extracted | CI, dac_weights |
 | supply_states_pins | tt, ss, ff | ≤ 100 nA | 0.889, 0.042, 34.6 nA | transistors, extracted | CI, supply |
 | supply_states_vdda | tt, ss, ff | ≤ 100 nA | 6.34, 0.285, 211 nA: **not met at ff** (signoff/pending) | transistors, extracted | CI, supply |
 | logic_bench, logic_reset | the logic bench and the reset with the clock running | 0 failures; 0 unknown | 0 failures in 1,051 conversions; 0 unknown | logic (Verilator, Icarus) | CI, logic |
@@ -130,7 +127,7 @@ drives the up-shifters from the detector's schematic, so its figures are schemat
 | DAC: settling error 300 ns after the worst step (LSB); k; F1 sign | 0.060; 0.890; right | 0.050; 0.898; right | 0.104; 0.874; right | dac_settle ≤ ¼; dac_sign_f1 | dac |
 | DAC: lowest node over a search / highest above VDDA (V) | −0.046 / 0.216 | −0.047 / 0.063 | −0.046 / 0.350 | dac_node_min ≥ −0.1; dac_node_max ≤ 0.45 | dac |
 | DAC: droop of the held difference over 10 cycles (LSB) | −0.104 | −0.034 | −0.647 | dac_droop ±¼: not met at ff (signoff/pending) | dac |
-| DAC: MSB step less one LSB, on the model calibration's DAC deck (LSB) | +0.202 | +0.173 | +0.242 | dac_msb_step ±1 | dac_weights, release run |
+| DAC: MSB step less one LSB, on the model calibration's DAC deck (LSB) | +0.202 | +0.173 | +0.242 | dac_msb_step ±1 | dac_weights |
 | supply states: largest input-pin / VDDA current, IBIAS at 0 (nA) | 0.889 / 6.34 | 0.042 / 0.285 | 34.6 / 211 | ≤ 100 each (supply_states_pins, _vdda): VDDA not met at ff | supply |
 | VDDA with IBIAS flowing and the 1.2 V rails at 0 (µA, printed) | 0.52 | 0.32 | 0.87 | judged by issue 13 | supply |
 | core alone: trimmed offset (mV), mikaso_core.toml | −0.094 | 0.004 | −0.253 | ±2 (core_offset_trimmed) | core |
@@ -210,7 +207,7 @@ mirror images about the steering pair, which sits with its loads in a common-cen
 dummies, and the three detectors are drawn alike. `signoff run signoff/mikaso_core.toml` judges it:
 zero DRC errors, the LVS match, and the extracted core's trimmed offset −0.094, +0.004 and
 −0.253 mV at tt, ss_0v75_0c and ff_0v85_70c (row core_offset_trimmed, ±2 mV), SIGNOFF PASS in
-275 s of the CI run, side by side with the converter's sign-off. The core is 13,990 µm².
+204 s of the CI run, side by side with the converter's sign-off. The core is 13,990 µm².
 
 `make rules` (`layout/rules.py`, run by `make test`) measures two of the kit's rules on every drawn
 cell. The worst figures on the core are below (CI).
@@ -259,12 +256,12 @@ flips, as mean ∓ 4σ, span 10.19 … 24.17 LSB. The upper edge, at fast MOS, 0
 
 Each fault is a patch under `tests/faults/` whose first lines say it is a deliberate test bug.
 signoff applies it to a copy of the project, and the named check must fail. The table gives each
-fault with the figure that caught it in CI (cd9f77d); the faults' check took 133 s in the CI on
-b5f9b61, against 305 s on cd9f77d.
+fault with the figure that caught it in CI, where the faults' check took 153 s (305 s on cd9f77d,
+before the dac_weights bench's short sequence).
 
 | fault | slip | caught by | in CI |
 |---|---|---|---|
-| `dac_msb_unit_missing` | one unit capacitor of the DAC's MSB group left out | row dac_msb_step, the MSB step against binary on the model calibration's DAC deck (`dac_weights` bench) | caught: −32.91 LSB at ss in CI on cd9f77d (the whole weight run); −32.66 … −33.37 LSB over the three corners with the short run (release run on b5f9b61) |
+| `dac_msb_unit_missing` | one unit capacitor of the DAC's MSB group left out | row dac_msb_step, the MSB step against binary on the model calibration's DAC deck (`dac_weights` bench) | caught: −32.66 … −33.37 LSB over the three corners |
 | `logic_sum_10bit` | the bound sums cut to 10 bits, the 12th-bit guard dropped | row logic_bench | caught: 1,150 failed checks |
 | `ls_up_long_pulldown` | the up-shifter's pull-downs drawn at L = 13 µm for 0.13 µm | row shifter_delay | caught: 6 of 80 runs never switched |
 | `layout_trim_bit1_stack` | bit 1's trim switch placed under bit 2's unit | LVS of the drawn core | caught: LVS, unmatched nets |

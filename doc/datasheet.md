@@ -244,7 +244,7 @@ The plots of this datasheet, each with the run that made it, are listed below.
 
 | file | content | run |
 |---|---|---|
-| `doc/dc_error.png` | code − ideal code of the eight DC inputs after trim at each corner (transistors, extracted core) | CI on cd9f77d (README section 1), `make plots PLOTS_RUN=<its build/signoff/mikaso>` |
+| `doc/dc_error.png` | code − ideal code of the eight DC inputs after trim at each corner (transistors, extracted core) | CI on cd9f77d, whose adc, mc_pd and model figures equal those of the CI in README section 1; `make plots PLOTS_RUN=<its build/signoff/mikaso>` |
 | `doc/mc_pd_offset.png` | main detector offset before and after trim and both auxiliary flips, 40 samples at ss_0v75_0c (transistors, extracted core) | the same run |
 | `doc/mc_pd_histogram.png` | histogram of the main detector's offset before and after trim, with the ±2 mV limit (transistors, extracted core) | the same run |
 | `doc/model_spectrum.png` | spectrum of the −1 dBFS sine at bin 137, ss_0v75_0c, sample 1 (model) | the same run's model bench |

@@ -5,8 +5,8 @@
 This record gives each finding of the reviews with the test or run that answers it and that run's
 result in this release: F1–F9 of the plan's review, R1–R11 of the first release's review and
 R12–R18 of the second's. "Sign-off" means `signoff run signoff/mikaso.toml` as CI ran it on a
-clean clone of commit cd9f77d (`bash .ci/run`, empty HOME, 2,840 s with a development run beside it
-for 16 minutes; the README gives its verdicts), with `signoff/mikaso_core.toml` in the same run. Its transistor benches simulate the
+clean clone of commit d1d1ddd (`bash .ci/run`, empty HOME, 2,533 s; the README gives its verdicts;
+CI on cd9f77d and b5f9b61 gave the same figures but dac_weights'), with `signoff/mikaso_core.toml` in the same run. Its transistor benches simulate the
 drawn core extracted by Magic, with the DAC, bias and up-shifters as schematics, unless a row says
 otherwise. A figure is a transistor run in ngspice unless the row says "model"
 (model/mikaso_model.sv, calibrated by transistor runs of the same corner and sample) or "logic"
@@ -30,7 +30,7 @@ The findings of the plan's review, F1–F9, are answered as follows.
 | F6 | up-shifter contention worst at sf | `make shifter-skew` (sf and fs, 0.75 V, 0 °C, VDDD 1.32 V, 40 samples each, schematic); row shifter_delay (sign-off, ss, 40 samples at each VDDD end); `make crossings` (mc_shift at the three crossings) | worst 1.08 ns at sf and 1.24 ns at fs (limit 60 ns); sign-off 1.60 … 1.82 ns at VDDD 1.08 V and 1.27 … 1.47 ns at 1.32 V ns; crossings at most 1.82 ns |
 | F7 | offset budget counted 20 devices | rows pd_offset_trimmed and pd_offset_untrimmed_sigma (mc_pd, 40 samples at ss_0v75_0c, sign-off) | met: trimmed offset −0.805 … −0.076 mV (limit ±2 mV); untrimmed sigma 2.20 mV (budget 3.5 mV) |
 | F8 | trim step grows with temperature | `MIKASO_TRIM_SWEEP=1 signoff sim signoff/mikaso.toml mc_pd --corner C --samples 2` at ss_0v75_0c and ff_0v85_70c (every code's flip, extracted); the adc bench prints a linear estimate of step and range at each corner | the sweep: largest step at the line input 0.920 and 0.866 mV at ss (the plan's 1.0 mV, met), 1.464 and 1.412 mV at ff (the plan's 1.2 mV, missed; listed as trim_step_budget in signoff/pending); monotonic, range 20.0–20.3 mV at ss and 28.4–28.5 mV at ff. At ff one unit on the node after stage 8 weighs about 1.6 times one on the node after stage 4, so the steps alternate (doc/design-notes.md) |
-| F9 | CI would not fit 30 minutes | `.ci/run` prints each configuration's wall time; see R8 | CI on a clean clone of b5f9b61, the machine to itself: 2,517 s, inside the issue's 45 minutes and over the 30-minute aim (the converter's sign-off 2,449 s: rows 2,315 s, three faults 133 s; the core's 214 s beside it). The rows' first 30 minutes are the adc bench at three corners and mc_pd's 40 samples; the model bench's eight samples take 4–5 minutes after them. CI on cd9f77d took 2,840 s with a development adc run beside it for 16 minutes, and CI on b2b990e 2,844 s before the changes of R8 |
+| F9 | CI would not fit 30 minutes | `.ci/run` prints each configuration's wall time; see R8 | CI on a clean clone of d1d1ddd, the machine to itself: 2,533 s, inside the issue's 45 minutes and over the 30-minute aim (the converter's sign-off 2,460 s: rows 2,306 s, three faults 153 s; the core's 204 s beside it); on b5f9b61 2,517 s. The rows' first 30 minutes are the adc bench at three corners and mc_pd's 40 samples; the model bench's eight samples take 4–5 minutes after them. CI on cd9f77d took 2,840 s with a development adc run beside it for 16 minutes, and CI on b2b990e 2,844 s before the changes of R8 |
 
 ## 3. The first release's review
 
