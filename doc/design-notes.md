@@ -606,8 +606,9 @@ signoff/mikaso.toml adc --corner tt`) read the same codes at 1.9 instead of 4.4 
 frame, the power 0.7 % higher and the lowest DAC node 5 mV less deep. But the mid-code inputs at
 ss_0v75_0c (`MIKASO_ADC_CASES=tests/cases/dc_inputs_mid_code.txt MIKASO_ADC_HISTORY=0 signoff sim
 signoff/mikaso.toml adc --corner ss_0v75_0c`) stopped with 'timestep too small' in four of eight
-frames at the 10 ns largest step, one of them again at 2 ns, and read 101 and 251 for 100 and 250.
-Dropped: the frames keep reltol 1e-4.
+frames at the 10 ns largest step, one of them again at 2 ns, and the codes that came through
+depended on the tolerance: 101, 251, 640, 780 and 950 at 1e-3, where 1e-4 reads all eight one code
+high (the note on the mid-code inputs below). Dropped: the frames keep reltol 1e-4.
 Fix: the dac bench's largest step is 5 ns again (the note on the ff_0v75_70c crossing above), so
 its three runs no longer hold the end of the sign-off for some 13 minutes alone. `make test` runs
 the two configurations side by side, so the core's sign-off uses the cores that the converter's
